@@ -1,0 +1,296 @@
+"""Flat netlists of one pad, fresh and aged."""
+
+import csv
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import corners, kit
+
+FET_KINDS = {
+    "sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__nfet_01v8_lvt": "n",
+    "sky130_fd_pr__nfet_03v3_nvt": "n", "sky130_fd_pr__nfet_05v0_nvt": "n",
+    "sky130_fd_pr__nfet_g5v0d10v5": "n", "sky130_fd_pr__esd_nfet_g5v0d10v5": "n",
+    "sky130_fd_pr__pfet_01v8": "p", "sky130_fd_pr__pfet_01v8_hvt": "p",
+    "sky130_fd_pr__pfet_01v8_lvt": "p", "sky130_fd_pr__pfet_g5v0d10v5": "p",
+    "sky130_fd_pr__esd_pfet_g5v0d10v5": "p",
+}
+
+# kit devices with no ngspice bin at the widths the pads use, and the kind that stands in
+NO_BIN = {
+    "sky130_fd_pr__esd_nfet_g5v0d10v5": ("sky130_fd_pr__nfet_g5v0d10v5", 17.495),
+}
+
+# local nets that float in the schematic netlist: (subckt, net, rail port, tie subckt)
+FLOATING = {
+    ("sky130_fd_io__xres_esd", "tie_lo_esd"): ("VSSIO", "sky130_fd_io__tk_tie_r_out_esd"),
+    ("sky130_fd_io__xres_esd", "tie_hi_esd"): ("VDDIO", "sky130_fd_io__tk_tie_r_out_esd"),
+}
+
+PARAM = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.+)$")
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    lines: list = field(default_factory=list)
+
+
+@dataclass
+class Device:
+    flat: str
+    path: str
+    kind: str
+    nodes: list
+    params: dict
+    w: float = 0.0
+    l: float = 0.0
+    nf: int = 1
+    m: float = 1.0
+    note: str = ""
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if not line or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("continuation line with nothing before it")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subckts(text):
+    subckts = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = [w for w in words[2:] if "=" not in w]
+            current = Subckt(words[1], ports)
+            subckts[words[1].lower()] = current
+        elif head == ".ends":
+            current = None
+        elif current is not None and not head.startswith("."):
+            current.lines.append(line)
+    return subckts
+
+
+def split_params(words):
+    # "w = 5" and "w=5" both occur in the kit
+    joined = " ".join(words)
+    joined = re.sub(r"\s*=\s*", "=", joined)
+    nodes, params = [], {}
+    for word in joined.split():
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+        else:
+            nodes.append(word)
+    return nodes, params
+
+
+def number(text):
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([a-z]*)", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    suffix = match.group(2)
+    for key in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if suffix.startswith(key):
+            return value * scale[key]
+    return value
+
+
+def clean(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+class Flattener:
+    def __init__(self, subckts, top):
+        self.subckts = subckts
+        self.top = subckts[top.lower()]
+        self.devices = []
+        self.others = []
+        self.taken = set()
+        self.changes = []
+
+    def unique(self, name):
+        base, count = name, 1
+        while name.lower() in self.taken:
+            count += 1
+            name = f"{base}_{count}"
+        self.taken.add(name.lower())
+        return name
+
+    def run(self):
+        ports = {p.lower(): p for p in self.top.ports}
+        self.walk(self.top, {k: v for k, v in ports.items()}, [], 1.0)
+        return self
+
+    def net(self, scope, prefix, name):
+        key = name.lower()
+        if key in ("0", "gnd", "gnd!"):
+            return "0"
+        if key in scope:
+            return scope[key]
+        flat = "_".join(clean(p) for p in prefix + [name])
+        scope[key] = flat
+        return flat
+
+    def walk(self, sub, scope, prefix, mult):
+        for (owner, netname), (rail, tie) in FLOATING.items():
+            if sub.name.lower() == owner and netname in (k for k in self.locals(sub)):
+                inner = self.subckts[tie.lower()]
+                instance = Subckt(inner.name, inner.ports, inner.lines)
+                node_rail = self.net(scope, prefix, rail)
+                node_net = self.net(scope, prefix, netname)
+                path = prefix + [f"Xtie_{netname}"]
+                self.changes.append(f"{'.'.join(prefix + [netname])} tied to {rail} through {tie}")
+                self.walk(instance, {inner.ports[0].lower(): node_rail, inner.ports[1].lower(): node_net},
+                          path, mult)
+        for line in sub.lines:
+            words = line.split()
+            name = words[0]
+            letter = name[0].lower()
+            if letter == "x":
+                nodes, params = split_params(words[1:])
+                model = nodes[-1]
+                nodes = nodes[:-1]
+                local_mult = mult * number(params.get("m", "1"))
+                if model.lower() in self.subckts:
+                    child = self.subckts[model.lower()]
+                    if len(child.ports) != len(nodes):
+                        raise ValueError(f"{name} in {sub.name}: {len(nodes)} nodes for {len(child.ports)} ports")
+                    inner = {p.lower(): self.net(scope, prefix, n) for p, n in zip(child.ports, nodes)}
+                    self.walk(child, inner, prefix + [name], local_mult)
+                else:
+                    self.leaf(name, [self.net(scope, prefix, n) for n in nodes], model, params, prefix, local_mult)
+            elif letter in "rcd":
+                nodes, params = split_params(words[1:])
+                count = 2
+                flat_nodes = [self.net(scope, prefix, n) for n in nodes[:count]]
+                rest = nodes[count:]
+                if letter == "r" and len(rest) >= 1 and rest[0].lower() == "short":
+                    rest = ["0.001"]
+                if letter == "d":
+                    params["m"] = repr(mult * number(params.get("m", "1")))
+                elif mult != 1:
+                    raise ValueError(f"{name} in {sub.name}: multiplier on a two-terminal element")
+                joined = "_".join(clean(p) for p in prefix + [name])
+                flat = self.unique(name[0].upper() + (joined[1:] if joined[0] in "xX" else joined))
+                self.others.append(" ".join([flat] + flat_nodes + rest + [f"{k}={v}" for k, v in params.items()]))
+            else:
+                raise ValueError(f"unsupported element {name} in {sub.name}")
+
+    def locals(self, sub):
+        ports = {p.lower() for p in sub.ports}
+        nets = set()
+        for line in sub.lines:
+            nodes, _ = split_params(line.split()[1:])
+            for n in nodes:
+                if n.lower() not in ports:
+                    nets.add(n.lower())
+        return nets
+
+    def leaf(self, name, nodes, model, params, prefix, mult):
+        kit_path = ".".join(prefix + [name])
+        key = model.lower()
+        note = ""
+        if key in NO_BIN:
+            stand_in, wmin = NO_BIN[key]
+            w = number(params.get("w", "0"))
+            if w < wmin:
+                note = f"{model} at W = {w:g} um has no bin (from {wmin:g} um); stands as {stand_in}"
+                self.changes.append(f"{kit_path}: {note}")
+                model = stand_in
+                key = stand_in
+        flat = "_".join(clean(p) for p in prefix + [name])
+        flat = self.unique(flat if flat[0] in "xX" else "X" + flat)
+        keep = {k: v for k, v in params.items() if k != "m"}
+        if key in FET_KINDS:
+            if len(nodes) != 4:
+                raise ValueError(f"{kit_path}: FET with {len(nodes)} nodes")
+            device = Device(flat=flat, path=kit_path, kind=model, nodes=nodes, params=keep,
+                            w=number(keep.get("w", "0")), l=number(keep.get("l", "0")),
+                            nf=int(number(keep.get("nf", "1"))), m=mult, note=note)
+            self.devices.append(device)
+        else:
+            keep_text = " ".join(f"{k}={v}" for k, v in params.items() if k != "m")
+            line = " ".join([flat] + nodes + [model, keep_text, f"m={mult:g}"]).replace("  ", " ")
+            self.others.append(line)
+
+
+def device_line(device, model=None, extra=""):
+    params = " ".join(f"{k}={v}" for k, v in device.params.items())
+    parts = [device.flat] + device.nodes + [model or device.kind, params, f"m={device.m:g}"]
+    if extra:
+        parts.append(extra)
+    return " ".join(p for p in parts if p)
+
+
+def flatten(cell, text=None):
+    if text is None:
+        text = kit.io_spice().read_text()
+    subckts = read_subckts(text)
+    if cell.lower() not in subckts:
+        raise KeyError(f"{cell} is not in the kit's SPICE")
+    return Flattener(subckts, cell).run()
+
+
+def write_netlist(path, cell, flat, ports, device_lines, header=""):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    body = [f"* {cell}, flattened from the kit's SPICE by tarnish.netlist", header,
+            f".subckt {cell} " + " ".join(ports)]
+    body += device_lines
+    body += flat.others
+    body.append(f".ends {cell}")
+    path.write_text("\n".join(line for line in body if line is not None) + "\n")
+
+
+def write_devices(path, devices):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["name", "kit_path", "kind", "polarity", "w_um", "l_um", "nf", "m", "note"])
+        for d in devices:
+            out.writerow([d.flat, d.path, d.kind, FET_KINDS[d.kind], f"{d.w:g}", f"{d.l:g}", d.nf, f"{d.m:g}", d.note])
+
+
+def read_devices(path):
+    with Path(path).open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{path} lists no devices")
+    for row in rows:
+        row["w_um"] = float(row["w_um"])
+        row["l_um"] = float(row["l_um"])
+        row["nf"] = int(row["nf"])
+        row["m"] = float(row["m"])
+    return rows
+
+
+def prepare(cell, fresh_corners):
+    flat = flatten(cell)
+    ports = flat.top.ports
+    lines = [device_line(d) for d in flat.devices]
+    for name in fresh_corners:
+        write_netlist(corners.netlist(name, cell), cell, flat, ports, lines)
+    write_devices(corners.devices(cell), flat.devices)
+    report = [f"# Prepare of {cell}", "",
+              f"{len(flat.devices)} FETs and {len(flat.others)} other elements, flat.", "",
+              "## Changes to the kit netlist", ""]
+    report += [f"- {c}" for c in flat.changes] or ["- none"]
+    path = corners.prepare_report(cell)
+    path.write_text("\n".join(report) + "\n")
+    return flat

@@ -1,0 +1,73 @@
+"""Running ngspice in batch mode and reading what it prints."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+# ngspice exits 0 after most of these, so the log decides
+ERROR = re.compile(
+    r"^\s*(error\b|.*\berror:|.*timestep too small|.*could not find a valid modelname"
+    r"|.*singular matrix|.*no such vector|.*measure.*failed|.*\bfailed!|.*unknown subckt"
+    r"|.*unknown model|.*simulation\(s\) aborted|.*doanalyses:)",
+    re.IGNORECASE,
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def ngspice():
+    path = shutil.which("ngspice")
+    if not path:
+        raise SpiceError("ngspice is not on PATH")
+    return path
+
+
+def models_header(process):
+    return f".lib {kit.models_lib()} {process}\n"
+
+
+def errors(log):
+    return [line.strip() for line in log.splitlines() if ERROR.match(line)]
+
+
+def values(log):
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
+    return found
+
+
+def run(deck, folder, name="deck", timeout=None):
+    """Run one deck in its own folder with one thread; return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice(), "-b", path.name], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=timeout)
+    log = result.stdout + "\n" + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = errors(log)
+    if result.returncode != 0 or bad:
+        detail = "; ".join(bad[:5]) or f"exit {result.returncode}"
+        raise SpiceError(f"{path}: {detail}")
+    return log
+
+
+def finite(name, value):
+    if not math.isfinite(value):
+        raise SpiceError(f"{name} is not finite: {value}")
+    return value
