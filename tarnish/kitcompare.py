@@ -1,0 +1,226 @@
+"""Own check of a fresh corner against the kit's shipped tables of the same arcs."""
+
+import argparse
+import bisect
+import json
+import math
+import statistics
+import sys
+
+import numpy as np
+
+from . import corners
+from .kitlib import DELAY_TABLES, SLEW_TABLES
+
+LIMIT_PCT = 25.0
+COMPARED = DELAY_TABLES + SLEW_TABLES
+# our grid points that match the kit's end points to this relative distance count as inside
+EDGE = 1e-9
+
+
+class CompareError(RuntimeError):
+    """The comparison cannot be made (missing or garbled input)."""
+
+
+class CompareFailure(RuntimeError):
+    """The pooled median misses the limit."""
+
+
+def axis(index, name):
+    try:
+        array = np.asarray(index, dtype=float)
+    except (TypeError, ValueError):
+        raise CompareError(f"{name} is not a list of numbers") from None
+    if array.ndim != 1 or array.size < 2:
+        raise CompareError(f"{name} needs at least two points")
+    if not np.all(np.isfinite(array)) or np.any(np.diff(array) <= 0):
+        raise CompareError(f"{name} is not finite and strictly increasing: {array.tolist()}")
+    return array
+
+
+def locate(grid, point, name):
+    """Interval i and fraction t with grid[i] <= point <= grid[i+1]; raises outside the grid."""
+    span = grid[-1] - grid[0]
+    if not math.isfinite(point) or point < grid[0] - EDGE * span or point > grid[-1] + EDGE * span:
+        raise CompareError(f"{name} {point} is outside the grid {grid[0]} .. {grid[-1]}")
+    point = min(max(point, grid[0]), grid[-1])
+    i = min(max(bisect.bisect_right(grid.tolist(), point) - 1, 0), grid.size - 2)
+    return i, (point - grid[i]) / (grid[i + 1] - grid[i])
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Value of the table at (x, y), where values[i][j] is at (index_1[i], index_2[j])."""
+    rows = axis(index_1, "index_1")
+    columns = axis(index_2, "index_2")
+    try:
+        table = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise CompareError("values are not a rectangular table of numbers") from None
+    if table.shape != (rows.size, columns.size):
+        raise CompareError(f"values have shape {table.shape}, the grid is {rows.size} x {columns.size}")
+    if not np.all(np.isfinite(table)):
+        raise CompareError("a table value is not finite")
+    i, t = locate(rows, float(x), "index_1")
+    j, u = locate(columns, float(y), "index_2")
+    return float((1 - t) * (1 - u) * table[i, j] + t * (1 - u) * table[i + 1, j]
+                 + (1 - t) * u * table[i, j + 1] + t * u * table[i + 1, j + 1])
+
+
+def inside(grid, point):
+    span = grid[-1] - grid[0]
+    return grid[0] - EDGE * span <= point <= grid[-1] + EDGE * span
+
+
+def compare_table(arc_id, name, kit_grid, kit_values, ours_grid, ours_values):
+    kit_1, kit_2 = axis(kit_grid[0], f"{arc_id} kit index_1"), axis(kit_grid[1], f"{arc_id} kit index_2")
+    our_1, our_2 = axis(ours_grid[0], f"{arc_id} index_1"), axis(ours_grid[1], f"{arc_id} index_2")
+    try:
+        ours = np.asarray(ours_values, dtype=float)
+    except (TypeError, ValueError):
+        raise CompareError(f"{arc_id} {name}: our values are not a rectangular table") from None
+    if ours.shape != (our_1.size, our_2.size):
+        raise CompareError(f"{arc_id} {name}: our values have shape {ours.shape}, "
+                           f"our grid is {our_1.size} x {our_2.size}")
+    if not np.all(np.isfinite(ours)):
+        raise CompareError(f"{arc_id} {name}: one of our values is not finite")
+
+    errors, outside = [], 0
+    for i, x in enumerate(our_1):
+        for j, y in enumerate(our_2):
+            if not (inside(kit_1, x) and inside(kit_2, y)):
+                outside += 1
+                continue
+            kit = bilinear(kit_1, kit_2, kit_values, x, y)
+            if kit == 0:
+                raise CompareError(f"{arc_id} {name}: the kit's value at ({x}, {y}) is zero")
+            errors.append((ours[i, j] - kit) / kit)
+    absolute = [abs(e) for e in errors]
+    return {
+        "arc": arc_id,
+        "table": name,
+        "median_pct": 100 * statistics.median(absolute) if absolute else None,
+        "max_pct": 100 * max(absolute) if absolute else None,
+        "mean_signed_pct": 100 * statistics.fmean(errors) if errors else None,
+        "compared": len(errors),
+        "outside": outside,
+    }, absolute
+
+
+def compare(plan, tables):
+    """Per-table and pooled median of |ours - kit| / kit over every delay and slew table of built arcs."""
+    for key in ("cell", "corner"):
+        if plan.get(key) != tables.get(key):
+            raise CompareError(f"plan and tables differ in {key}: {plan.get(key)!r} and {tables.get(key)!r}")
+    ours = {arc.get("id"): arc for arc in tables.get("arcs", [])}
+
+    rows, pooled = [], []
+    built = [arc for arc in plan.get("arcs", []) if arc.get("state") == "built"]
+    if not built:
+        raise CompareError(f"the plan of {plan.get('cell')} has no built arc")
+    for arc in built:
+        if arc["id"] not in ours:
+            raise CompareError(f"built arc {arc['id']} is missing from the tables")
+        mine = ours[arc["id"]]
+        for key in ("pin", "related_pin", "timing_type", "when"):
+            if key in mine and mine[key] != arc.get(key):
+                raise CompareError(f"{arc['id']}: {key} is {mine[key]!r} in the tables, {arc.get(key)!r} in the plan")
+        for name in arc["tables"]:
+            if name not in COMPARED:
+                continue
+            if name not in mine.get("tables", {}):
+                raise CompareError(f"{arc['id']}: table {name} is missing from the tables")
+            kit = arc.get("kit", {}).get(name)
+            if kit is None:
+                raise CompareError(f"{arc['id']}: the plan holds no kit values for {name}")
+            row, absolute = compare_table(arc["id"], name, (arc["index_1"], arc["index_2"]), kit,
+                                          (mine.get("index_1"), mine.get("index_2")), mine["tables"][name])
+            rows.append(row)
+            pooled += absolute
+    if not pooled:
+        raise CompareError("no point of our tables lies inside the kit's grids")
+
+    corner = corners.corner(plan["corner"])
+    return {
+        "cell": plan["cell"],
+        "corner": plan["corner"],
+        "fresh": not corner.aged,
+        "kit_file": plan.get("source", {}).get("file"),
+        "tables": rows,
+        "pooled_median_pct": 100 * statistics.median(pooled),
+        "compared": len(pooled),
+        "outside": sum(row["outside"] for row in rows),
+    }
+
+
+def check(report, limit_pct=LIMIT_PCT):
+    """Raise CompareFailure when the pooled median misses the limit; returns the median otherwise."""
+    median = report.get("pooled_median_pct")
+    if median is None or not math.isfinite(median) or not report.get("compared"):
+        raise CompareFailure("the report holds no pooled median")
+    if median > limit_pct:
+        raise CompareFailure(f"{report['cell']} at {report['corner']}: pooled median {median:.2f}% "
+                             f"exceeds {limit_pct:g}%")
+    return median
+
+
+def markdown(report, limit_pct=LIMIT_PCT):
+    def pct(value):
+        return "-" if value is None else f"{value:.2f}"
+
+    lines = [f"Kit comparison of {report['cell']} at {report['corner']} against {report['kit_file']}", "",
+             "| Arc | Table | Median abs error (%) | Max abs error (%) | Mean signed error (%) | Compared | Outside kit grid |",
+             "|---|---|---|---|---|---|---|"]
+    for row in report["tables"]:
+        lines.append(f"| {row['arc']} | {row['table']} | {pct(row['median_pct'])} | {pct(row['max_pct'])} "
+                     f"| {pct(row['mean_signed_pct'])} | {row['compared']} | {row['outside']} |")
+    lines.append(f"| pooled | delays and slews | {pct(report['pooled_median_pct'])} | | "
+                 f"| {report['compared']} | {report['outside']} |")
+    lines += ["", f"Limit on the pooled median: {limit_pct:g}%. Points outside the kit grid are not compared."]
+    return "\n".join(lines)
+
+
+def read_json(path, what):
+    if not path.is_file():
+        raise CompareError(f"no {what} at {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CompareError(f"{what} at {path} is not JSON: {error}") from None
+
+
+def output(cell, corner_name):
+    return corners.build() / "kitcompare" / f"{cell}.{corner_name}.json"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tarnish.kitcompare",
+                                     description="Compare a fresh corner's tables with the kit's.")
+    parser.add_argument("cell")
+    parser.add_argument("corner")
+    args = parser.parse_args(argv)
+
+    try:
+        plan = read_json(corners.plan(args.cell, args.corner), "plan")
+        tables = read_json(corners.tables(args.cell, args.corner), "tables")
+        report = compare(plan, tables)
+    except (CompareError, KeyError) as error:
+        print(f"kitcompare: {error}", file=sys.stderr)
+        return 2
+
+    print(markdown(report))
+    try:
+        check(report)
+        report["verdict"], status = "pass", 0
+    except CompareFailure as failure:
+        report["verdict"], status = f"fail: {failure}", 1
+    report["limit_pct"] = LIMIT_PCT
+
+    path = output(args.cell, args.corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(report, indent=1) + "\n")
+    print(f"\n{report['verdict']} ({path})")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,222 @@
+import copy
+import json
+from pathlib import Path
+
+import pytest
+
+from tarnish import corners, kitcompare
+
+CASES = Path(__file__).parent / "cases"
+
+# corners of every cell differ, so a swapped axis or a wrong interval shows
+INDEX_1 = [1.0, 2.0, 4.0]
+INDEX_2 = [10.0, 20.0, 50.0]
+VALUES = [[1.0, 2.0, 3.0],
+          [4.0, 5.0, 7.0],
+          [8.0, 11.0, 13.0]]
+
+
+def test_bilinear_inside_last_interval_of_both_axes():
+    # x = 3: t = (3 - 2) / (4 - 2) = 1/2; y = 30: u = (30 - 20) / (50 - 20) = 1/3
+    # (1/2)(2/3) 5 + (1/2)(2/3) 11 + (1/2)(1/3) 7 + (1/2)(1/3) 13 = 16/3 + 10/3 = 26/3
+    assert kitcompare.bilinear(INDEX_1, INDEX_2, VALUES, 3.0, 30.0) == pytest.approx(26 / 3, rel=1e-12)
+
+
+def test_bilinear_first_interval():
+    # x = 1.25: t = 1/4; y = 12: u = 1/5
+    # (3/4)(4/5) 1 + (1/4)(4/5) 4 + (3/4)(1/5) 2 + (1/4)(1/5) 5 = 0.6 + 0.8 + 0.3 + 0.25
+    assert kitcompare.bilinear(INDEX_1, INDEX_2, VALUES, 1.25, 12.0) == pytest.approx(1.95, rel=1e-12)
+
+
+@pytest.mark.parametrize("x, y, expected", [(1.0, 10.0, 1.0), (2.0, 20.0, 5.0), (4.0, 50.0, 13.0),
+                                            (1.0, 50.0, 3.0), (4.0, 10.0, 8.0), (4.0, 20.0, 11.0)])
+def test_bilinear_on_grid_points(x, y, expected):
+    assert kitcompare.bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("x, y", [(4.0 * (1 + 1e-6), 30.0), (1.0 * (1 - 1e-6), 30.0),
+                                  (3.0, 50.0 * (1 + 1e-6)), (3.0, 10.0 * (1 - 1e-6)),
+                                  (5.0, 60.0), (float("nan"), 30.0)])
+def test_bilinear_outside_the_grid_fails(x, y):
+    with pytest.raises(kitcompare.CompareError):
+        kitcompare.bilinear(INDEX_1, INDEX_2, VALUES, x, y)
+
+
+@pytest.mark.parametrize("index_1, index_2, values", [
+    (INDEX_1, INDEX_2, [[1.0, 2.0, 3.0], [4.0, float("nan"), 7.0], [8.0, 11.0, 13.0]]),
+    (INDEX_1, INDEX_2, [[1.0, 2.0, 3.0], [4.0, 5.0, 7.0]]),
+    (INDEX_1, INDEX_2, [[1.0, 2.0, 3.0], [4.0, 5.0], [8.0, 11.0, 13.0]]),
+    ([1.0, 4.0, 2.0], INDEX_2, VALUES),
+    (INDEX_1, [10.0, 10.0, 50.0], VALUES),
+    ([2.0], INDEX_2, [VALUES[1]]),
+])
+def test_bilinear_garbled_table_fails(index_1, index_2, values):
+    with pytest.raises(kitcompare.CompareError):
+        kitcompare.bilinear(index_1, index_2, values, 2.0, 20.0)
+
+
+# synthetic corner: one arc, kit value 100 everywhere, our errors chosen per point
+
+def corner_case(errors_rise, errors_fall):
+    grid = [0.1, 1.0, 10.0]
+    kit = [[100.0] * 3 for _ in range(3)]
+
+    def ours(errors):
+        return [[100.0 * (1 + errors[3 * i + j]) for j in range(3)] for i in range(3)]
+
+    plan = {"cell": "sample_pad", "corner": "tt", "source": {"file": "sample_pad_tt.lib"},
+            "arcs": [{"id": "PAD_to_OUT_0", "pin": "OUT", "related_pin": "PAD", "timing_type": "combinational",
+                      "when": None, "tables": ["cell_rise", "cell_fall"], "index_1": grid, "index_2": grid,
+                      "kit": {"cell_rise": kit, "cell_fall": kit}, "state": "built", "reason": ""}]}
+    tables = {"cell": "sample_pad", "corner": "tt",
+              "arcs": [{"id": "PAD_to_OUT_0", "pin": "OUT", "related_pin": "PAD", "timing_type": "combinational",
+                        "when": None, "index_1": grid, "index_2": grid,
+                        "tables": {"cell_rise": ours(errors_rise), "cell_fall": ours(errors_fall)}}]}
+    return plan, tables
+
+
+def spread(middle):
+    """Nine errors whose median |error| is middle, in ascending order."""
+    return [-0.01, 0.05, -0.1, 0.2, middle, -0.3, 0.4, -0.5, 0.6]
+
+
+@pytest.mark.parametrize("middle, passes", [(0.2501, False), (-0.2501, False), (0.2499, True), (-0.2499, True)])
+def test_pooled_median_limit(middle, passes):
+    plan, tables = corner_case(spread(middle), list(reversed(spread(middle))))
+    report = kitcompare.compare(plan, tables)
+    assert report["pooled_median_pct"] == pytest.approx(100 * abs(middle), rel=1e-9)
+    assert report["compared"] == 18 and report["outside"] == 0
+    if passes:
+        assert kitcompare.check(report) == pytest.approx(100 * abs(middle), rel=1e-9)
+    else:
+        with pytest.raises(kitcompare.CompareFailure):
+            kitcompare.check(report)
+
+
+def test_per_table_medians_differ():
+    plan, tables = corner_case([0.1] * 9, [-0.3] * 9)
+    report = kitcompare.compare(plan, tables)
+    medians = {row["table"]: row["median_pct"] for row in report["tables"]}
+    assert medians == {"cell_rise": pytest.approx(10.0), "cell_fall": pytest.approx(30.0)}
+    # pooled over 18 points: nine at 10% and nine at 30%
+    assert report["pooled_median_pct"] == pytest.approx(20.0)
+    plan, tables = corner_case([-0.3] * 9, [0.1] * 9)
+    assert kitcompare.compare(plan, tables)["pooled_median_pct"] == pytest.approx(20.0)
+
+
+def test_points_outside_the_kit_grid_are_counted_not_compared():
+    plan, tables = corner_case([0.1] * 9, [0.1] * 9)
+    arc = tables["arcs"][0]
+    arc["index_1"] = [0.1, 1.0, 10.0, 20.0]
+    for name in arc["tables"]:
+        arc["tables"][name].append([500.0, 500.0, 500.0])
+    report = kitcompare.compare(plan, tables)
+    assert report["compared"] == 18 and report["outside"] == 6
+    assert report["pooled_median_pct"] == pytest.approx(10.0)
+
+
+def test_synthetic_case_files_compare():
+    plan = json.loads((CASES / "liberty_plan.json").read_text())
+    tables = json.loads((CASES / "liberty_tables.json").read_text())
+    report = kitcompare.compare(plan, tables)
+    assert [row["arc"] for row in report["tables"]] == ["PAD_to_OUT_0"] * 4 + ["FILT_to_OUT_0"] * 4
+    assert report["compared"] == 4 * 12 + 4 * 8
+    kitcompare.check(report)
+
+
+def test_missing_arc_fails():
+    plan, tables = corner_case([0.1] * 9, [0.1] * 9)
+    tables["arcs"] = []
+    with pytest.raises(kitcompare.CompareError):
+        kitcompare.compare(plan, tables)
+
+
+def test_missing_table_fails():
+    plan, tables = corner_case([0.1] * 9, [0.1] * 9)
+    del tables["arcs"][0]["tables"]["cell_fall"]
+    with pytest.raises(kitcompare.CompareError):
+        kitcompare.compare(plan, tables)
+
+
+def test_garbled_table_fails():
+    plan, tables = corner_case([0.1] * 9, [0.1] * 9)
+    tables["arcs"][0]["tables"]["cell_rise"][1][1] = float("nan")
+    with pytest.raises(kitcompare.CompareError):
+        kitcompare.compare(plan, tables)
+
+
+def test_zero_kit_value_fails():
+    plan, tables = corner_case([0.1] * 9, [0.1] * 9)
+    plan["arcs"][0]["kit"]["cell_rise"] = [[0.0] * 3 for _ in range(3)]
+    with pytest.raises(kitcompare.CompareError):
+        kitcompare.compare(plan, tables)
+
+
+def test_other_corner_fails():
+    plan, tables = corner_case([0.1] * 9, [0.1] * 9)
+    tables["corner"] = "tt_eol10y"
+    with pytest.raises(kitcompare.CompareError):
+        kitcompare.compare(plan, tables)
+
+
+def test_no_point_inside_fails():
+    plan, tables = corner_case([0.1] * 9, [0.1] * 9)
+    tables["arcs"][0]["index_1"] = [20.0, 30.0, 40.0]
+    with pytest.raises(kitcompare.CompareError):
+        kitcompare.compare(plan, tables)
+
+
+def test_empty_report_fails_the_check():
+    with pytest.raises(kitcompare.CompareFailure):
+        kitcompare.check({"cell": "sample_pad", "corner": "tt", "pooled_median_pct": None, "compared": 0})
+
+
+# command line
+
+def place(root, plan, tables):
+    for path, data in ((corners.plan("sample_pad", "tt"), plan), (corners.tables("sample_pad", "tt"), tables)):
+        if data is not None:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(data))
+
+
+@pytest.fixture
+def root(tmp_path, monkeypatch):
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    return tmp_path
+
+
+@pytest.mark.parametrize("middle, status", [(0.2499, 0), (0.2501, 1)])
+def test_main_exit_status(root, capsys, middle, status):
+    place(root, *corner_case(spread(middle), spread(middle)))
+    assert kitcompare.main(["sample_pad", "tt"]) == status
+    shown = capsys.readouterr().out
+    assert "| PAD_to_OUT_0 | cell_rise |" in shown and "| pooled |" in shown
+    report = json.loads((root / "build" / "kitcompare" / "sample_pad.tt.json").read_text())
+    assert report["pooled_median_pct"] == pytest.approx(100 * middle)
+    assert report["verdict"].startswith("pass" if status == 0 else "fail")
+
+
+def test_main_missing_tables_file_fails(root, capsys):
+    plan, _ = corner_case([0.1] * 9, [0.1] * 9)
+    place(root, plan, None)
+    assert kitcompare.main(["sample_pad", "tt"]) != 0
+    assert "no tables" in capsys.readouterr().err
+    assert not (root / "build" / "kitcompare" / "sample_pad.tt.json").exists()
+
+
+def test_main_arc_missing_from_tables_fails(root):
+    plan, tables = corner_case([0.1] * 9, [0.1] * 9)
+    broken = copy.deepcopy(tables)
+    broken["arcs"][0]["id"] = "PAD_to_OUT_1"
+    place(root, plan, broken)
+    assert kitcompare.main(["sample_pad", "tt"]) != 0
+
+
+def test_main_garbled_tables_file_fails(root):
+    plan, _ = corner_case([0.1] * 9, [0.1] * 9)
+    place(root, plan, None)
+    path = corners.tables("sample_pad", "tt")
+    path.parent.mkdir(parents=True)
+    path.write_text("{ not json")
+    assert kitcompare.main(["sample_pad", "tt"]) != 0
