@@ -1,0 +1,39 @@
+# Tarnish
+
+Tarnish writes end-of-life NLDM Liberty corners for the sky130 I/O pads. The kit's pad libraries describe fresh silicon only. We flatten each pad's transistor netlist from the kit, run a mission profile on it in ngspice, integrate every transistor's hot-carrier Age by the quasi-static method, turn Age into per-device model shifts, and characterise the aged netlist again over input slew and load. The result is one Liberty file per pad and corner that OpenSTA and Yosys read in place of the kit's.
+
+The age table in tests/cases/age_table.toml is an assumption, not measured data, and every aged library inherits that caveat.
+
+## Set-up and use
+
+The machine image must provide ngspice, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`. Python 3.11 or newer with pip is needed; the package pulls in numpy, Jinja2 and liberty-parser.
+
+| Command | What it does |
+|---|---|
+| `pip install -e ".[test]" && tarnish run profiles/eol10y.toml` | installs the package and builds every cell and corner that the profile names, fresh and aged |
+| `pip install -e ".[test]" && python3 -m pytest -q` | installs the package and runs the tests |
+| `tarnish run --sample ci` | builds the fixed CI sample (xres4v2 at tt and tt_eol10y) |
+| `bash .ci/run` | what CI runs: tests, the sample from scratch, our own checks, signoff, the pending list |
+
+Every run prints its run folder. Built files go under build/ and are never committed. The written libraries of the sample are committed under liberty/.
+
+## Sign-off
+
+The project needs the `signoff` command of the machine image. `signoff run signoff/sample.toml` judges the CI sample, and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The specification's part of each configuration is the locked limits file of the same name in signoff/, which must equal the locked copy (`signoff lock`).
+
+signoff/pending lists every figure not yet met and every cell, arc, corner and fault of the specification not yet built. CI prints it and fails when an accuracy check stands on it.
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| tarnish/ | the package, one module per stage |
+| tarnish/decks/ | SPICE deck templates |
+| tarnish/pads/ | each pad's operating envelope |
+| profiles/ | mission profiles |
+| signoff/ | signoff configurations, locked limits and the pending list |
+| sta/, synth/, designs/ | Tcl for OpenSTA, the Yosys script, small designs for paths and mapping |
+| liberty/ | written libraries that are committed |
+| reports/ | short reports, each naming the command and commit that made it |
+| doc/ | the method and the design review table |
+| tests/ | tests, with inputs we wrote in tests/cases and deliberate test bugs in tests/faults |
