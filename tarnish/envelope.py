@@ -1,5 +1,6 @@
 """Each pad's operating envelope."""
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -43,6 +44,83 @@ class Envelope:
 
     def signal_pins(self):
         return list(self.data["levels"])
+
+    def legal(self):
+        return self.data.get("legal", {}).get("expression")
+
+    def allowed(self, state):
+        """True when a state of the pins (name -> 0 or 1) lies inside the envelope's legal expression."""
+        expression = self.legal()
+        return True if expression is None else evaluate(expression, state)
+
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")
+
+
+def evaluate(expression, state):
+    """Evaluate a Liberty boolean expression (! & | ^, parentheses, 0 and 1) on a pin state."""
+    tokens = []
+    for name, digit, other in TOKEN.findall(expression):
+        if name:
+            if name not in state:
+                raise KeyError(f"{expression!r}: no level given for {name}")
+            tokens.append(bool(state[name]))
+        elif digit:
+            tokens.append(digit == "1")
+        elif other.strip():
+            if other not in "!&|^()*+'":
+                raise ValueError(f"{expression!r}: unexpected {other!r}")
+            tokens.append(other)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def primary():
+        token = take() if peek() is not None else None
+        if token == "!":
+            return not primary()
+        if token == "(":
+            value = either()
+            if peek() != ")":
+                raise ValueError(f"{expression!r}: unbalanced parentheses")
+            if take() != ")":
+                raise ValueError(f"{expression!r}: unbalanced parentheses")
+            return value
+        if isinstance(token, bool):
+            return token
+        raise ValueError(f"{expression!r}: unexpected {token!r}")
+
+    def both():
+        value = primary()
+        while peek() in ("&", "*"):
+            take()
+            value = primary() and value
+        return value
+
+    def exclusive():
+        value = both()
+        while peek() == "^":
+            take()
+            value = value != both()
+        return value
+
+    def either():
+        value = exclusive()
+        while peek() in ("|", "+"):
+            take()
+            value = exclusive() or value
+        return value
+
+    result = either()
+    if position != len(tokens):
+        raise ValueError(f"{expression!r}: trailing {tokens[position:]!r}")
+    return result
 
 
 def load(cell, corner):

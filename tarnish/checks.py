@@ -1,0 +1,136 @@
+"""Our own checks of a built sample, beside signoff."""
+
+import argparse
+import itertools
+import json
+import sys
+from pathlib import Path
+
+import jinja2
+
+from . import corners, envelope, kit, spice
+
+DECKS = Path(__file__).parent / "decks"
+CELL = "sky130_fd_io__top_xres4v2"
+
+# a tie output must sit within this share of its rail's swing, as signoff's logic check asks of any output
+TIE_BAND = 0.10
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def render(name, **context):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    return environment.get_template(name).render(**context)
+
+
+def subckt_ports(path, cell):
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return words[2:]
+    raise CheckError(f"{path} does not define {cell}")
+
+
+def tie_targets(env):
+    targets = {}
+    for pin, function in env.data.get("functions", {}).items():
+        if function in ("0", "1"):
+            rail = "VSSIO" if function == "0" else "VDDIO"
+            targets[pin] = (function, env.supplies()[rail])
+    return targets
+
+
+def judge_ties(values, targets, swing, states):
+    """Every tie output at every state within TIE_BAND of its rail; returns the worst miss in volts."""
+    worst = 0.0
+    for position, (pin, (_, rail)) in enumerate(sorted(targets.items())):
+        for state in states:
+            key = f"{pin.lower()}_{position}_s{state['index']}"
+            if key not in values:
+                raise CheckError(f"no level printed for {pin} at state {state['index']}")
+            miss = abs(values[key][-1] - rail)
+            worst = max(worst, miss)
+            if miss > TIE_BAND * swing:
+                raise CheckError(f"{pin} sits at {values[key][-1]:.3f} V, {miss:.3f} V from its rail, "
+                                 f"at state {state}")
+    return worst
+
+
+def ties(corner_name, cell=CELL):
+    corner = corners.corner(corner_name)
+    env = envelope.load(cell, corner)
+    netlist = corners.netlist(corner.name, cell)
+    if not netlist.is_file():
+        raise CheckError(f"no netlist {netlist}")
+    targets = tie_targets(env)
+    if not targets:
+        raise CheckError(f"{cell} states no tie output")
+    ports = subckt_ports(netlist, cell)
+    inputs = [p for p in env.signal_pins() if p in ports and p not in env.straps() and p not in env.data.get("functions", {})]
+    fixed = {**env.supplies(), **env.straps()}
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
+        logic = dict(zip(inputs, levels))
+        if env.allowed(logic):
+            states.append({"index": len(states), **{p: env.high(p) * v for p, v in logic.items()}})
+    deck = render("ties.sp", cell=cell, corner=corner.name, models=spice.models_header(corner.process),
+                  netlist=netlist.resolve(), temp=corner.temp, fixed=fixed, inputs=inputs, states=states,
+                  outputs=sorted(targets), ports=ports)
+    log = spice.run(deck, corners.runs("checks") / f"ties_{corner.name}", "ties")
+    worst = judge_ties(spice.values(log), targets, max(env.supplies().values()), states)
+    return {"corner": corner.name, "states": len(states), "outputs": sorted(targets), "worst_miss_v": worst}
+
+
+def kit_median(cell, corner_name):
+    path = corners.build() / "kitcompare" / f"{cell}.{corner_name}.json"
+    if not path.is_file():
+        raise CheckError(f"no kit comparison {path}")
+    report = json.loads(path.read_text())
+    if report.get("verdict") != "pass":
+        raise CheckError(f"kit comparison at {corner_name}: {report.get('verdict')}")
+    return report
+
+
+def ci():
+    from . import aged, paths
+
+    results = {}
+    for name in ("tt", "tt_eol10y"):
+        results[f"ties {name}"] = ties(name)
+    results["kit median tt"] = kit_median(CELL, "tt")["pooled_median_pct"]
+    results["playback"] = len(aged.playback(cells=(CELL,), workers=2))
+    libraries = paths.written_libraries()
+    paths.read_all(libraries)
+    results["read_all"] = len(libraries)
+    results["padring"] = [entry["cells"] for entry in paths.map_design(libraries)]
+    for name in ("tt", "tt_eol10y"):
+        timed = paths.timed_path(name)
+        if not timed["passed"]:
+            raise CheckError(f"timed path at {name}: {timed['worst_edge']} off by {timed['worst_error']:.2%}")
+        results[f"path {name}"] = {edge: timed[edge] for edge in ("rise", "fall")}
+        results[f"sdf {name}"] = paths.sdf_round_trip(timed["library"], corners.runs("paths") / name / "sdf")
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tarnish.checks")
+    parser.add_argument("what", choices=["ci", "ties"])
+    parser.add_argument("corner", nargs="?", default="tt")
+    args = parser.parse_args(argv)
+    try:
+        results = ci() if args.what == "ci" else {"ties": ties(args.corner)}
+    except Exception as error:
+        print(f"checks: FAIL {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    for key, value in results.items():
+        print(f"{key}: {value}")
+    print("own checks PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
