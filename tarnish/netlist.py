@@ -29,6 +29,10 @@ FLOATING = {
 
 PARAM = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.+)$")
 
+# metal resistors of at most one square are layout jumpers of a few milliohms
+JUMPER = re.compile(r"^sky130_fd_pr__res_generic_m\d$", re.IGNORECASE)
+JUMPER_SQUARES = 1.0
+
 
 @dataclass
 class Subckt:
@@ -229,6 +233,58 @@ class Flattener:
             self.others.append(line)
 
 
+def merge_jumpers(flat):
+    """Short metal jumpers: their nets become one, and a jumper to a net nothing else uses goes.
+
+    The kit's metal tokens hang milliohm resistors on stub nets, and hundreds of them leave the
+    matrix so stiff that ngspice stops with "Timestep too small" at sharp input edges.
+    """
+    ports = {p.lower(): p for p in flat.top.ports}
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    def keeper(a, b):
+        # a port or ground keeps its name; two ports are never merged
+        rank = lambda n: 2 if n == "0" else 1 if n.lower() in ports else 0
+        return (a, b) if rank(a) >= rank(b) else (b, a)
+
+    kept, merged = [], 0
+    for line in flat.others:
+        words = line.split()
+        if words[0][0].lower() == "r" and len(words) >= 4 and JUMPER.match(words[3]):
+            _, params = split_params(words[4:])
+            squares = number(params.get("l", "0")) / number(params.get("w", "1"))
+            a, b = find(words[1]), find(words[2])
+            both_named = a.lower() in ports and b.lower() in ports and a.lower() != b.lower()
+            if squares <= JUMPER_SQUARES and not both_named:
+                if a != b:
+                    winner, loser = keeper(a, b)
+                    parent[loser] = winner
+                merged += 1
+                continue
+        kept.append(line)
+
+    def rename(net):
+        return find(net) if net in parent else net
+
+    flat.others = []
+    for line in kept:
+        words = line.split()
+        count = 2 if words[0][0].lower() in "rcd" else len(split_params(words[1:])[0]) - 1
+        flat.others.append(" ".join([words[0]] + [rename(n) for n in words[1:1 + count]] + words[1 + count:]))
+    for device in flat.devices:
+        device.nodes = [rename(n) for n in device.nodes]
+    if merged:
+        flat.changes.append(f"{merged} metal jumpers of at most {JUMPER_SQUARES:g} square shorted")
+    return merged
+
+
 def device_line(device, model=None, extra=""):
     params = " ".join(f"{k}={v}" for k, v in device.params.items())
     parts = [device.flat] + device.nodes + [model or device.kind, params, f"m={device.m:g}"]
@@ -243,7 +299,9 @@ def flatten(cell, text=None):
     subckts = read_subckts(text)
     if cell.lower() not in subckts:
         raise KeyError(f"{cell} is not in the kit's SPICE")
-    return Flattener(subckts, cell).run()
+    flat = Flattener(subckts, cell).run()
+    merge_jumpers(flat)
+    return flat
 
 
 def write_netlist(path, cell, flat, ports, device_lines, header=""):

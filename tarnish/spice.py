@@ -54,7 +54,8 @@ def run(deck, folder, name="deck", timeout=None):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    # the same start-up lines as signoff's runs (signoff/sample.toml [spice] init)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([ngspice(), "-b", path.name], cwd=folder, env=env,
                             capture_output=True, text=True, timeout=timeout)

@@ -1,0 +1,151 @@
+Method
+======
+
+Tarnish ages a pad's transistors by the quasi-static method of "Simulation of CMOS Circuit
+Degradation due To Hot-Carrier Effects" (sections II and V) and then characterises the aged
+netlist as the kit would characterise a fresh one. This page describes the method as it is
+built for sky130_fd_io__top_xres4v2, the first pad. Every figure quoted here names the run that
+made it.
+
+Netlists
+--------
+
+``tarnish.netlist`` takes the subcircuit tree of one pad from the kit's sky130_fd_io SPICE and
+flattens it, so that every transistor has its own line. Two instances of one subcircuit age
+differently, which is why we never keep the hierarchy. A flat name is the instance path joined
+with underscores, built from letters, digits and underscores only (``Xgpio_inbuf_q0_XI8``), and
+names stay unique ignoring case. The kit's ``<`` and ``>`` in bus bits would be read as
+redirections by ngspice's control language. The instance multiplier of every level is folded
+into the device's ``m``. build/netlists/CELL.devices.csv keeps each device's kit path, kind, W,
+L, nf and m.
+
+Two repairs are made, and both are listed in build/netlists/CELL.prepare.md:
+
+- The kit's esd_nfet_g5v0d10v5 has one model bin, from W = 17.495 um, and the pads use it at
+  W = 5.4 um, where ngspice finds no model. Such a device stands as nfet_g5v0d10v5 with the same
+  W, L and multiplier (four devices in xres4v2).
+- Inside sky130_fd_io__xres_esd the gates of the strong drivers used as ESD clamps sit on the
+  local nets tie_lo_esd and tie_hi_esd, which reach no port. They are tied to VSSIO and VDDIO
+  through the kit's tie resistor (sky130_fd_io__tk_tie_r_out_esd), as the pad's top level ties
+  TIE_LO_ESD. With the nets floating, ngspice stops with "Timestep too small" when PAD is driven
+  from an ideal source. The tie follows the net names and the top level's own use of the same
+  resistor. The layout was not read for this.
+
+The flat subcircuit keeps the pad's name and port order, so signoff, the stress deck and the
+characterisation decks instantiate the same netlist.
+
+Operating envelope
+------------------
+
+tarnish/pads/CELL.toml gives the supply of every domain, the straps that are static in normal
+use, the analog pins that are left open, the logic high of every signal pin and the function
+that the netlist has. For xres4v2 the weak pull-up stays disabled (DISABLE_PULLUP_H high), and
+the pad's own function is stated as ``(PAD & !INP_SEL_H) | (FILT_IN_H & INP_SEL_H)``, because
+with INP_SEL_H high the output follows FILT_IN_H. The kit's library states ``(PAD)``.
+
+ENABLE_H high with ENABLE_VDDIO low is left out by the envelope's legal expression
+``!(ENABLE_H & !ENABLE_VDDIO)``. In that power-sequencing state the input buffer holds its
+value: at tt, XRES_H_N did not follow a PAD rise within 6 us. The kit's library has no arc in
+that state either. The same expression is given to signoff as ``legal``.
+
+Mission profile and Age
+-----------------------
+
+profiles/eol10y.toml states ten years of use. Each timing corner takes the Age of the one use
+class that lists it: vddio3v3 (VDDIO 3.3 V, tt and ss) and vddio5v0 (VDDIO 5.0 V, ff). For
+xres4v2 the profile states how often reset is pulsed, the PAD edge rate and source resistance,
+the filter mode (INP_SEL_H low), the load on XRES_H_N and the idle state in which the pad sits
+for the rest of its powered life. All of these are assumptions of use.
+
+The stress deck drives the use pattern for a fixed number of cycles after a settling time and
+stores only the last whole cycle (``tran tstep tstop tstart``). For every transistor it saves
+Ids, Isub, Vgs, Vds and Vth and integrates Age over that cycle with ``meas tran ... integ``.
+Each transistor gets one method, chosen by what its model gives at the reference DC stress of
+its kind:
+
+================  =========================  ========================================
+Model gives       NMOS                       PMOS
+================  =========================  ========================================
+Isub and Ig       equation 4                 equation 6
+Isub only         equation 4                 equation 6 with W_g = 0
+Ig only           equation 16                equation 5
+neither           equation 16                equation 17
+================  =========================  ========================================
+
+The sky130 models have igcmod = igbmod = 0, so no device has gate current. Every kind in
+xres4v2 gives substrate current, so all 152 devices use equation 4 (76 NMOS) or equation 6 with
+W_g = 0 (76 PMOS) in the run ``python3 -m tarnish.stress sky130_fd_io__top_xres4v2 vddio3v3``.
+Equations 16 and 17 are built and tested, but no xres4v2 device takes them.
+
+The integrand of equations 4 and 6 is written as Isub^m Ids^(1-m) / (W H), with Ids = 0
+guarded, because one zero in a vector divide voids the whole ``let``. ngspice's ``[id]`` and
+``[isub]`` include the instance multiplier, so W is w times nf times m.
+
+H is derived for each kind and geometry (W, L, nf) from that geometry's own Ids and Isub at the
+kind's reference DC stress, so that every geometry reaches Age = 1 at the table's DC lifetime.
+One geometry deck runs every distinct geometry of a pad in one ngspice session. The kit's
+substrate current changes irregularly between model bins, and one H per kind would have turned
+bin fitting into Age.
+
+Equations 16 and 17 count the time that a device spends in its window (drain above 90% of its
+own largest |Vds|, gate above Vt + 0.3 V for NMOS, between Vt and Vt + 1.5 V for PMOS). The
+paper's duty factors are lifetime ratios (NDF = 28 and PDF = 350 for a ring oscillator), so the
+NMOS window time is divided by the factor 8 of equation 16. The window time is turned into Age
+through the kind's DC lifetime, scaled from the reference |Vds| to the device's own largest
+|Vds| by the kind's acceleration law, tau(V) = tau_ref exp(b (1/V - 1/V_ref)). Without that
+scaling a device that never sees more than 0.3 V would age as fast as a driver that swings
+3.3 V.
+
+End-of-life Age is the Age per cycle times the cycles in the active share of the lifetime,
+plus, for each idle state of the profile, its share of the lifetime times the Age rate at that
+state's DC operating point. A device that conducts only while the pad is idle therefore still
+ages.
+
+Age table and shifts
+--------------------
+
+tests/cases/age_table.toml is an assumption, not measured data, and says so in its first lines.
+It gives, for every FET kind in xres4v2 and gpiov2, the exponent m, the reference DC stress, the
+DC lifetime, the acceleration law, the valid range of each shift and a list of prestressed sets
+(Age, delvto, mulu0). The DC lifetime (0.15 years to 10% linear current change at 5.5 V) is the
+one of "Reliability Phenomena under AC Stress", section Hot-electron effect. The table states
+which of its other values have a source and which have none.
+
+Signs follow BSIM4. A positive delvto raises an NMOS threshold and lowers a PMOS threshold
+magnitude, so the NMOS sets degrade the device and the PMOS sets give the early-saturating drain
+current enhancement that section IV of the hot-carrier paper describes. The shift of a device is
+a power law through the two sets around its Age (log shift against log Age, applied to delvto
+and to mulu0 - 1), extrapolated from the two nearest sets outside the table. Age 0 gives no
+shift, and a lightly stressed device gets a small shift of the right sign. A shift that leaves
+the kind's valid range stops the corner and names the device, and a kind that the table does not
+list is an error.
+
+With this table the 5 V devices age very little at VDDIO 3.3 V, because their substrate current
+falls steeply below the 5.5 V reference. In the vddio3v3 run the largest end-of-life Age in
+xres4v2 is 1.3e-6, so the tt_eol10y corner lies close to the fresh one.
+
+Aged netlist
+------------
+
+The aged netlist is the flat fresh netlist with every shifted device re-pointed to a wrapper of
+its kit device. The wrapper is the kit's own subcircuit of that kind, copied at build time from
+the kit's model file with all its bins, with two added parameters: dvth, added to the kit's own
+delvto expression, and mulu0 on the M line. The wrappers are written inline in
+build/netlists/tt_eol10y/CELL.sp, so the file stands alone after the models' ``.lib``, and they
+are never committed.
+
+``python3 -m tarnish.aged playback`` plays every wrapper back against the kit device with the
+same shift set by instance ``alter`` (the kit's delvto read first and the shift added), at every
+geometry in the two pads and four bias points, at tt and ss. The bound is 0.1% in Id. The check
+runs at ss too, because at tt the kit's delvto is zero for six of the seven kinds, and a wrapper
+that replaced the kit's delvto instead of adding to it would pass unseen there.
+
+Load on PAD
+-----------
+
+Every table driven at PAD is indexed by total net capacitance, as OpenSTA computes it and as the
+kit's own tables are indexed. OpenSTA adds the PAD pin's own capacitance to the external load
+(``set_load 2.0`` on a 1.0 pF inout reads back as 3.0 pF), so a deck driving PAD attaches the
+index less the PAD capacitance that the same library states. xres4v2 drives no table at PAD:
+its output XRES_H_N states no pin capacitance, so its index is the external load and the deck
+attaches it unchanged.

@@ -1,0 +1,77 @@
+import csv
+
+from tarnish import corners, netlist
+
+KIT = """
+.SUBCKT top A B VSS
+XI1<0> A net<1> VSS sub m=2
+XI1<1> A net<2> VSS sub m=1
+Xjump net<1> B jumper
+Xesd B VSS VSS VSS sky130_fd_pr__esd_nfet_g5v0d10v5 m=1 w=5.4 l=0.6 mult=1
+.ENDS
+.SUBCKT sub IN OUT VSS
+XN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 m=3 w=1.0 l=0.5 mult=1
+XN.b out IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 m=1 w=1.0 l=0.5 mult=1
+.ENDS
+.SUBCKT jumper A B
+RI1 A B sky130_fd_pr__res_generic_m1 W=0.66 L=0.01
+RI2 A stub sky130_fd_pr__res_generic_m1 W=0.66 L=0.01
+.ENDS
+"""
+
+
+def test_flat_names_are_clean_and_unique():
+    flat = netlist.flatten("top", KIT)
+    names = [d.flat for d in flat.devices]
+    assert all(name.replace("_", "").isalnum() for name in names)
+    assert len({n.lower() for n in names}) == len(names)
+    assert "XI1_0__XN" in names
+
+
+def test_multipliers_fold_down_the_tree():
+    flat = netlist.flatten("top", KIT)
+    by_path = {d.path: d for d in flat.devices}
+    assert by_path["XI1<0>.XN"].m == 6
+    assert by_path["XI1<1>.XN"].m == 3
+
+
+def test_no_bin_device_is_repointed_and_listed():
+    flat = netlist.flatten("top", KIT)
+    esd = [d for d in flat.devices if d.path == "Xesd"][0]
+    assert esd.kind == "sky130_fd_pr__nfet_g5v0d10v5"
+    assert any("no bin" in change for change in flat.changes)
+
+
+def test_jumpers_are_shorted_and_listed():
+    flat = netlist.flatten("top", KIT)
+    assert not any(line.startswith("R") for line in flat.others)
+    drains = {d.path: d.nodes[0] for d in flat.devices}
+    assert drains["XI1<0>.XN"] == "B"
+    assert any("jumpers" in change for change in flat.changes)
+
+
+def test_devices_csv_round_trip(tmp_path):
+    flat = netlist.flatten("top", KIT)
+    path = tmp_path / "top.devices.csv"
+    netlist.write_devices(path, flat.devices)
+    rows = netlist.read_devices(path)
+    assert len(rows) == len(flat.devices)
+    assert {r["kit_path"] for r in rows} >= {"XI1<0>.XN", "Xesd"}
+
+
+def test_unknown_cell_fails():
+    import pytest
+    with pytest.raises(KeyError):
+        netlist.flatten("nokit_pad", KIT)
+
+
+def test_xres4v2_prepare(tmp_path, monkeypatch):
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    flat = netlist.prepare("sky130_fd_io__top_xres4v2", ["tt"])
+    assert len(flat.devices) == 152
+    text = corners.netlist("tt", "sky130_fd_io__top_xres4v2").read_text()
+    assert "<" not in text and ">" not in text
+    assert sum("no bin" in c for c in flat.changes) == 4
+    assert sum("tied to" in c for c in flat.changes) == 2
+    with corners.devices("sky130_fd_io__top_xres4v2").open() as handle:
+        assert len(list(csv.DictReader(handle))) == 152
