@@ -56,8 +56,9 @@ def write_library(cell, corner_name, notes):
                          corners.library(cell, corner_name), notes)
 
 
-def run_cell(cell, bases, profile_path, profile, workers):
+def run_cell(cell, bases, profile_path, profile, workers, command):
     from . import aged, characterise, kitcompare, kitlib, netlist, shift, stress
+    from . import report as reports
 
     say(f"{cell}: prepare")
     netlist.prepare(cell, bases)
@@ -88,22 +89,24 @@ def run_cell(cell, bases, profile_path, profile, workers):
 
         notes = [f"corner {name}" + (f", profile {profile['name']}, use class {use_class}" if use_class else ", fresh")]
         if not corner.aged:
-            report = kitcompare.compare(kitlib.load(cell, name), json.loads(corners.tables(cell, name).read_text()))
+            compared = kitcompare.compare(kitlib.load(cell, name), json.loads(corners.tables(cell, name).read_text()))
             path = kitcompare.output(cell, name)
             path.parent.mkdir(parents=True, exist_ok=True)
             try:
-                kitcompare.check(report)
-                report["verdict"] = "pass"
+                kitcompare.check(compared)
+                compared["verdict"] = "pass"
             except kitcompare.CompareFailure as failure:
-                report["verdict"] = f"fail: {failure}"
+                compared["verdict"] = f"fail: {failure}"
                 failures.append(f"{cell} {name}: {failure}")
-            path.write_text(json.dumps(report, indent=1) + "\n")
-            say(f"{cell}: kit median at {name} {report['pooled_median_pct']:.2f}% ({report['verdict']})")
-            if report["verdict"] != "pass":
+            compared["limit_pct"] = kitcompare.LIMIT_PCT
+            path.write_text(json.dumps(compared, indent=1) + "\n")
+            say(f"{cell}: kit median at {name} {compared['pooled_median_pct']:.2f}% ({compared['verdict']})")
+            if compared["verdict"] != "pass":
                 say(f"{cell}: {name} is left out of the written library")
                 continue
         write_library(cell, name, notes)
         say(f"{cell}: wrote {corners.library(cell, name)}")
+        say(f"{cell}: report {reports.write(cell, name, command)}")
     return failures
 
 
@@ -167,11 +170,12 @@ def main(argv=None):
         cells, bases = profile["cells"], profile["corners"]
         configs = args.configs if args.configs is not None else sorted(str(p) for p in Path().glob(SIGNOFF_CONFIGS)
                                                                       if not p.name.endswith(".limits.toml"))
+    command = "tarnish run " + (f"--sample {args.sample}" if args.sample else profile_path)
     say(f"run folder {corners.runs('').resolve()}")
     failures = []
     try:
         for cell in cells:
-            failures += run_cell(cell, bases, profile_path, profile, args.workers)
+            failures += run_cell(cell, bases, profile_path, profile, args.workers, command)
         written = sorted(str(p) for p in corners.build().glob("lib/*/*.lib"))
         resolve(configs, written)
     except Exception as error:

@@ -1,0 +1,154 @@
+"""Short Markdown reports of a built pad and corner, from the files the stages wrote."""
+
+import argparse
+import csv
+import json
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+from . import corners, kitcompare
+
+DELAYS = ("cell_rise", "cell_fall")
+SLEWS = ("rise_transition", "fall_transition")
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    return json.loads(path.read_text())
+
+
+def at(arc, name, i, j):
+    return arc["tables"][name][i][j]
+
+
+def delay_shift(fresh, aged):
+    """Per arc and table: median and largest relative change of the aged corner at common points."""
+    rows = []
+    fresh_arcs = {arc["id"]: arc for arc in fresh["arcs"]}
+    for arc in aged["arcs"]:
+        base = fresh_arcs.get(arc["id"])
+        if base is None:
+            raise KeyError(f"arc {arc['id']} is missing from the fresh tables")
+        for name in DELAYS + SLEWS:
+            changes = []
+            for i, slew in enumerate(arc["index_1"]):
+                if slew not in base["index_1"]:
+                    continue
+                for j, load_ in enumerate(arc["index_2"]):
+                    if load_ not in base["index_2"]:
+                        continue
+                    before = at(base, name, base["index_1"].index(slew), base["index_2"].index(load_))
+                    after = at(arc, name, i, j)
+                    changes.append((after - before) / abs(before))
+            if not changes:
+                raise ValueError(f"{arc['id']} {name}: no point in common with the fresh table")
+            largest = max(changes, key=abs)
+            rows.append({"arc": arc["id"], "table": name, "median_pct": 100 * statistics.median(changes),
+                         "largest_pct": 100 * largest, "points": len(changes)})
+    return rows
+
+
+def added_points(tables):
+    lines = []
+    for arc in tables["arcs"]:
+        added = arc.get("added", {})
+        first, second = added.get("index_1", []), added.get("index_2", [])
+        lines.append(f"| {arc['id']} | {len(arc['index_1'])} x {len(arc['index_2'])} | "
+                     f"{', '.join(f'{v:g}' for v in first) or 'none'} | {', '.join(f'{v:g}' for v in second) or 'none'} |")
+    return lines
+
+
+def age_section(cell, use_class):
+    path = corners.age(cell, use_class)
+    rows = list(csv.DictReader(path.open()))
+    methods = {}
+    for row in rows:
+        methods[row["method"]] = methods.get(row["method"], 0) + 1
+    largest = sorted(rows, key=lambda r: float(r["age"]), reverse=True)[:5]
+    shifts = list(csv.DictReader(corners.shifts(cell, use_class).open()))
+    shifted = [r for r in shifts if float(r["delvto"]) != 0 or float(r["mulu0"]) != 1]
+    worst_vt = max(shifts, key=lambda r: abs(float(r["delvto"])))
+    worst_mu = max(shifts, key=lambda r: abs(float(r["mulu0"]) - 1))
+    lines = ["## Age and shifts", "",
+             f"Use class {use_class}, from the stress run of `python3 -m tarnish.stress {cell} {use_class}` "
+             "(part of `tarnish run`). The age table is an assumption, not measured data.", "",
+             "| Method | Devices |", "|---|---|"]
+    lines += [f"| {method} | {count} |" for method, count in sorted(methods.items())]
+    lines += ["", "| Largest Ages | Kind | Age |", "|---|---|---|"]
+    lines += [f"| {r['name']} | {r['kind']} | {float(r['age']):.3g} |" for r in largest]
+    lines += ["", f"{len(shifted)} of {len(shifts)} devices carry a shift. Largest delvto: "
+                  f"{float(worst_vt['delvto']) * 1e3:.3g} mV ({worst_vt['name']}); largest mulu0 change: "
+                  f"{(float(worst_mu['mulu0']) - 1) * 100:.3g}% ({worst_mu['name']})."]
+    return lines
+
+
+def write(cell, corner_name, command):
+    corner = corners.corner(corner_name)
+    tables = load(corners.tables(cell, corner_name))
+    lines = [f"# {cell} at {corner_name}", "",
+             f"Made by `{command}` at commit {commit()}. "
+             + ("Fresh corner, plain schematic netlist." if not corner.aged else
+                f"Aged corner: profile {corner.profile}, use class {corner.use_class}."), ""]
+
+    kit = corners.build() / "kitcompare" / f"{cell}.{corner_name}.json"
+    if not corner.aged:
+        report = load(kit)
+        lines += ["## Against the kit", "", kitcompare.markdown(report), "",
+                  f"Verdict: {report.get('verdict', 'not judged')}.", ""]
+    else:
+        lines += ["## Against the kit", "",
+                  "Not compared: the kit's tables describe fresh silicon, and this corner carries ten years "
+                  "of hot-carrier shifts. It is judged against its own netlist by signoff.", ""]
+        lines += age_section(cell, corner.use_class) + [""]
+        fresh = load(corners.tables(cell, corner.base))
+        lines += ["## Delay and slew shift against the fresh corner", "",
+                  "| Arc | Table | Median change (%) | Largest change (%) | Points |", "|---|---|---|---|---|"]
+        lines += [f"| {r['arc']} | {r['table']} | {r['median_pct']:+.4f} | {r['largest_pct']:+.4f} | {r['points']} |"
+                  for r in delay_shift(fresh, tables)]
+        lines.append("")
+
+    lines += ["## Grid", "", "| Arc | Points | Slews added (ns) | Loads added (pF) |", "|---|---|---|---|"]
+    lines += added_points(tables)
+    lines += ["", "## Pin capacitance", "", "| Pin | Rise (pF) | Fall (pF) |", "|---|---|---|"]
+    for pin, entry in sorted(tables.get("pins", {}).items()):
+        lines.append(f"| {pin} | {entry['rise_capacitance']:.5f} | {entry['fall_capacitance']:.5f} |")
+    left = tables.get("left_out", {})
+    if left:
+        lines += ["", "Pins without a stated capacitance:", ""]
+        lines += [f"- {pin}: {reason}" for pin, reason in sorted(left.items())]
+    lines += ["", "## Not built", "",
+              "The non_seq_hold checks between ENABLE_H and ENABLE_VDDIO, internal power and leakage are not "
+              "characterised; they stand in signoff/pending."]
+    path = corners.report(cell, corner_name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tarnish.report")
+    parser.add_argument("cell")
+    parser.add_argument("corners", nargs="+")
+    parser.add_argument("--command", default="tarnish run --sample ci")
+    args = parser.parse_args(argv)
+    for name in args.corners:
+        print(write(args.cell, name, args.command))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
