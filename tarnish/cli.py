@@ -44,9 +44,9 @@ def library_name(cell, corner, profile_name="", use_class=""):
     return f"{name}__{use_class}" if corner.aged else name
 
 
-def write_library(cell, corner_name, notes):
+def write_library(cell, corner_name, notes, use_class=""):
     from . import envelope, kitlib, liberty
-    corner = corners.corner(corner_name)
+    corner = corners.corner(corner_name, use_class)
     plan = kitlib.load(cell, corner_name)
     tables = json.loads(corners.tables(cell, corner_name).read_text())
     env = envelope.load(cell, corner)
@@ -81,7 +81,7 @@ def run_cell(cell, bases, profile_path, profile, workers, command):
         shift.run(cell, use_class, AGE_TABLE)
 
     for name, use_class in names:
-        corner = corners.corner(name)
+        corner = corners.corner(name, use_class)
         if corner.aged:
             aged.write_aged(cell, corner.base, name, corners.shifts(cell, use_class))
         say(f"{cell}: characterise {name}")
@@ -104,9 +104,9 @@ def run_cell(cell, bases, profile_path, profile, workers, command):
             if compared["verdict"] != "pass":
                 say(f"{cell}: {name} is left out of the written library")
                 continue
-        write_library(cell, name, notes)
+        write_library(cell, name, notes, use_class)
         say(f"{cell}: wrote {corners.library(cell, name)}")
-        say(f"{cell}: report {reports.write(cell, name, command)}")
+        say(f"{cell}: report {reports.write(cell, name, command, use_class)}")
     return failures
 
 

@@ -96,8 +96,8 @@ def age_section(cell, use_class):
     return lines
 
 
-def write(cell, corner_name, command):
-    corner = corners.corner(corner_name)
+def write(cell, corner_name, command, use_class=""):
+    corner = corners.corner(corner_name, use_class)
     tables = load(corners.tables(cell, corner_name))
     lines = [f"# {cell} at {corner_name}", "",
              f"Made by `{command}` at commit {commit()}. "
@@ -144,9 +144,10 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--command", default="tarnish run --sample ci")
+    parser.add_argument("--use-class", default="vddio3v3")
     args = parser.parse_args(argv)
     for name in args.corners:
-        print(write(args.cell, name, args.command))
+        print(write(args.cell, name, args.command, args.use_class if "_" in name else ""))
     return 0
 
 
