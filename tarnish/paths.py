@@ -305,7 +305,7 @@ def path_deck(corner, netlist, case, thresholds, slew=SLEW_NS, load=LOAD_PF):
              f".include {Path(netlist).resolve()}",
              f".temp {corner.temp}",
              # with these options the adaptive step kept both delays within 0.04% of a fixed 10 ps step
-             ".option method=gear trtol=1 reltol=3e-4",
+             ".option method=gear trtol=1 reltol=3e-4 gmin=1e-15",
              ""]
 
     # supplies, straps and mode pins

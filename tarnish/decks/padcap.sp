@@ -2,7 +2,7 @@
 {{ models }}
 .include "{{ netlist }}"
 .temp {{ temp }}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 gmin=1e-15
 {% for pin_name, volts in fixed.items() %}
 V{{ pin_name }} {{ pin_name }} 0 {{ volts }}
 {%- endfor %}

@@ -1,0 +1,483 @@
+import math
+import shutil
+
+import pytest
+
+from tarnish import characterise as ch
+from tarnish import corners, envelope, kit, spice
+
+CELL = "sky130_fd_io__top_xres4v2"
+PORTS = ("AMUXBUS_A AMUXBUS_B DISABLE_PULLUP_H EN_VDDIO_SIG_H ENABLE_H ENABLE_VDDIO FILT_IN_H INP_SEL_H PAD "
+         "PAD_A_ESD_H PULLUP_H TIE_HI_ESD TIE_LO_ESD TIE_WEAK_HI_H VCCD VCCHIB VDDA VDDIO VDDIO_Q VSSA VSSD "
+         "VSSIO VSSIO_Q VSWITCH XRES_H_N").split()
+WHEN_PAD = "( !INP_SEL_H & ENABLE_H & ENABLE_VDDIO & !EN_VDDIO_SIG_H )"
+ATTRIBUTES = {
+    "time_unit": "1ns", "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+    "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
+    "slew_derate_from_library": 1.0, "default_max_transition": 1.5,
+}
+
+
+def pin(name, direction, power="VDDIO", ground="VSSIO", **extra):
+    return {"name": name, "direction": direction, "related_power_pin": power, "related_ground_pin": ground,
+            "is_pad": None, "signal_voltage_type": None, "max_transition": 3.75, "has_capacitance": True, **extra}
+
+
+def sample_plan():
+    pins = [pin("DISABLE_PULLUP_H", "input"), pin("INP_SEL_H", "input"), pin("EN_VDDIO_SIG_H", "input"),
+            pin("ENABLE_VDDIO", "input", "VCCHIB", "VSSD"), pin("ENABLE_H", "input"), pin("FILT_IN_H", "input"),
+            pin("XRES_H_N", "output", "VDDIO_Q", "VSSD", has_capacitance=False),
+            pin("PAD", "inout", is_pad=True, max_transition=25.0),
+            pin("PULLUP_H", "inout", signal_voltage_type="analog", max_transition=None)]
+    grid = [[1.0, 2.0], [3.0, 4.0]]
+    arc = {"id": "PAD_to_XRES_H_N_0", "pin": "XRES_H_N", "related_pin": "PAD", "timing_type": "combinational",
+           "timing_sense": "positive_unate", "when": WHEN_PAD, "sdf_cond": None, "state": "built",
+           "tables": list(ch.TABLES), "index_1": [0.01, 25.0], "index_2": [0.01, 2.7],
+           "kit": {"cell_rise": [[186.0, 188.0], [194.0, 197.0]], "cell_fall": [[177.0, 180.0], [191.0, 194.0]],
+                   "rise_transition": [[0.15, 3.5], [0.15, 3.5]], "fall_transition": [[0.13, 3.7], [0.13, 3.7]]}}
+    filt = dict(arc, id="FILT_IN_H_to_XRES_H_N_0", related_pin="FILT_IN_H", when="( INP_SEL_H )")
+    return {"cell": CELL, "header": {"attributes": dict(ATTRIBUTES), "capacitive_load_unit": [1.0, "pf"]},
+            "pins": pins, "arcs": [arc, filt], "grid": grid}
+
+
+@pytest.fixture
+def plan():
+    return sample_plan()
+
+
+@pytest.fixture
+def limits():
+    return envelope.load(CELL, corners.corner("tt"))
+
+
+@pytest.fixture
+def setting(plan, limits, monkeypatch):
+    monkeypatch.setattr(spice, "models_header", lambda process: f".lib models.lib {process}\n")
+    holds, sides, _ = ch.roles(PORTS, plan, limits, plan["arcs"][0])
+    return {"arc_id": "PAD_to_XRES_H_N_0", "cell": CELL, "netlist": "build/netlists/tt/x.sp", "process": "tt",
+            "temp": 25.0, "ports": PORTS, "holds": holds, "sides": sides, "side_volts": {p: 0.0 for p in sides},
+            "related": "PAD", "output": "XRES_H_N", "input_rails": (0.0, 3.3), "output_rails": (0.0, 3.3),
+            "thresholds": ch.thresholds(plan), "time_scale": 1e-9, "cap_scale": 1e-12,
+            "limits": limits, "plan": plan}
+
+
+KIT_POINT = {"cell_rise": 186.0, "rise_transition": 0.15, "cell_fall": 177.0, "fall_transition": 0.13}
+
+
+# deck template
+
+def test_arc_deck_loads_once_and_runs_one_transient_per_edge_and_point(plan, setting):
+    arc = plan["arcs"][0]
+    points = [ch.point_entry(arc, f"p{k}", slew, load, KIT_POINT, setting)
+              for k, (slew, load) in enumerate([(0.01, 0.01), (4.17, 0.165)])]
+    deck = ch.render_arc(setting, points, "xres4v2 PAD_to_XRES_H_N_0 grid")
+    lines = deck.splitlines()
+    assert lines[0] == "* xres4v2 PAD_to_XRES_H_N_0 grid"
+    assert sum(line.startswith(".include") for line in lines) == 1
+    assert sum(line.startswith(".lib") for line in lines) == 1
+    assert sum(line.startswith("tran ") for line in lines) == 4
+    assert "alter Cload = 1.65e-13" in lines
+    assert any(line.startswith("Vrelated PAD 0 pwl(") for line in lines)
+    assert not any(line.startswith("R") for line in lines)
+    assert ".option method=gear trtol=1 reltol=0.0001 abstol=1e-10 gmin=1e-15" in lines
+    assert "VINP_SEL_H INP_SEL_H 0 dc 0" in lines
+    assert "VENABLE_VDDIO ENABLE_VDDIO 0 dc 1.8" in lines
+    assert "VFILT_IN_H FILT_IN_H 0 dc 0" in lines
+    assert any(line.startswith("meas tran p1_cell_fall trig v(PAD) val=1.65 fall=1 targ v(XRES_H_N) val=1.65 fall=1")
+               for line in lines)
+    assert any(line.startswith("meas tran p0_rise_transition trig v(XRES_H_N) val=0.66 rise=1 targ v(XRES_H_N) "
+                               "val=2.64 rise=1") for line in lines)
+    assert lines.index(".control") < lines.index("echo point p0 slew 0.01 load 0.01") < lines.index(".endc")
+
+
+def test_ramp_holds_the_table_slew_between_the_slew_thresholds(plan, setting):
+    run = ch.transient(plan["arcs"][0], "rise", 6.0, KIT_POINT, setting, "p0")
+    ramp = float(run["t1"]) - float(run["t0"])
+    assert ramp == pytest.approx(10e-9, rel=1e-5)
+    assert ch.ramp_time(0.6, ch.thresholds(plan), "fall") == pytest.approx(1.0)
+
+
+def test_negative_unate_arc_drives_the_opposite_edge(plan, setting):
+    arc = dict(plan["arcs"][0], timing_sense="negative_unate")
+    run = ch.transient(arc, "rise", 1.0, KIT_POINT, setting, "p0")
+    assert (run["input_edge"], run["output_edge"], run["v0"], run["v1"]) == ("fall", "rise", "3.3", "0")
+    with pytest.raises(ch.CharacteriseError):
+        ch.transient(dict(arc, timing_sense="non_unate"), "rise", 1.0, KIT_POINT, setting, "p0")
+
+
+def test_pad_driven_table_attaches_the_index_less_the_pad_capacitance(plan, setting):
+    arc = plan["arcs"][0]
+    setting["pad_farads"] = 0.25e-12
+    point = ch.point_entry(arc, "p0", 1.0, 1.0, KIT_POINT, setting)
+    assert float(point["farads"]) == pytest.approx(0.75e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.point_entry(arc, "p1", 1.0, 0.2, KIT_POINT, setting)
+
+
+# window and step
+
+def test_window_follows_delay_and_transition():
+    short = ch.window(1e-9, 0.1e-9, 0.02e-9)
+    long = ch.window(180e-9, 0.1e-9, 0.02e-9)
+    assert long["tstop"] > 150e-9 * ch.DELAY_MARGIN
+    assert short["tstop"] < 5e-9
+    assert long["tmax"] == pytest.approx(long["tstop"] / ch.STEPS_PER_WINDOW)
+    heavy = ch.window(180e-9, 3.5e-9, 0.02e-9)
+    assert heavy["tstop"] - long["tstop"] == pytest.approx(ch.TAIL_TRANSITIONS * 3.4e-9 + 3.4e-9)
+    assert heavy["tstep"] > long["tstep"]
+
+
+def test_window_covers_the_ramp_when_the_delay_is_negative():
+    span = ch.window(-185e-9, 1e-9, 2500e-9)
+    assert span["tstop"] > span["t1"]
+    assert span["t1"] - span["t0"] == pytest.approx(2500e-9)
+
+
+@pytest.mark.parametrize("delay, transition", [(math.nan, 1e-10), (1e-9, 0.0), (1e-9, -1e-10), (math.inf, 1e-10)])
+def test_window_rejects_bad_expectations(delay, transition):
+    with pytest.raises(ch.CharacteriseError):
+        ch.window(delay, transition, 1e-9)
+
+
+# values
+
+def log_of(name, rise=(163e-9, 0.11e-9, 0.0, 3.3), fall=(151e-9, 0.097e-9, 3.3, 0.0), input_slew=4.17e-9):
+    lines = []
+    for edge, (delay, slew, start, end) in (("rise", rise), ("fall", fall)):
+        table, transition = ch.EDGES[edge]
+        lines += [f"{name}_{table} = {delay}", f"{name}_{transition} = {slew}", f"{name}_{edge}_input = {input_slew}",
+                  f"{name}_{edge}_start = {start}", f"{name}_{edge}_end = {end}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_point_values_in_library_units(setting):
+    values = ch.read_point(log_of("p3"), "p3", setting, 4.17)
+    assert values["cell_rise"] == pytest.approx(163.0)
+    assert values["fall_transition"] == pytest.approx(0.097)
+
+
+def test_negative_delay_is_kept(setting):
+    values = ch.read_point(log_of("p0", rise=(-185.2e-9, 0.2e-9, 0.0, 3.3)), "p0", setting)
+    assert values["cell_rise"] == pytest.approx(-185.2)
+
+
+# the kit's gpiov2 PAD to IN with !IB_MODE_SEL & VTRIP_SEL at 1500 ns input slew, tt
+VTRIP_ROW = [-185.21899, -185.20831, -185.18556, -185.14963, -184.99217, -184.80522, -184.23724]
+
+
+def test_kit_row_of_negative_delays_is_kept(setting):
+    for value in VTRIP_ROW:
+        log = log_of("p0", rise=(value * 1e-9, 0.2e-9, 0.0, 3.3))
+        assert ch.read_point(log, "p0", setting)["cell_rise"] == pytest.approx(value)
+
+
+@pytest.mark.parametrize("slew", [0.0, -1e-12])
+def test_non_positive_transition_stops_the_table(setting, slew):
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_point(log_of("p0", fall=(151e-9, slew, 3.3, 0.0)), "p0", setting)
+
+
+def test_failed_measure_stops_the_table(setting):
+    log = log_of("p0").replace("p0_cell_fall = 1.51e-07\n", "")
+    with pytest.raises(ch.CharacteriseError, match="cell_fall"):
+        ch.read_point(log, "p0", setting)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_non_finite_values_are_refused(value):
+    with pytest.raises(ch.CharacteriseError):
+        ch.check_table("cell_rise", value)
+    with pytest.raises(ch.CharacteriseError):
+        ch.check_table("rise_transition", value)
+
+
+def test_output_that_does_not_switch_stops_the_table(setting):
+    with pytest.raises(ch.CharacteriseError, match="rail to rail"):
+        ch.read_point(log_of("p0", rise=(163e-9, 0.11e-9, 0.0, 1.2)), "p0", setting)
+
+
+@pytest.mark.parametrize("at_pin, good", [(4.17 * 1.0099, True), (4.17 * 1.0101, False), (4.17 * 0.9899, False)])
+def test_input_slew_at_the_pin_must_match_the_index(setting, at_pin, good):
+    log = log_of("p0", input_slew=at_pin * 1e-9)
+    if good:
+        ch.read_point(log, "p0", setting, 4.17)
+    else:
+        with pytest.raises(ch.CharacteriseError, match="input slew"):
+            ch.read_point(log, "p0", setting, 4.17)
+
+
+def test_failed_run_names_the_point():
+    log = ("point p0 slew 1 load 1\npoint p1 slew 2 load 1\n"
+           "Error: measure  p1_cell_rise  (TRIG) : out of interval\n")
+    assert ch.failing_point(log) == "point p1 slew 2 load 1"
+
+
+# grids and refinement
+
+def test_bilinear_off_grid_in_both_axes_and_in_the_last_interval():
+    xs, ys = [0.0, 1.0, 3.0], [0.0, 2.0, 4.0]
+    table = [[1.0, 2.0, 4.0], [3.0, 7.0, 5.0], [11.0, 13.0, 17.0]]
+    assert ch.bilinear(xs, ys, table, 0.5, 1.0) == pytest.approx((1 + 2 + 3 + 7) / 4)
+    assert ch.bilinear(xs, ys, table, 2.0, 3.0) == pytest.approx((7 + 5 + 13 + 17) / 4)
+    assert ch.bilinear(xs, ys, table, 3.0, 4.0) == pytest.approx(17.0)
+    with pytest.raises(ch.CharacteriseError):
+        ch.bilinear(xs, ys, table, 3.1, 1.0)
+
+
+@pytest.mark.parametrize("predicted, missed", [(96.1, False), (95.9, True), (103.9, False), (104.1, True)])
+def test_refinement_bound_is_four_percent(predicted, missed):
+    assert (ch.misses(100.0, predicted, 0.0016) > 1) is missed
+
+
+@pytest.mark.parametrize("predicted, missed", [(0.0115, False), (0.0117, True), (0.0085, False), (0.0083, True)])
+def test_refinement_bound_has_a_floor_of_one_point_six_picoseconds(predicted, missed):
+    assert (ch.misses(0.01, predicted, 0.0016) > 1) is missed
+
+
+def simulator(function):
+    calls = []
+
+    def simulate(batch):
+        calls.append([point for point, _ in batch])
+        return {point: {name: function(*point) for name in ("cell_rise", "rise_transition")} for point, _ in batch}
+    return simulate, calls
+
+
+KIT_X = [0.0, 1.0, 2.0, 3.0, 4.0]
+KIT_Y = [0.0, 1.0, 2.0]
+
+
+def test_bilinear_function_gains_no_point():
+    simulate, calls = simulator(lambda x, y: 10 + 2 * x + 3 * y + 0.5 * x * y)
+    xs, ys, results, added, count = ch.refine(KIT_X, KIT_Y, simulate, 0.0016)
+    assert (xs, ys, added, count) == (KIT_X, KIT_Y, [[], []], 1)
+    tests = [p for p in calls[0] if p[0] not in KIT_X or p[1] not in KIT_Y]
+    assert len(tests) == 2 * (len(KIT_X) - 1) + 2 * (len(KIT_Y) - 1)
+
+
+def test_kink_in_one_interval_adds_its_midpoint_and_tests_its_halves():
+    # a tent between x = 1 and 2: its peak is missed, its straight halves are not
+    simulate, calls = simulator(lambda x, y: 10 + y + max(0.0, 5 * (1 - 2 * abs(x - 1.5))))
+    xs, ys, results, added, count = ch.refine(KIT_X, KIT_Y, simulate, 0.0016)
+    assert added == [[1.5], []]
+    assert count == 2
+    assert (1.25, 0.0) in calls[1] and (1.75, 2.0) in calls[1]
+    assert all((1.5, y) in results for y in KIT_Y)
+
+
+def test_refinement_stops_after_two_passes():
+    # the first interval is missed at every scale, yet no third round of tests runs
+    kit_x = [float(x) for x in range(8)]
+    simulate, calls = simulator(lambda x, y: 1 + y + 10 * math.exp(-8 * x))
+    xs, ys, results, added, count = ch.refine(kit_x, KIT_Y, simulate, 0.0016)
+    assert added == [[0.25, 0.5, 0.75], []]
+    assert count == 3
+    assert all(x in xs and y in ys for x, y in calls[2])
+    assert all((x, y) in results for x in xs for y in ys)
+
+
+def test_refinement_holds_an_axis_to_twice_its_kit_count():
+    simulate, calls = simulator(lambda x, y: 1 + math.exp(3 * x) + y)
+    xs, ys, results, added, count = ch.refine(KIT_X, KIT_Y, simulate, 0.0016)
+    assert len(xs) == 2 * len(KIT_X)
+    assert len(added[0]) == len(KIT_X)
+    assert ys == KIT_Y
+
+
+def test_refinement_passes_expectations_from_the_measured_grid():
+    seen = []
+
+    def simulate(batch):
+        seen.extend(batch)
+        return {p: {"cell_rise": 1 + p[0] ** 3} for p, _ in batch}
+
+    ch.refine(KIT_X, KIT_Y, simulate, 0.0016, expect=lambda point, xs, ys, found: (len(xs), len(ys)))
+    first = [e for p, e in seen if p == (0.0, 0.0)]
+    later = [e for p, e in seen if p[0] == 0.5 and p[1] == 1.0]
+    assert first == [(0, 0)]
+    assert later and later[0] == (len(KIT_X), len(KIT_Y))
+
+
+def test_expected_values_fall_back_to_the_kit(plan):
+    arc = plan["arcs"][0]
+    kit_value = ch.expected_for(arc, (0.01, 0.01), [], [], {})
+    assert kit_value["cell_rise"] == pytest.approx(186.0)
+    found = {(x, y): {name: 2.0 for name in ch.TABLES} for x in (0.01, 25.0) for y in (0.01, 2.7)}
+    measured = ch.expected_for(arc, (12.0, 1.0), [0.01, 25.0], [0.01, 2.7], found)
+    assert measured["cell_fall"] == pytest.approx(2.0)
+
+
+# pins, when and side states
+
+def test_when_levels():
+    assert ch.when_levels(WHEN_PAD) == {"INP_SEL_H": 0, "ENABLE_H": 1, "ENABLE_VDDIO": 1, "EN_VDDIO_SIG_H": 0}
+    assert ch.when_levels(None) == {}
+
+
+@pytest.mark.parametrize("when", ["( A | B )", "( A & !A )", "( A & (B) )", "A &"])
+def test_garbled_when_is_refused(when):
+    with pytest.raises(ch.CharacteriseError):
+        ch.when_levels(when)
+
+
+def test_pad_arc_leaves_filt_in_h_free(plan, limits):
+    holds, sides, left = ch.roles(PORTS, plan, limits, plan["arcs"][0])
+    assert sides == ["FILT_IN_H"]
+    assert holds["ENABLE_VDDIO"] == pytest.approx(1.8) and holds["INP_SEL_H"] == 0.0
+    assert holds["DISABLE_PULLUP_H"] == pytest.approx(3.3)
+    assert "PAD" not in holds and "XRES_H_N" not in holds and "AMUXBUS_A" in left
+
+
+def test_filt_in_h_arc_leaves_pad_and_enables_free(plan, limits):
+    _, sides, _ = ch.roles(PORTS, plan, limits, plan["arcs"][1])
+    assert sorted(sides) == ["ENABLE_H", "ENABLE_VDDIO", "EN_VDDIO_SIG_H", "PAD"]
+    assert len(ch.side_states(sides)) == 16
+
+
+def test_port_without_a_role_is_refused(plan, limits):
+    with pytest.raises(ch.CharacteriseError, match="MYSTERY"):
+        ch.roles(PORTS + ["MYSTERY"], plan, limits, plan["arcs"][0])
+
+
+def test_when_against_a_strap_is_refused(plan, limits):
+    arc = dict(plan["arcs"][0], when="( !DISABLE_PULLUP_H )")
+    with pytest.raises(ch.CharacteriseError, match="strap"):
+        ch.roles(PORTS, plan, limits, arc)
+
+
+def test_slowest_side_state_in_both_orders():
+    states = [{"FILT_IN_H": 0}, {"FILT_IN_H": 1}]
+    assert ch.slowest(states, [160.0, 161.0]) == {"FILT_IN_H": 1}
+    assert ch.slowest(states, [161.0, 160.0]) == {"FILT_IN_H": 0}
+    assert ch.slowest(states, [-3.0, -2.0]) == {"FILT_IN_H": 1}
+    assert ch.slowest(states, [160.0, 160.0]) == {"FILT_IN_H": 0}
+
+
+def test_side_state_search_refuses_bad_input():
+    with pytest.raises(ch.CharacteriseError):
+        ch.slowest([{"A": 0}, {"A": 1}], [1.0])
+    with pytest.raises(ch.CharacteriseError):
+        ch.slowest([{"A": 0}, {"A": 1}], [1.0, math.nan])
+    with pytest.raises(ch.CharacteriseError):
+        ch.side_states([f"P{k}" for k in range(7)])
+
+
+# units
+
+def test_units_from_the_plan(plan):
+    assert ch.time_scale(plan) == 1e-9
+    assert ch.cap_scale(plan) == 1e-12
+    plan["header"]["attributes"]["time_unit"] = "1fortnight"
+    with pytest.raises(ch.CharacteriseError):
+        ch.time_scale(plan)
+    del plan["header"]["attributes"]["slew_upper_threshold_pct_fall"]
+    with pytest.raises(ch.CharacteriseError):
+        ch.thresholds(plan)
+
+
+# pin capacitance
+
+def capacitance_log(name, charge_rise, charge_fall, static=(0.0, 0.0), span=8e-9, static_fall=None):
+    lines = []
+    for edge, total in (("rise", charge_rise), ("fall", charge_fall)):
+        if edge == "fall" and static_fall is not None:
+            static = static_fall
+        tag = f"{name}_{edge}".lower()
+        lines += [f"{tag}_charge = {total}", f"{tag}_static_start = {static[0]}",
+                  f"{tag}_static_end = {static[1]}", f"{tag}_span = {span}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_capacitance_is_the_mean_of_rise_and_fall(plan):
+    log = capacitance_log("FILT_IN_H", -3.3e-15, 3.5e-15)
+    pins, left = ch.read_capacitances(log, [{"pin": "FILT_IN_H", "swing": 3.3}], plan, 1e-12)
+    assert pins["FILT_IN_H"]["rise_capacitance"] == pytest.approx(1.0e-3)
+    assert pins["FILT_IN_H"]["capacitance"] == pytest.approx((1.0e-3 + 3.5e-15 / 3.3 / 1e-12) / 2)
+    assert left == {}
+
+
+def test_static_current_stops_an_input_and_leaves_out_an_analog_pin(plan):
+    measured = [{"pin": "PULLUP_H", "swing": 3.3}]
+    log = capacitance_log("PULLUP_H", -3.3e-14, 3.3e-14, static=(0.0, -1e-6))
+    pins, left = ch.read_capacitances(log, measured, plan, 1e-12)
+    assert pins == {} and "static current" in left["PULLUP_H"]
+    log = capacitance_log("FILT_IN_H", -3.3e-14, 3.3e-14, static=(0.0, -1e-6))
+    with pytest.raises(ch.CharacteriseError, match="static"):
+        ch.read_capacitances(log, [{"pin": "FILT_IN_H", "swing": 3.3}], plan, 1e-12)
+
+
+def test_static_share_just_past_its_limit(plan):
+    measured = [{"pin": "FILT_IN_H", "swing": 1.0}]
+    # static charge of 4.9% and 5.1% of the edge's own charge
+    inside = capacitance_log("FILT_IN_H", -1.049e-13, 1.049e-13, static=(-0.049e-13 / 8e-9,) * 2,
+                             static_fall=(0.049e-13 / 8e-9,) * 2)
+    assert ch.read_capacitances(inside, measured, plan, 1e-12)[0]["FILT_IN_H"]["capacitance"] == pytest.approx(0.1)
+    past = capacitance_log("FILT_IN_H", -1.051e-13, 1.051e-13, static=(-0.051e-13 / 8e-9,) * 2,
+                           static_fall=(0.051e-13 / 8e-9,) * 2)
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_capacitances(past, measured, plan, 1e-12)
+
+
+def test_no_charge_and_missing_lines_are_refused(plan):
+    measured = [{"pin": "FILT_IN_H", "swing": 3.3}]
+    with pytest.raises(ch.CharacteriseError, match="no charge"):
+        ch.read_capacitances(capacitance_log("FILT_IN_H", 0.0, 0.0), measured, plan, 1e-12)
+    with pytest.raises(ch.CharacteriseError, match="measured"):
+        ch.read_capacitances("filt_in_h_rise_charge = 1e-15\n", measured, plan, 1e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_capacitances(capacitance_log("FILT_IN_H", 3.3e-15, -3.3e-15), measured, plan, 1e-12)
+
+
+def test_capacitance_pins(plan):
+    assert ch.capacitance_pins(plan) == ["DISABLE_PULLUP_H", "INP_SEL_H", "EN_VDDIO_SIG_H", "ENABLE_VDDIO",
+                                         "ENABLE_H", "FILT_IN_H", "PAD", "PULLUP_H"]
+
+
+def test_pincap_deck_drives_open_pins_only_in_their_own_run(plan, limits, monkeypatch):
+    monkeypatch.setattr(spice, "models_header", lambda process: ".lib models.lib tt\n")
+    levels = ch.capacitance_state(plan, limits, PORTS)
+    assert levels["INP_SEL_H"] == 0.0 and levels["ENABLE_H"] == pytest.approx(3.3) and levels["PAD"] == 0.0
+    run = {"tag": "pullup_h_rise", "v0": "0", "v1": "3.3", "t0": "1e-10", "t1": "2e-9", "tstop": "4e-9",
+           "span": "3.9e-9", "tmax": "4e-11", "tstep": "4e-12"}
+    measured = [{"pin": "PULLUP_H", "rest": "0", "open": True, "runs": [run], "swing": 3.3}]
+    deck = ch.render_pincap({"cell": CELL, "netlist": "x.sp"}, corners.corner("tt"), PORTS,
+                            limits.supplies(), levels, measured).splitlines()
+    assert deck[0] == f"* {CELL} tt pin capacitance"
+    assert "RPULLUP_H PULLUP_H_drive PULLUP_H 1e+12" in deck
+    assert "RPAD PAD_drive PAD 1" in deck
+    assert deck.index("alter RPULLUP_H = 1") < deck.index("tran 4e-12 4e-9 0 4e-11") < \
+        deck.index("alter RPULLUP_H = 1e+12")
+
+
+# one point in ngspice
+
+def kit_ready():
+    try:
+        return shutil.which("ngspice") and kit.models_lib().is_file() and kit.io_spice().is_file()
+    except RuntimeError:
+        return False
+
+
+@pytest.mark.spice
+def test_one_point_of_pad_to_xres_h_n(tmp_path, monkeypatch):
+    if not kit_ready():
+        pytest.fail("ngspice or the kit is missing")
+    from tarnish import netlist
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    netlist.prepare(CELL, ["tt"])
+    limits = envelope.load(CELL, corners.corner("tt"))
+    plan = sample_plan()
+    ports = ch.subckt_ports(corners.netlist("tt", CELL), CELL)
+    holds, sides, _ = ch.roles(ports, plan, limits, plan["arcs"][0])
+    setting = {"arc_id": "PAD_to_XRES_H_N_0", "cell": CELL, "netlist": str(corners.netlist("tt", CELL)),
+               "process": "tt", "temp": 25.0, "ports": ports, "holds": holds, "sides": sides,
+               "side_volts": {p: 0.0 for p in sides}, "related": "PAD", "output": "XRES_H_N",
+               "input_rails": (0.0, 3.3), "output_rails": (0.0, 3.3), "thresholds": ch.thresholds(plan),
+               "time_scale": 1e-9, "cap_scale": 1e-12, "limits": limits, "plan": plan}
+    points = [ch.point_entry(plan["arcs"][0], "p0", 0.01, 0.01, KIT_POINT, setting)]
+    values = ch.run_deck(setting, points, tmp_path / "run", "grid", "one point")["p0"]
+    # the plain netlist is 12 to 15% fast against the kit at this point
+    assert 140 < values["cell_rise"] < 186 and 130 < values["cell_fall"] < 177
+    assert 0.09 < values["rise_transition"] < 0.16 and 0.08 < values["fall_transition"] < 0.14
