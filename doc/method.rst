@@ -140,6 +140,154 @@ geometry in the two pads and four bias points, at tt and ss. The bound is 0.1% i
 runs at ss too, because at tt the kit's delvto is zero for six of the seven kinds, and a wrapper
 that replaced the kit's delvto instead of adding to it would pass unseen there.
 
+Characterisation
+----------------
+
+Each built arc of the plan is characterised in its own worker, from the flat netlist of the
+corner. The deck comes from tarnish/decks/arc.sp. It loads the corner's models and the netlist
+once, sets the corner's temperature, and holds every supply, strap and ``when`` pin of the arc at
+its level from the pad's envelope. Pins that neither the envelope nor the ``when`` fixes are side
+pins and get their own sources. The related pin is driven by a straight ramp and the output
+carries the table's load. The control block then runs a list of points, two transients per
+point (output rise and output fall), and prints each delay and transition as ``name = value``.
+Every transient starts from its own DC operating point, so a falling edge never inherits the
+tail of the rising one.
+
+The ramp is an ideal PWL source with no series resistor. Its 0 to 100% time is the input slew
+divided by the slew-threshold span, so a 20% to 80% slew of 0.6 ns is a 1 ns ramp. Each run
+also measures the ramp's own 20% to 80% time at the pin and stops the table when it differs
+from the index by more than 1%. The prepared netlist ties the ESD driver gates in
+sky130_fd_io__xres_esd, and with that repair an ideal source on PAD runs.
+
+================================  ===================================================================================
+Quantity                          Measured between
+================================  ===================================================================================
+cell_rise, cell_fall              related pin at its input threshold (50%) and output at its output threshold (50%)
+rise_transition, fall_transition  output at 20% and 80% of its own swing, times slew_derate_from_library
+output swing                      the output pin's related ground and power pins (XRES_H_N: VSSD to VDDIO_Q)
+input swing                       the related pin's ground pin and its logic high in the envelope (PAD: 0 V to VDDIO)
+================================  ===================================================================================
+
+Thresholds, derate and units are read from the plan's header, never assumed.
+
+XRES_H_N has no pin capacitance of its own, so its table index is the external load and the
+deck attaches it unchanged. A table driven at PAD is indexed by total net capacitance, and there
+the deck attaches the index less our own measured PAD capacitance. An index below that
+capacitance stops the table.
+
+Window and time step
+~~~~~~~~~~~~~~~~~~~~
+
+Each point's transient is sized from the values expected at that point. For a kit grid point
+these are the kit's own table values; for a point added by refinement they come from the
+grid measured so far, interpolated bilinearly. With an expected delay d, an expected output
+transition s and an input ramp r, the ramp starts at s, the window ends at
+max(s + r, s + r/2 + 1.5 d) + 20 s, and the largest step is one hundredth of the window.
+The integration is Gear with ``trtol=1 reltol=1e-4``, so the local truncation error control puts
+fine steps on the output edge and long ones on the slow RC filter ramp of xres4v2. Against a
+fixed 0.01 ns step this policy is within 1% on every table at the three points we compared
+(light, middle and heavy corner of the grid), at about 2 CPU s per point instead of about 90.
+
+Two more options differ from ngspice's defaults, ``abstol=1e-10`` and ``gmin=1e-15``. At the
+default 1 pA current tolerance some runs starting with PAD high spent thousands of iterations,
+or with the trapezoidal method stopped with "Timestep too small", on a source's branch while
+no node moved. gmin matters for the result itself. At the default 1e-12 S the falling delay of
+PAD to XRES_H_N comes out 3.3% shorter (151.5 ns against 156.7 ns at the first grid point),
+while 1e-15 S and 1e-18 S agree within 0.01 ns. We take the value without gmin's leakage, and
+any re-simulation of these tables must lower gmin in the same way to reproduce it. The
+trapezoidal method was about 25% cheaper, but at these tolerances it either stopped or took
+ever smaller steps without end on a few runs of several arcs, so it is not used.
+
+The window carries margin because the plain netlist is about 12% faster than the kit's
+tables and an aged netlist is slower than the fresh one. A point whose output has not
+settled to within 10% of the far rail at the window's end, or did not start within 10% of
+the near rail, stops the table.
+
+Side pins
+~~~~~~~~~
+
+Side pins are searched once per arc, at the centre point of the kit grid. Every combination of
+their levels is simulated (both edges), and the state with the largest delay, the larger of
+cell_rise and cell_fall, is kept for the whole table and recorded as side_state. On a tie the
+first state in counting order wins. The search is capped at 64 states.
+
+=============================  ===========================================  ======
+Arc                            Side pins                                    States
+=============================  ===========================================  ======
+PAD to XRES_H_N (each `when`)  FILT_IN_H                                    2
+FILT_IN_H to XRES_H_N          PAD, ENABLE_H, ENABLE_VDDIO, EN_VDDIO_SIG_H  16
+=============================  ===========================================  ======
+
+On xres4v2 the side pins barely matter: FILT_IN_H gives identical PAD delays, and the 16
+states of the FILT_IN_H arc lie within 10 ps of 160.7 ns. The recorded state is therefore
+decided by differences at the level of the simulator's tolerance.
+
+Grid refinement
+~~~~~~~~~~~~~~~
+
+After the kit grid, the midpoint of every interval of each axis is simulated on the first and
+the last line of the other axis (the lightest and heaviest load for a slew interval, the
+fastest and slowest slew for a load interval). Bilinear interpolation on a grid line reduces to
+the mean of the two neighbours. Where it misses any of the four tables by more than 4% of the
+measured value, or by more than 1.6 ps when that is larger, the interval gains its midpoint as
+a whole new row or column. The halves of a split interval are tested once more in the same way,
+and nothing is tested after the second pass. An axis never holds more than twice the kit's
+point count; when more intervals miss than there is room for, those with the largest misses win.
+The added points are listed per axis under ``added`` in the tables file.
+
+We test on the two edge lines only, rather than on every line or at the cell centres, to keep
+the cost down. Bilinear interpolation is exact for the cross term in slew times load, so its
+error on an interval comes from curvature along that axis. On these pads that curvature changes
+slowly and monotonically across the other axis, so the two edge lines bound it. A 7 by 7 kit
+grid needs 24 test points, half the grid again, where testing every line would need 84 and
+every cell centre 36 more. The kit grid and the first tests run in one ngspice session, and a
+second or third session is started only when points were added.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+Pin capacitance is charge over swing. The deck (tarnish/decks/pincap.sp) ramps one pin at a
+time from its low to its high level and back, over the pin's own max_transition (the library
+default where the pin has none), and integrates the current of its source over the ramp and an
+equal settling time. The charge that the static current at the start and end would carry over
+that time is subtracted. The rise and fall capacitances are kept separately and their mean is
+the pin's capacitance. During these runs the straps hold their levels, the mode pins take the
+``when`` of the first built arc (the normal input mode of xres4v2), and every other signal pin is
+low.
+
+Every input pin and PAD is measured, and so is each analog inout pin to which the kit gives a
+capacitance. An analog pin whose charge is not a capacitance is left out with the measured
+reason in ``pins_not_measured``, while any other pin stops the stage. A result is no capacitance
+when the static current carries more than 5% of the edge's charge, or when the edge moves less
+than 1 aF per volt.
+
+==============================================================================  ========  ================================================================================
+Pin                                                                             Measured  Why
+==============================================================================  ========  ================================================================================
+DISABLE_PULLUP_H, INP_SEL_H, EN_VDDIO_SIG_H, ENABLE_VDDIO, ENABLE_H, FILT_IN_H  yes       inputs
+PAD                                                                             yes       the pad; xres4v2 has no output driver to turn off
+PULLUP_H                                                                        yes       reaches only the disabled pull-up's resistor and drain
+TIE_WEAK_HI_H                                                                   no        tied to VDDIO through the weak pull-up resistor, so the static current dominates
+PAD_A_ESD_H                                                                     no        PAD's own net through a poly resistor, so its current flows into PAD's source
+AMUXBUS_A, AMUXBUS_B                                                            no        reach no device in the schematic netlist
+==============================================================================  ========  ================================================================================
+
+FILT_IN_H is measured with INP_SEL_H low, where it sees only the input mux. With INP_SEL_H high
+it drives the RC filter through the mux, and the charge it moves then depends on the ramp time.
+
+Failures
+~~~~~~~~
+
+A run that fails, a measurement that is missing or not finite, an output that does not switch,
+a transition that is not positive or a capacitance that is not positive stops the table with
+the point that failed, and the tables file is not written. Delays may be negative. No value is
+ever replaced by a default.
+
+signoff runs its own decks with the same ``gmin`` and one ngspice thread (signoff/sample.toml,
+``[spice]``). With ngspice's OpenMP threads the order of summation changes from run to run, and
+signoff's arc decks on xres4v2 stopped with "Timestep too small" on the PAD source's branch at a
+different transient each time. With one thread the same deck ran all 40 transients.
+
 Load on PAD
 -----------
 

@@ -4,6 +4,7 @@ import argparse
 import json
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
@@ -13,10 +14,12 @@ from . import corners, envelope, kitlib, spice
 
 DECKS = Path(__file__).parent / "decks"
 BOUND = 0.05
+WORKERS = 2
 
 # how far from each rail the constant-current ramp is timed, as a share of the swing
 END_SHARE = 0.005
-CURRENT_A = 100e-6
+# the current is set so the stated capacitance swings in this time
+RAMP_S = 10e-9
 
 # signoff's notes that name something it did not simulate
 NOT_SIMULATED = re.compile(r"not simulated", re.IGNORECASE)
@@ -39,13 +42,17 @@ def ports_of(path, cell):
     raise DirectError(f"{path} does not define {cell}")
 
 
+def name(group):
+    return str(getattr(group.args[0], "value", group.args[0])).strip('"')
+
+
 def library_pin(path, cell, pin):
     library = parse_liberty(Path(path).read_text())
     for group in library.get_groups("cell"):
-        if group.args[0].strip('"') != cell:
+        if name(group) != cell:
             continue
         for entry in group.get_groups("pin"):
-            if entry.args[0].strip('"') == pin:
+            if name(entry) == pin:
                 return entry
     raise DirectError(f"{path}: no pin {pin} in {cell}")
 
@@ -77,8 +84,21 @@ def held_levels(plan, env):
     return levels
 
 
-def pad_capacitance(cell, corner_name, library=None, pin="PAD"):
-    """Rise and fall capacitance of a pad pin from the time a constant current takes to swing it."""
+def stated_pins(path, cell):
+    """Pins to which the library gives a capacitance."""
+    library = parse_liberty(Path(path).read_text())
+    found = []
+    for group in library.get_groups("cell"):
+        if name(group) == cell:
+            found = [name(entry) for entry in group.get_groups("pin")
+                     if entry["capacitance"] is not None]
+    if not found:
+        raise DirectError(f"{path}: {cell} states no pin capacitance")
+    return found
+
+
+def pin_capacitance(cell, corner_name, library=None, pin="PAD"):
+    """Rise and fall capacitance of a pin from the time a constant current takes to swing it."""
     corner = corners.corner(corner_name)
     env = envelope.load(cell, corner)
     plan = kitlib.load(cell, corner_name)
@@ -94,22 +114,29 @@ def pad_capacitance(cell, corner_name, library=None, pin="PAD"):
     ports = ports_of(netlist, cell)
     fixed = {**env.supplies(), **held_levels(plan, env)}
     fixed = {p: v for p, v in fixed.items() if p in ports and p != pin}
-    high = env.high(pin)
+    if pin in env.data["levels"]:
+        high = env.high(pin)
+    else:
+        entry = next((p for p in plan["pins"] if p["name"] == pin), None)
+        if entry is None or entry.get("related_power_pin") not in env.supplies():
+            raise DirectError(f"{pin}: no level in the envelope and no related power pin with a supply")
+        high = env.supplies()[entry["related_power_pin"]]
     guess = stated["capacitance"] * cap_unit
-    span = guess * high / CURRENT_A
+    push = guess * high / RAMP_S
+    span = RAMP_S
     measured = {}
-    for edge, start, current, sense in (("rise", 0.0, CURRENT_A, "rise"), ("fall", high, -CURRENT_A, "fall")):
+    for edge, start, current, sense in (("rise", 0.0, push, "rise"), ("fall", high, -push, "fall")):
         low_v, high_v = END_SHARE * high, (1 - END_SHARE) * high
-        deck = render("padcap.sp", cell=cell, pin=pin, corner=corner.name, models=spice.models_header(corner.process),
+        deck = render("pincap_current.sp", cell=cell, pin=pin, corner=corner.name, models=spice.models_header(corner.process),
                       netlist=netlist.resolve(), temp=corner.temp, fixed=fixed, ports=ports, start=start,
                       t0=span / 10, t1=span / 10 + span / 1000, current=current, step=span / 2000,
                       stop=3 * span, low=low_v if sense == "rise" else high_v,
                       high=high_v if sense == "rise" else low_v, sense=sense)
-        log = spice.run(deck, corners.runs("directcheck") / f"{corner.name}_{pin}_{edge}", "padcap")
+        log = spice.run(deck, corners.runs("directcheck") / f"{corner.name}_{pin}_{edge}", "pincap")
         found = spice.values(log).get("span")
         if not found:
             raise DirectError(f"{pin} {edge}: no span measured")
-        farads = CURRENT_A * spice.finite("span", found[-1]) / ((1 - 2 * END_SHARE) * high)
+        farads = push * spice.finite("span", found[-1]) / ((1 - 2 * END_SHARE) * high)
         if farads <= 0:
             raise DirectError(f"{pin} {edge}: capacitance {farads} F is not positive")
         measured[f"{edge}_capacitance"] = farads / cap_unit
@@ -153,11 +180,16 @@ def check(cell, report_path, corner_names):
     if not report_path.is_file():
         raise DirectError(f"{report_path} is missing")
     notes = not_simulated(json.loads(report_path.read_text()))
-    rows = []
-    for name in corner_names:
-        for row in pad_capacitance(cell, name):
-            row["corner"] = name
-            rows.append(row)
+    jobs = [(name, pin) for name in corner_names for pin in stated_pins(corners.library(cell, name), cell)]
+    if not any(pin == "PAD" for _, pin in jobs):
+        raise DirectError(f"{cell}: the library states no PAD capacitance")
+
+    def one(job):
+        name, pin = job
+        return [dict(row, corner=name) for row in pin_capacitance(cell, name, pin=pin)]
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        rows = [row for found in pool.map(one, jobs) for row in found]
     left = uncovered(notes, {"capacitance"}, cell)
     return rows, notes, left
 

@@ -90,6 +90,30 @@ def written_libraries():
     return sorted(top.glob("build/lib/*/*.lib")) + sorted(top.glob("liberty/*/*.lib"))
 
 
+LIBRARY_NAME = re.compile(r"^\s*library\s*\(\s*\"?([^\s\")]+)", re.MULTILINE)
+
+
+def sessions(paths):
+    """Group the files so that no OpenSTA session reads one library name twice.
+
+    A committed library and its rebuilt copy carry the same name, and OpenSTA warns (1140) on the
+    second read, so each copy goes to a session of its own.
+    """
+    groups = []
+    for path in paths:
+        found = LIBRARY_NAME.search(path.read_text())
+        if not found:
+            raise PathError(f"{path} names no library")
+        name = found.group(1)
+        for group in groups:
+            if name not in group:
+                group[name] = path
+                break
+        else:
+            groups.append({name: path})
+    return [list(group.values()) for group in groups]
+
+
 def read_all(paths, folder=None):
     paths = [Path(path).resolve() for path in paths]
     if not paths:
@@ -97,12 +121,13 @@ def read_all(paths, folder=None):
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
         raise PathError(f"missing Liberty files: {', '.join(missing)}")
-    folder = folder or corners.runs("paths") / "read_all"
-    output = run_sta(READ_ALL, {"TARNISH_LIBERTY": "\n".join(map(str, paths))}, folder)
-    read = {line[len("read "):].strip() for line in output.splitlines() if line.startswith("read ")}
-    unread = [str(path) for path in paths if str(path) not in read]
-    if unread:
-        raise PathError(f"OpenSTA did not confirm reading {', '.join(unread)}")
+    folder = Path(folder or corners.runs("paths") / "read_all")
+    for number, group in enumerate(sessions(paths)):
+        output = run_sta(READ_ALL, {"TARNISH_LIBERTY": "\n".join(map(str, group))}, folder / f"session{number}")
+        read = {line[len("read "):].strip() for line in output.splitlines() if line.startswith("read ")}
+        unread = [str(path) for path in group if str(path) not in read]
+        if unread:
+            raise PathError(f"OpenSTA did not confirm reading {', '.join(unread)}")
     return paths
 
 
@@ -297,8 +322,7 @@ def path_deck(corner, netlist, case, thresholds, slew=SLEW_NS, load=LOAD_PF):
         raise PathError("rise and fall slew thresholds differ")
     ramp = slew / (upper - lower)
     first = FIRST_EDGE_NS
-    second = first + EDGE_GAP_NS
-    stop = second + EDGE_GAP_NS
+    stop = first + EDGE_GAP_NS
 
     lines = [f"* PAD to XRES_H_N timed path of {CELL} at {corner.name}",
              spice.models_header(corner.process).rstrip(),
@@ -328,10 +352,12 @@ def path_deck(corner, netlist, case, thresholds, slew=SLEW_NS, load=LOAD_PF):
             raise PathError(f"{netlist}: port {port} has no role in the envelope")
         nodes.append(port)
 
-    # PAD edges and the load
+    # PAD edges and the load; each edge starts from its own operating point, because the RC
+    # filter settles so slowly that a fall 5 us after a rise still came 2.7% early
+    rise_source = f"PWL(0 0 {first}n 0 {first + ramp}n {vpad})"
+    fall_points = f"0 {vpad} {first * 1e-9!r} {vpad} {(first + ramp) * 1e-9!r} 0"
     lines += ["",
-              f"Vpad_source pad_source 0 PWL(0 0 {first}n 0 {first + ramp}n {vpad} "
-              f"{second}n {vpad} {second + ramp}n 0)",
+              f"Vpad_source pad_source 0 {rise_source}",
               f"Rpad_source pad_source PAD {SOURCE_OHMS}",
               f"Cload XRES_H_N 0 {load}p",
               f"Xpad {' '.join(nodes)} {CELL}",
@@ -342,22 +368,25 @@ def path_deck(corner, netlist, case, thresholds, slew=SLEW_NS, load=LOAD_PF):
     half_out = thresholds["output_threshold_pct_rise"] * vout
     half_out_fall = thresholds["output_threshold_pct_fall"] * vout
     # measures are named m_* and copied, because meas itself prints find results as name = value
-    measures = {
-        "pad_slew_rise": f"trig v(PAD) val={lower * vpad} rise=1 td={first}n "
-                         f"targ v(PAD) val={upper * vpad} rise=1 td={first}n",
-        "pad_slew_fall": f"trig v(PAD) val={upper * vpad} fall=1 td={second}n "
-                         f"targ v(PAD) val={lower * vpad} fall=1 td={second}n",
-        "delay_rise": f"trig v(PAD) val={half_in} rise=1 td={first}n "
-                      f"targ v(XRES_H_N) val={half_out} rise=1 td={first}n",
-        "delay_fall": f"trig v(PAD) val={half_in_fall} fall=1 td={second}n "
-                      f"targ v(XRES_H_N) val={half_out_fall} fall=1 td={second}n",
+    rising = {
+        "pad_slew_rise": f"trig v(PAD) val={lower * vpad} rise=1 targ v(PAD) val={upper * vpad} rise=1",
+        "delay_rise": f"trig v(PAD) val={half_in} rise=1 targ v(XRES_H_N) val={half_out} rise=1",
         "out_before_rise": f"find v(XRES_H_N) at={first}n",
-        "out_before_fall": f"find v(XRES_H_N) at={second}n",
+    }
+    falling = {
+        "pad_slew_fall": f"trig v(PAD) val={upper * vpad} fall=1 targ v(PAD) val={lower * vpad} fall=1",
+        "delay_fall": f"trig v(PAD) val={half_in_fall} fall=1 targ v(XRES_H_N) val={half_out_fall} fall=1",
+        "out_before_fall": f"find v(XRES_H_N) at={first}n",
     }
     lines += [".control", f"tran 0.1n {stop}n 0 2n"]
-    lines += [f"meas tran m_{name} {how}" for name, how in measures.items()]
-    lines += [f"let {name} = m_{name}" for name in measures]
-    lines += [f"print {name}" for name in measures]
+    lines += [f"meas tran m_{name} {how}" for name, how in rising.items()]
+    lines += [f"let {name} = m_{name}" for name in rising]
+    lines += [f"print {name}" for name in rising]
+    lines += [f"alter @Vpad_source[pwl] = [ {fall_points} ]",
+              f"tran 0.1n {stop}n 0 2n"]
+    lines += [f"meas tran m_{name} {how}" for name, how in falling.items()]
+    lines += [f"let {name} = m_{name}" for name in falling]
+    lines += [f"print {name}" for name in falling]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

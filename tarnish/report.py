@@ -119,7 +119,9 @@ def write(cell, corner_name, command, use_class=""):
                   "| Arc | Table | Median change (%) | Largest change (%) | Points |", "|---|---|---|---|---|"]
         lines += [f"| {r['arc']} | {r['table']} | {r['median_pct']:+.4f} | {r['largest_pct']:+.4f} | {r['points']} |"
                   for r in delay_shift(fresh, tables)]
-        lines.append("")
+        lines += ["", "Against a fixed 0.01 ns step, the characteriser's adaptive step was within 0.03% on delays "
+                  "and 0.8% on transitions (doc/method.rst, Window and time step), so changes smaller than "
+                  "that are step error, not ageing.", ""]
 
     lines += ["## Grid", "", "| Arc | Points | Slews added (ns) | Loads added (pF) |", "|---|---|---|---|"]
     lines += added_points(tables)

@@ -262,7 +262,10 @@ def test_deck(tmp_path):
     assert "VDISABLE_PULLUP_H DISABLE_PULLUP_H 0 3.3" in deck
     assert "VFILT_IN_H FILT_IN_H 0 0" in deck
     # a 1 ns 20-80 slew is a 1.667 ns ramp
-    assert re.search(r"PWL\(0 0 10\.0n 0 11\.66+\d*n 3\.3 ", deck)
+    assert re.search(r"PWL\(0 0 10\.0n 0 11\.66+\d*n 3\.3\)", deck)
+    # the fall starts from its own operating point at the high level
+    assert re.search(r"alter @Vpad_source\[pwl\] = \[ 0 3\.3 1e-08 3\.3 1\.166+\d*e-08 0 \]", deck)
+    assert len(re.findall(r"^tran ", deck, re.MULTILINE)) == 2
     instance = next(line for line in deck.splitlines() if line.startswith("Xpad "))
     assert len(instance.split()) == 2 + 25
     assert "open_AMUXBUS_A" in instance
@@ -293,3 +296,13 @@ def test_spice_path(tmp_path, monkeypatch):
     for edge in ("rise", "fall"):
         assert found[f"pad_slew_{edge}"] == pytest.approx(paths.SLEW_NS, rel=0.02)
         assert found[f"delay_{edge}"] > 0
+
+
+def test_copies_of_one_library_read_in_separate_sessions(tmp_path):
+    source = paths.REPO / "tests" / "cases" / "other_cell.lib"
+    first, second = tmp_path / "a.lib", tmp_path / "b.lib"
+    first.write_text(source.read_text())
+    second.write_text(source.read_text())
+    groups = paths.sessions([first, second])
+    assert [len(group) for group in groups] == [1, 1]
+    assert paths.read_all([first, second], folder=tmp_path / "runs") == [first, second]

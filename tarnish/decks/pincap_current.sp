@@ -6,9 +6,11 @@
 {% for pin_name, volts in fixed.items() %}
 V{{ pin_name }} {{ pin_name }} 0 {{ volts }}
 {%- endfor %}
-* a 1 Gohm hold sets the starting level and draws under 4 nA at full swing
-Rhold {{ pin }} start 1e9
+* a switch holds the starting level and opens as the current starts, so leakage moves no start
 Vstart start 0 {{ start }}
+Vhold hold 0 pwl(0 1 {{ t0 }} 1 {{ t1 }} 0)
+Shold {{ pin }} start hold 0 holdswitch
+.model holdswitch sw vt=0.5 vh=0 ron=1 roff=1e15
 Ipush 0 {{ pin }} pwl(0 0 {{ t0 }} 0 {{ t1 }} {{ current }})
 X1 {{ ports | join(" ") }} {{ cell }}
 
