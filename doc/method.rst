@@ -297,3 +297,46 @@ kit's own tables are indexed. OpenSTA adds the PAD pin's own capacitance to the 
 index less the PAD capacitance that the same library states. xres4v2 drives no table at PAD:
 its output XRES_H_N states no pin capacitance, so its index is the external load and the deck
 attaches it unchanged.
+
+Own checks
+----------
+
+signoff re-simulates our tables, pin capacitances and logic. The checks below cover what it
+does not, and each fails when it cannot run. CI runs all of them on the sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Check
+     - What it compares
+     - Bound
+   * - tarnish.kitcompare
+     - our fresh tables against the kit's tables of the same arc and ``when``, at our points
+       inside the kit grid, the kit interpolated bilinearly; median of the absolute error pooled
+       over every delay and slew of the corner, and each table's median beside it
+     - 25% pooled (plain netlists)
+   * - tarnish.directcheck
+     - every pin capacitance that the library states, against the time that a constant current
+       takes to swing the pin from 0.5% to 99.5% of its rail, in a deck apart from the
+       characteriser's; it also fails when signoff's report notes a kind of figure as not
+       simulated that nothing here covers
+     - 5%, worst
+   * - tarnish.paths
+     - PAD (1 ns slew) to XRES_H_N (0.1 pF) timed by OpenSTA with the written library, against
+       one ngspice run of the same path, each edge from its own operating point; OpenSTA's SDF
+       written and read back; every written and committed library read by OpenSTA; Yosys maps
+       designs/padring.v with each library
+     - 10%; no warning
+   * - tarnish.aged playback
+     - each wrapper against the kit device with the same shift set by ``alter``
+     - 0.1% in Id
+   * - tarnish.checks ties
+     - TIE_LO_ESD and TIE_HI_ESD at every legal input state, standing in for signoff's logic check
+       on constant outputs
+     - 10% of the swing
+
+The timed path once compared badly on the fall edge (5.0%) while the tables were right: with
+the fall only 500 ns after the rise, the RC filter had not settled, and even 5 us later the fall
+came 2.7% early. NLDM tables start from a settled state, so each edge of the path run now starts
+from its own operating point, and the error at tt is 0.38%.

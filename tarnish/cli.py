@@ -6,6 +6,7 @@ import os
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import corners
@@ -84,9 +85,15 @@ def run_cell(cell, bases, profile_path, profile, workers, command):
         corner = corners.corner(name, use_class)
         if corner.aged:
             aged.write_aged(cell, corner.base, name, corners.shifts(cell, use_class))
-        say(f"{cell}: characterise {name}")
-        characterise.characterise(cell, name, workers)
 
+    # corners side by side, so that the last arcs of one corner do not leave a core idle
+    share = max(1, workers // len(names))
+    say(f"{cell}: characterise {', '.join(name for name, _ in names)}, {share} workers each")
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
+        list(pool.map(lambda entry: characterise.characterise(cell, entry[0], share), names))
+
+    for name, use_class in names:
+        corner = corners.corner(name, use_class)
         notes = [f"corner {name}" + (f", profile {profile['name']}, use class {use_class}" if use_class else ", fresh")]
         if not corner.aged:
             compared = kitcompare.compare(kitlib.load(cell, name), json.loads(corners.tables(cell, name).read_text()))
@@ -153,7 +160,7 @@ def main(argv=None):
     run = sub.add_parser("run", help="run every stage")
     run.add_argument("profile", nargs="?")
     run.add_argument("--sample", choices=sorted(SAMPLES))
-    run.add_argument("--workers", type=int, default=os.cpu_count())
+    run.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     run.add_argument("--configs", nargs="*", default=None)
     args = parser.parse_args(argv)
 

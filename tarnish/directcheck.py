@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +15,6 @@ from . import corners, envelope, kitlib, spice
 
 DECKS = Path(__file__).parent / "decks"
 BOUND = 0.05
-WORKERS = 2
 
 # how far from each rail the constant-current ramp is timed, as a share of the swing
 END_SHARE = 0.005
@@ -188,7 +188,7 @@ def check(cell, report_path, corner_names):
         name, pin = job
         return [dict(row, corner=name) for row in pin_capacitance(cell, name, pin=pin)]
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         rows = [row for found in pool.map(one, jobs) for row in found]
     left = uncovered(notes, {"capacitance"}, cell)
     return rows, notes, left

@@ -128,7 +128,7 @@ def write(cell, corner_name, command, use_class=""):
     lines += ["", "## Pin capacitance", "", "| Pin | Rise (pF) | Fall (pF) |", "|---|---|---|"]
     for pin, entry in sorted(tables.get("pins", {}).items()):
         lines.append(f"| {pin} | {entry['rise_capacitance']:.5f} | {entry['fall_capacitance']:.5f} |")
-    left = tables.get("left_out", {})
+    left = tables.get("pins_not_measured", {})
     if left:
         lines += ["", "Pins without a stated capacitance:", ""]
         lines += [f"- {pin}: {reason}" for pin, reason in sorted(left.items())]
