@@ -328,6 +328,16 @@ def side_states(sides):
     return [dict(zip(sides, bits)) for bits in itertools.product((0, 1), repeat=len(sides))]
 
 
+def legal_states(states, when, limits):
+    """The side states that the envelope's legal expression allows with the arc's `when`."""
+    fixed = {pin: int(volts > 0) for pin, volts in limits.straps().items()}
+    fixed.update(when_levels(when))
+    kept = [state for state in states if limits.allowed({**fixed, **state})]
+    if not kept:
+        raise CharacteriseError(f"no side state is legal with when {when!r}")
+    return kept
+
+
 def slowest(states, delays):
     """The state with the largest delay; the first one on a tie."""
     if not states or len(states) != len(delays):
@@ -515,7 +525,7 @@ def arc_setting(job):
 
 def side_search(arc, setting, folder):
     """Slowest state of the side pins at the grid's centre point."""
-    states = side_states(setting["sides"])
+    states = legal_states(side_states(setting["sides"]), arc.get("when"), setting["limits"])
     if len(states) == 1:
         return {}, None
     slew = arc["index_1"][len(arc["index_1"]) // 2]

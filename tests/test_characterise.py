@@ -481,3 +481,13 @@ def test_one_point_of_pad_to_xres_h_n(tmp_path, monkeypatch):
     # the plain netlist is 12 to 15% fast against the kit at this point
     assert 140 < values["cell_rise"] < 186 and 130 < values["cell_fall"] < 177
     assert 0.09 < values["rise_transition"] < 0.16 and 0.08 < values["fall_transition"] < 0.14
+
+
+def test_side_states_keep_out_the_hold_state():
+    limits = envelope.load("sky130_fd_io__top_xres4v2", corners.corner("tt"))
+    states = ch.side_states(["ENABLE_H", "ENABLE_VDDIO", "PAD"])
+    kept = ch.legal_states(states, "( INP_SEL_H )", limits)
+    assert len(kept) == 6
+    assert not any(s["ENABLE_H"] == 1 and s["ENABLE_VDDIO"] == 0 for s in kept)
+    with pytest.raises(ch.CharacteriseError):
+        ch.legal_states([{"ENABLE_H": 1, "ENABLE_VDDIO": 0}], "", limits)
