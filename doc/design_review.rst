@@ -87,7 +87,7 @@ First review, serious findings
      - serious
      - The CI sample is xres4v2; windows and steps follow each point; the cost is measured on two
        cores.
-     - reports/cost.md
+     - reports/cost.md (34.4 minutes for the whole of .ci/run on two cores)
    * - 11
      - signoff alone spent over 100 CPU minutes on three gpiov2 arcs.
      - serious

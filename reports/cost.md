@@ -25,15 +25,15 @@ Against a fixed 0.01 ns step, the adaptive step kept delays within 0.03% and tra
 
 | Step | Wall time |
 |---|---|
-| install (venv and Python packages) | CI_INSTALL |
-| unit tests | CI_TESTS |
-| CI sample from scratch (prepare, plans, stress, both corners, libraries) | CI_SAMPLE |
-| own checks | CI_CHECKS |
-| signoff | CI_SIGNOFF |
-| directcheck | CI_DIRECT |
-| total | CI_TOTAL |
+| install (venv and Python packages) | 49 s |
+| unit tests | 118 s |
+| CI sample from scratch (prepare, plans, stress, both corners, libraries) | 1,182 s (19.7 min) |
+| own checks | 122 s |
+| signoff | 206 s |
+| directcheck | 385 s |
+| total | 2,062 s (34.4 min) |
 
-Commit: CI_COMMIT. The budget is 45 minutes.
+Commit: 4380b99. The budget is 45 minutes, and the run ended SIGNOFF OPEN with only the two 'tool:' rows of signoff/pending open. In the sample the fresh and aged corners are characterised side by side, one worker each, so the two cores stay busy until the last arc.
 
 ## Whole library
 

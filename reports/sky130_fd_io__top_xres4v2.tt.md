@@ -1,6 +1,6 @@
 # sky130_fd_io__top_xres4v2 at tt
 
-Made by `tarnish run --sample ci` at commit 8326e15 with uncommitted changes. Fresh corner, plain schematic netlist.
+Made by `tarnish run --sample ci` at commit 4380b99. Fresh corner, plain schematic netlist.
 
 ## Against the kit
 
@@ -48,14 +48,21 @@ Verdict: pass.
 
 | Pin | Rise (pF) | Fall (pF) |
 |---|---|---|
-| DISABLE_PULLUP_H | 0.01024 | 0.01022 |
-| ENABLE_H | 0.01860 | 0.01861 |
-| ENABLE_VDDIO | 0.00234 | 0.00235 |
-| EN_VDDIO_SIG_H | 0.01682 | 0.01754 |
+| DISABLE_PULLUP_H | 0.01024 | 0.01023 |
+| ENABLE_H | 0.01859 | 0.01860 |
+| ENABLE_VDDIO | 0.00235 | 0.00235 |
+| EN_VDDIO_SIG_H | 0.01682 | 0.01703 |
 | FILT_IN_H | 0.00189 | 0.00189 |
 | INP_SEL_H | 0.01697 | 0.01696 |
-| PAD | 0.23791 | 0.23923 |
+| PAD | 0.23804 | 0.23670 |
 | PULLUP_H | 0.00633 | 0.00634 |
+
+Pins without a stated capacitance:
+
+- AMUXBUS_A: the rise edge moves no charge (-0 F)
+- AMUXBUS_B: the rise edge moves no charge (-0 F)
+- PAD_A_ESD_H: static current carries 2 times the rise charge, so charge over swing is no capacitance
+- TIE_WEAK_HI_H: static current carries 2 times the rise charge, so charge over swing is no capacitance
 
 ## Not built
 

@@ -1,6 +1,6 @@
 # sky130_fd_io__top_xres4v2 at tt_eol10y
 
-Made by `tarnish run --sample ci` at commit 8326e15 with uncommitted changes. Aged corner: profile eol10y, use class vddio3v3.
+Made by `tarnish run --sample ci` at commit 4380b99 with uncommitted changes. Aged corner: profile eol10y, use class vddio3v3.
 
 ## Against the kit
 
@@ -50,6 +50,8 @@ Use class vddio3v3, from the stress run of `python3 -m tarnish.stress sky130_fd_
 | PAD_to_XRES_H_N_3 | rise_transition | +0.0084 | +0.1981 | 49 |
 | PAD_to_XRES_H_N_3 | fall_transition | -0.0057 | -0.3603 | 49 |
 
+Against a fixed 0.01 ns step, the characteriser's adaptive step was within 0.03% on delays and 0.8% on transitions (doc/method.rst, Window and time step), so changes smaller than that are step error, not ageing.
+
 ## Grid
 
 | Arc | Points | Slews added (ns) | Loads added (pF) |
@@ -72,6 +74,13 @@ Use class vddio3v3, from the stress run of `python3 -m tarnish.stress sky130_fd_
 | INP_SEL_H | 0.01697 | 0.01696 |
 | PAD | 0.23794 | 0.23670 |
 | PULLUP_H | 0.00633 | 0.00634 |
+
+Pins without a stated capacitance:
+
+- AMUXBUS_A: the rise edge moves no charge (-0 F)
+- AMUXBUS_B: the rise edge moves no charge (-0 F)
+- PAD_A_ESD_H: static current carries 2 times the rise charge, so charge over swing is no capacitance
+- TIE_WEAK_HI_H: static current carries 2 times the rise charge, so charge over swing is no capacitance
 
 ## Not built
 
