@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was given once to three reviewers before any design work, and a second set of cases
-came later from reading the plan and the specification. This table keeps each finding, what we
+The plan went through one review before any design work, and a second list of cases came
+later from a reading of the plan and the specification. This table keeps each finding, what we
 built for it, and the test or run that covers it. Tests are named by file and function under
 tests/. A finding whose part is not built yet says so and stands in signoff/pending.
 
