@@ -14,6 +14,7 @@ from pathlib import Path
 import jinja2
 
 from . import corners, envelope, kitlib, spice
+from .netlist import NetlistError, subckt_ports
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 EDGES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -249,14 +250,6 @@ def when_levels(when):
             raise CharacteriseError(f"when {when!r} asks {pin} for both levels")
         levels[pin] = level
     return levels
-
-
-def subckt_ports(path, cell):
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return words[2:]
-    raise CharacteriseError(f"{path} defines no subckt {cell}")
 
 
 def pin_entry(plan, name):
@@ -803,7 +796,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         characterise(args.cell, args.corner, args.workers)
-    except (CharacteriseError, spice.SpiceError, FileNotFoundError, KeyError) as error:
+    except (CharacteriseError, NetlistError, spice.SpiceError, FileNotFoundError, KeyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,6 +9,7 @@ from pathlib import Path
 import jinja2
 
 from . import corners, envelope, kit, spice
+from .netlist import subckt_ports
 
 DECKS = Path(__file__).parent / "decks"
 CELL = "sky130_fd_io__top_xres4v2"
@@ -25,14 +26,6 @@ def render(name, **context):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template(name).render(**context)
-
-
-def subckt_ports(path, cell):
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return words[2:]
-    raise CheckError(f"{path} does not define {cell}")
 
 
 def tie_targets(env):

@@ -12,6 +12,7 @@ import jinja2
 from liberty.parser import parse_liberty
 
 from . import corners, envelope, kitlib, spice
+from .netlist import NetlistError, subckt_ports
 
 DECKS = Path(__file__).parent / "decks"
 BOUND = 0.05
@@ -32,14 +33,6 @@ class DirectError(RuntimeError):
 def render(name, **context):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined)
     return environment.get_template(name).render(**context)
-
-
-def ports_of(path, cell):
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return words[2:]
-    raise DirectError(f"{path} does not define {cell}")
 
 
 def name(group):
@@ -111,7 +104,7 @@ def pin_capacitance(cell, corner_name, library=None, pin="PAD"):
     cap_unit = 1e-12 if plan["header"]["capacitive_load_unit"][1].lower() == "pf" else 1e-15
     cap_unit *= float(plan["header"]["capacitive_load_unit"][0])
 
-    ports = ports_of(netlist, cell)
+    ports = subckt_ports(netlist, cell)
     fixed = {**env.supplies(), **held_levels(plan, env)}
     fixed = {p: v for p, v in fixed.items() if p in ports and p != pin}
     if pin in env.data["levels"]:
@@ -202,7 +195,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows, notes, left = check(args.cell, args.report, args.corners)
-    except (DirectError, spice.SpiceError, KeyError, FileNotFoundError, json.JSONDecodeError) as error:
+    except (DirectError, NetlistError, spice.SpiceError, KeyError, FileNotFoundError, json.JSONDecodeError) as error:
         print(f"directcheck: {error}", file=sys.stderr)
         return 1
     print(f"signoff's notes of figures not simulated: {notes or 'none'}")

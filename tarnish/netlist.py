@@ -285,6 +285,19 @@ def merge_jumpers(flat):
     return merged
 
 
+class NetlistError(RuntimeError):
+    pass
+
+
+def subckt_ports(path, cell):
+    """Port order of a subcircuit in a netlist file."""
+    for line in logical_lines(Path(path).read_text()):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [w for w in words[2:] if "=" not in w]
+    raise NetlistError(f"{path} defines no subcircuit {cell}")
+
+
 def device_line(device, model=None, extra=""):
     params = " ".join(f"{k}={v}" for k, v in device.params.items())
     parts = [device.flat] + device.nodes + [model or device.kind, params, f"m={device.m:g}"]

@@ -13,6 +13,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import corners, envelope, kit, spice
+from .netlist import subckt_ports
 
 CELL = "sky130_fd_io__top_xres4v2"
 REPO = Path(__file__).resolve().parent.parent
@@ -298,14 +299,6 @@ def sdf_round_trip(library, folder=None):
 
 # ngspice's view of the path
 
-def subckt_ports(netlist):
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == CELL:
-            return words[2:]
-    raise PathError(f"{netlist}: no .subckt {CELL}")
-
-
 def path_deck(corner, netlist, case, thresholds, slew=SLEW_NS, load=LOAD_PF):
     pad = envelope.load(CELL, corner)
     supplies = pad.supplies()
@@ -334,7 +327,7 @@ def path_deck(corner, netlist, case, thresholds, slew=SLEW_NS, load=LOAD_PF):
 
     # supplies, straps and mode pins
     nodes = []
-    for port in subckt_ports(netlist):
+    for port in subckt_ports(netlist, CELL):
         if port in supplies:
             lines.append(f"V{port} {port} 0 {supplies[port]}")
         elif port in straps:

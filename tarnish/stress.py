@@ -357,14 +357,6 @@ def inner_device(kind):
         raise StressError(f"{kind} has no subcircuit with a MOSFET in {kit.models_fet()}") from None
 
 
-def subckt_ports(path, cell):
-    for line in netlist.logical_lines(Path(path).read_text()):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return [w for w in words[2:] if "=" not in w]
-    raise StressError(f"{path} defines no subcircuit {cell}")
-
-
 def read_fets(netlist_path, devices_path):
     """FETs of the flat netlist, in the order of CELL.devices.csv, checked against it."""
     found = {}
@@ -786,7 +778,7 @@ def run(cell, class_name, profile_path, table_path, envelope_data=None, write=Tr
     found = read_geometry(log, fets, table)
 
     items = entries(fets, found, table, instance="xpad")
-    deck = stress_deck(cell, netlist_path.resolve(), subckt_ports(netlist_path, cell), env, use, pad, items)
+    deck = stress_deck(cell, netlist_path.resolve(), netlist.subckt_ports(netlist_path, cell), env, use, pad, items)
     log, cpu_stress, peak = run_measured(deck, folder / "stress", "stress")
     results = end_of_life(read_stress(log, items, pad.idle), profile, pad)
 

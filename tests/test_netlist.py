@@ -75,3 +75,12 @@ def test_xres4v2_prepare(tmp_path, monkeypatch):
     assert sum("tied to" in c for c in flat.changes) == 2
     with corners.devices("sky130_fd_io__top_xres4v2").open() as handle:
         assert len(list(csv.DictReader(handle))) == 152
+
+
+def test_subckt_ports(tmp_path):
+    import pytest
+    path = tmp_path / "cells.sp"
+    path.write_text("* cells\n.SUBCKT other X Y\n.ends\n.subckt pad A B\n+ VDD w=1\n.ends\n")
+    assert netlist.subckt_ports(path, "PAD") == ["A", "B", "VDD"]
+    with pytest.raises(netlist.NetlistError):
+        netlist.subckt_ports(path, "nokit_pad")

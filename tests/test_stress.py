@@ -476,7 +476,7 @@ def windows(tmp_path_factory):
         items = stress.entries(fets, found, table, instance="xpad")
         env = envelope.Envelope(envelope_data(cell), use)
         path = corners.netlist("tt", cell)
-        deck = stress.stress_deck(cell, path.resolve(), stress.subckt_ports(path, cell), env, use, pad, items)
+        deck = stress.stress_deck(cell, path.resolve(), netlist.subckt_ports(path, cell), env, use, pad, items)
         log = spice.run(deck, corners.runs("stress") / cell, "stress")
     results = stress.read_stress(log, items, pad.idle)
     return table, pad, {r.entry.fet.name: r for r in results}
