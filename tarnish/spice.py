@@ -31,6 +31,31 @@ def ngspice():
     return path
 
 
+def node(pin):
+    """Plain node and source name of a port: DM[2] becomes DM_2, pad<1> pad_1.
+
+    ngspice's control language reads DM[2] in v() and @V...[dc] as a vector index and pad<1> as a
+    redirection, so every deck connects the kit's ports to these names on its instance line.
+    """
+    name = re.sub(r"[^A-Za-z0-9_]+", "_", pin).strip("_")
+    if not name or not re.match(r"[A-Za-z]", name):
+        raise SpiceError(f"port {pin!r} has no plain node name")
+    return name
+
+
+def nodes(ports):
+    """Plain names of all ports of one subcircuit, in port order; two that meet ignoring case fail."""
+    seen = {}
+    names = []
+    for pin in ports:
+        name = node(pin)
+        if name.lower() in seen and seen[name.lower()] != pin:
+            raise SpiceError(f"ports {seen[name.lower()]} and {pin} both become node {name}")
+        seen[name.lower()] = pin
+        names.append(name)
+    return names
+
+
 def models_header(process):
     return f".lib {kit.models_lib()} {process}\n"
 
