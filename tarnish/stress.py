@@ -29,10 +29,10 @@ REFERENCE_TEMP_C = 25.0
 DRAIN_WINDOW = 0.9
 GATE_OVERDRIVE = 0.3
 GATE_SPAN = 1.5
-# The paper's duty factors are lifetime ratios (NDF = 28, PDF = 350 for a ring oscillator whose
-# windows fill about 29% and 0.3% of the cycle), so equation 16 reads NDF = 8 x cycle / window and
-# its factor 8 divides the NMOS Age per cycle, for the lower drain current under AC stress.
-DUTY_WEIGHT = {"n": 1.0 / 8.0, "p": 1.0}
+# Equation 16 multiplies the NMOS window time by 8 because Age goes as Id^-(m-1) and the drain
+# current while switching is lower than under DC stress. The weighted time is capped at the cycle,
+# so a device that sits in its window all cycle ages exactly as the same bias held as an idle state.
+DUTY_WEIGHT = {"n": 8.0, "p": 1.0}
 
 INTEGRAL = ("equation 4", "equation 6, W_g = 0")
 WINDOW = ("equation 16", "equation 17")
@@ -327,8 +327,8 @@ class Fet:
 
     @property
     def width(self):
-        # ngspice's currents include the instance multiplier
-        return self.w * self.nf * self.multiplier
+        # the kit's w already spans every finger, and ngspice's currents include m
+        return self.w * self.multiplier
 
 
 @functools.lru_cache(maxsize=None)
@@ -397,6 +397,7 @@ def _templates():
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     environment.filters["num"] = _num
+    environment.filters["node"] = spice.node
     return environment
 
 
@@ -479,8 +480,7 @@ def read_geometry(log, fets, table):
         reference.method = choose_method(kind.polarity, reference.isub > 0, reference.ig > 0)
         if reference.method in INTEGRAL:
             # equation 4 solved for H with Age = 1 at the DC lifetime; the deck ran m = 1
-            width = reference.w * reference.nf
-            reference.h = (reference.ids / width * (reference.isub / reference.ids) ** kind.exponent
+            reference.h = (reference.ids / reference.w * (reference.isub / reference.ids) ** kind.exponent
                            * kind.lifetime_s)
         found[key] = reference
     return found
@@ -507,15 +507,19 @@ class Entry:
 
     @property
     def scale(self):
-        # equations 16 and 17: Age per cycle = duty weight x window time / lifetime at the device's own
+        # equations 16 and 17: Age per cycle = weighted window time / lifetime at the device's own
         # largest |Vds|; exp(b / Vref) / lifetime here, exp(-b / Vmax) in the deck
-        return DUTY_WEIGHT[self.kind.polarity] * math.exp(self.kind.b_v / self.kind.vds) / self.kind.lifetime_s
+        return math.exp(self.kind.b_v / self.kind.vds) / self.kind.lifetime_s
+
+    @property
+    def weight(self):
+        return DUTY_WEIGHT[self.kind.polarity]
 
     def context(self):
         return dict(name=self.fet.name, key=self.key, path=self.path, method=self.method,
                     polarity=self.kind.polarity, integral=self.integral, exponent=self.kind.exponent,
                     wh=self.wh if self.integral else 0.0, scale=0.0 if self.integral else self.scale,
-                    b=self.kind.b_v)
+                    weight=self.weight, b=self.kind.b_v)
 
 
 def entries(fets, found, table, instance=""):
@@ -618,12 +622,13 @@ def stress_deck(cell, netlist_path, ports, env, use, pad, items, circuit=None):
     sources, drives, loads = connections(ports, env, pad)
     window = timing(pad)
     if circuit is None:
-        circuit = [f"Xpad {' '.join(ports)} {cell}"]
+        circuit = [f"Xpad {' '.join(spice.nodes(ports))} {cell}"]
     return render("stress.sp", cell=cell, use_class=use.name, models=spice.models_header(use.process).strip(),
                   netlist=str(netlist_path) if netlist_path else "", temperature=use.temperature,
                   sources=sources, drives=drives, loads=loads, circuit=circuit,
                   devices=[e.context() for e in items], idle=idle_context(pad, env),
-                  step=window.step, store=window.store, start=window.start, stop=window.stop, reltol=pad.reltol,
+                  step=window.step, store=window.store, start=window.start, stop=window.stop,
+                  cycle=window.stop - window.start, reltol=pad.reltol,
                   drain_window=DRAIN_WINDOW, gate_overdrive=GATE_OVERDRIVE, gate_span=GATE_SPAN)
 
 
@@ -650,7 +655,8 @@ def dc_rate(entry, ids=0.0, isub=0.0, vgs=0.0, vds=0.0, vth=0.0):
         inside = vth < gate < vth + GATE_SPAN
     if not inside:
         return 0.0
-    return DUTY_WEIGHT[kind.polarity] * kind.acceleration(vds) / kind.lifetime_s
+    # DC stress: the AC factor of equation 16 does not apply
+    return kind.acceleration(vds) / kind.lifetime_s
 
 
 @dataclass

@@ -209,7 +209,7 @@ def test_h_puts_age_one_at_the_dc_lifetime_for_any_multiplier():
     reference = found[fet.geometry]
     assert reference.method == "equation 4"
     assert reference.h == pytest.approx(1e-3 / 2.0 * (2e-3) ** 3 * kind.lifetime_s)
-    # the stress deck sees the currents of all m = 2 copies and counts W = w * nf * m
+    # the stress deck sees the currents of all m = 2 copies and counts W = w * m
     entry.h = reference.h
     rate = stress.dc_rate(entry, ids=2 * 1e-3, isub=2 * 2e-6)
     assert rate * kind.lifetime_s == pytest.approx(1.0, rel=1e-12)
@@ -288,9 +288,17 @@ def test_equation_4_rate_with_zero_current_is_zero():
     assert stress.dc_rate(entry, ids=-1e-3, isub=-1e-8) == pytest.approx(expected, rel=1e-12)
 
 
+def test_width_counts_every_finger_once():
+    entry = fake_entry("XA")
+    entry.fet.nf = 2
+    assert entry.fet.width == pytest.approx(2.0 * 2.0)
+    assert entry.wh == pytest.approx(2.0 * 2.0 * 1e-3)
+
+
 def test_equation_16_gate_window_edges():
+    # at a DC point the AC factor 8 does not apply
     entry = fake_entry("XA", method="equation 16")
-    rate = math.exp(-40.0 * (1 / 3.0 - 1 / 3.6)) / 1e7 / 8.0
+    rate = math.exp(-40.0 * (1 / 3.0 - 1 / 3.6)) / 1e7
     assert stress.dc_rate(entry, vgs=1.301, vds=3.0, vth=1.0) == pytest.approx(rate)
     assert stress.dc_rate(entry, vgs=1.299, vds=3.0, vth=1.0) == 0.0
     assert stress.dc_rate(entry, vgs=1.5, vds=0.0, vth=1.0) == 0.0
@@ -305,6 +313,36 @@ def test_equation_17_gate_window_edges():
     assert stress.dc_rate(entry, vgs=1.001, vds=3.0, vth=1.0) == pytest.approx(rate)
     assert stress.dc_rate(entry, vgs=2.499, vds=3.0, vth=1.0) == pytest.approx(rate)
     assert stress.dc_rate(entry, vgs=2.501, vds=3.0, vth=1.0) == 0.0
+
+
+@pytest.mark.parametrize("method, polarity, vth", [("equation 16", "n", 0.7), ("equation 17", "p", 1.0)])
+def test_window_device_idle_at_its_reference_reaches_age_one(method, polarity, vth):
+    entry = fake_entry("XA", method=method, polarity=polarity)
+    kind = entry.kind
+    rate = stress.dc_rate(entry, vgs=kind.vgs, vds=kind.vds, vth=vth)
+    profile = stress.Profile(name="p", lifetime_s=kind.lifetime_s, cells=[], corners=[], use_classes={}, pads={})
+    pad = stress.PadUse(cell="c", signal="IN", asserted_level=0, asserted_share=0.5, toggle_rate=10.0,
+                        active_fraction=0.0, edge=1e-3, source_ohm=1.0, levels={}, loads={},
+                        idle=[stress.IdleState("held", 1.0, {})], settle=0.0, cycles=1, max_step=1e-3, reltol=1e-4)
+    result = stress.DeviceAge(entry=entry, per_cycle=0.0, max_vds=kind.vds, idle_rates=[rate])
+    stress.end_of_life([result], profile, pad)
+    assert close(result.age, 1.0)
+
+
+def test_ten_years_reach_the_fault_only_in_the_vddio5v0_class():
+    # The NMOS-on-PMOS fault needs Ages near 1 to move the pull-up delay past its bound. Ten years
+    # of DC stress at the class's VDDIO, from the project's own age table and profile:
+    profile = stress.load_profile(ROOT / "profiles" / "eol10y.toml")
+    table = stress.load_age_table(ROOT / "tests" / "cases" / "age_table.toml")
+    for name in ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"):
+        kind = table[name]
+        low = profile.lifetime_s / kind.lifetime(profile.use_class("vddio3v3").vddio)
+        high = profile.lifetime_s / kind.lifetime(profile.use_class("vddio5v0").vddio)
+        assert low < 1e-5
+        assert high > 1.0
+    pfet = table["sky130_fd_pr__pfet_g5v0d10v5"]
+    assert profile.lifetime_s / pfet.lifetime(3.3) == pytest.approx(6.7e-8, rel=0.05)
+    assert profile.lifetime_s / pfet.lifetime(5.0) == pytest.approx(2.97, rel=0.01)
 
 
 def test_end_of_life_adds_active_and_idle():
@@ -387,7 +425,7 @@ def stressed(tmp_path_factory):
 @pytest.mark.spice
 def test_bracket_names_keep_their_age(stressed):
     outcome, ages, _, rows, _ = stressed
-    assert len(outcome.results) == 11
+    assert len(outcome.results) == 15
     assert {"XN_1_", "XP_1_"} <= set(ages)
     assert ages["XN_1_"].per_cycle > 0 and ages["XP_1_"].per_cycle > 0
     assert ages["XP_1_"].entry.method == "equation 6, W_g = 0"
@@ -443,6 +481,39 @@ def test_equation_4_under_dc_bias_matches_the_hand_formula(stressed):
 
 
 @pytest.mark.spice
+def test_equal_width_with_two_fingers_gets_the_same_h(stressed):
+    outcome, ages, _, _, _ = stressed
+    one, two = (next(r for r in outcome.references.values() if r.w == 10 and r.nf == nf) for nf in (1, 2))
+    assert one.h == pytest.approx(two.h, rel=0.05)
+    assert close(ages["XNF1"].age, 1.0)
+    assert close(ages["XNF2"].age, 1.0)
+
+
+@pytest.mark.spice
+def test_pmos_under_dc_bias_matches_the_hand_formula(stressed):
+    outcome, ages, values, _, _ = stressed
+    kind = stress.load_age_table(TABLE)["sky130_fd_pr__pfet_g5v0d10v5"]
+    period = 1e-6
+
+    # ngspice reports a PMOS's Vds in the NMOS sense, source less drain, so it is positive here; the
+    # drain and source resistances of the model take about 0.5% of the 3.6 V
+    assert values["i1_vds_xpref"][0] == pytest.approx(kind.vds, rel=0.01)
+    assert values["i1_vds_xplow"][0] == pytest.approx(kind.vds, rel=0.01)
+
+    # at the reference bias one cycle is one cycle's share of the DC lifetime
+    assert ages["XPREF"].entry.method == "equation 6, W_g = 0"
+    assert close(ages["XPREF"].per_cycle, period / kind.lifetime_s)
+
+    # equation 6 with W_g = 0 at a second bias, against the reference device's own operating point:
+    # Age per cycle = T (Isub / Isub_ref)^m (Ids / Ids_ref)^(1-m) / tau, same geometry
+    ids, isub = values["i1_ids_xplow"][0], values["i1_isub_xplow"][0]
+    ids_ref, isub_ref = values["i1_ids_xpref"][0], values["i1_isub_xpref"][0]
+    hand = period * (isub / isub_ref) ** 3 * (ids / ids_ref) ** -2 / kind.lifetime_s
+    assert ids < 0.9 * ids_ref
+    assert close(ages["XPLOW"].per_cycle, hand)
+
+
+@pytest.mark.spice
 def test_device_that_conducts_only_when_idle_still_ages(stressed):
     _, ages, _, _, _ = stressed
     device = ages["XIDLE"]
@@ -454,8 +525,8 @@ def test_device_that_conducts_only_when_idle_still_ages(stressed):
 @pytest.mark.spice
 def test_summary_names_methods_and_memory(stressed):
     _, _, _, _, summary = stressed
-    assert "| equation 4 | 10 |" in summary
-    assert "| equation 6, W_g = 0 | 1 |" in summary
+    assert "| equation 4 | 12 |" in summary
+    assert "| equation 6, W_g = 0 | 3 |" in summary
     assert "Peak resident memory, measured" in summary
 
 
@@ -490,7 +561,9 @@ def test_equation_16_window_and_age_on_a_known_waveform(windows):
     known = (1 - pad.asserted_share) * pad.period - 0.8 * pad.edge
     device = ages["XFULL"]
     assert close(device.window, known)
-    hand = known / 8 * math.exp(-kind.b_v * (1 / device.max_vds - 1 / kind.vds)) / kind.lifetime_s
+    # 8 x the window is past the cycle here, so the device ages as if held in its window all cycle
+    assert 8 * known > pad.period
+    hand = pad.period * math.exp(-kind.b_v * (1 / device.max_vds - 1 / kind.vds)) / kind.lifetime_s
     assert close(device.per_cycle, hand)
 
 
@@ -515,3 +588,55 @@ def test_window_age_follows_the_stress_voltage(windows):
     law = math.exp(-kind.b_v * (1 / half.max_vds - 1 / full.max_vds))
     assert close(half.per_cycle / full.per_cycle, law)
     assert half.per_cycle < 1e-3 * full.per_cycle
+
+
+def forced_window_run(cell, forced):
+    """Stress deck of a small cell whose devices take the window method named in forced."""
+    table = stress.load_age_table(TABLE)
+    prepare_cell(cell)
+    profile = stress.load_profile(PROFILE)
+    use, pad = profile.use_class("test"), profile.pad(cell)
+    fets = stress.read_fets(corners.netlist("tt", cell), corners.devices(cell))
+    found = {f.geometry: stress.Reference(*f.geometry, label=f.name, method=forced[f.name]) for f in fets}
+    items = stress.entries(fets, found, table, instance="xpad")
+    env = envelope.Envelope(envelope_data(cell), use)
+    path = corners.netlist("tt", cell)
+    deck = stress.stress_deck(cell, path.resolve(), netlist.subckt_ports(path, cell), env, use, pad, items)
+    log = spice.run(deck, corners.runs("stress") / cell, "stress")
+    return table, pad, {r.entry.fet.name: r for r in stress.read_stress(log, items, pad.idle)}
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("cell, device, kind_name, expected", [
+    ("tarnish_duty_n_cell", "XN16", "sky130_fd_pr__nfet_g5v0d10v5", 28.0),
+    ("tarnish_duty_p_cell", "XP17", "sky130_fd_pr__pfet_g5v0d10v5", 350.0),
+])
+def test_duty_factor_rule_gives_the_papers_lifetime_ratios(tmp_path, monkeypatch, cell, device, kind_name, expected):
+    # windows of 1/(8 x 28) and 1/350 of the cycle give NDF = 28 and PDF = 350, the AC over DC
+    # lifetime ratios of the ring oscillator in the paper's duty factor rule
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    method = "equation 16" if device == "XN16" else "equation 17"
+    table, pad, ages = forced_window_run(cell, {device: method})
+    result = ages[device]
+    weight = 8 if method == "equation 16" else 1
+    assert close(result.window * weight * expected, pad.period)
+    kind = table[kind_name]
+    ratio = (pad.period / result.per_cycle) / kind.lifetime(result.max_vds)
+    assert close(ratio, expected)
+
+
+@pytest.mark.spice
+def test_stress_deck_runs_with_bus_ports(tmp_path, monkeypatch):
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    cell = "tarnish_bracket_cell"
+    prepare_cell(cell)
+    outcome = stress.run(cell, "test", PROFILE, TABLE, envelope_data=envelope_data(cell))
+    deck = (outcome.folder / "stress" / "stress.sp").read_text()
+    control = deck[deck.index(".control"):]
+    assert "[2]" not in control and "<1>" not in control
+    assert "alter @v_dm_2[dc] = 0" in control
+    ages = {r.entry.fet.name: r for r in outcome.results}
+    assert set(ages) == {"XN", "XP"}
+    # the pull-down sees the loaded output swing while DM[2] toggles, and the idle state was set
+    assert ages["XN"].max_vds > 3.0 and ages["XN"].active > 0
+    assert len(ages["XN"].idle_rates) == 1

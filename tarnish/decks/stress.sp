@@ -7,18 +7,18 @@
 
 * supplies, straps and static levels
 {% for source in sources %}
-V_{{ source.pin }} {{ source.pin }} 0 dc {{ source.volts | num }}
+V_{{ source.pin | node }} {{ source.pin | node }} 0 dc {{ source.volts | num }}
 {% endfor %}
 
 * use pattern
 {% for drive in drives %}
-V_{{ drive.pin }} {{ drive.pin }}_drive 0 dc {{ drive.idle | num }} pwl({% for t, v in drive.points %}{{ t | num }} {{ v | num }}{% if not loop.last %} {% endif %}{% endfor %})
-R_{{ drive.pin }} {{ drive.pin }}_drive {{ drive.pin }} {{ drive.ohms | num }}
+V_{{ drive.pin | node }} {{ drive.pin | node }}_drive 0 dc {{ drive.idle | num }} pwl({% for t, v in drive.points %}{{ t | num }} {{ v | num }}{% if not loop.last %} {% endif %}{% endfor %})
+R_{{ drive.pin | node }} {{ drive.pin | node }}_drive {{ drive.pin | node }} {{ drive.ohms | num }}
 {% endfor %}
 
 * loads
 {% for load in loads %}
-C_{{ load.pin }} {{ load.pin }} 0 {{ load.farads | num }}
+C_{{ load.pin | node }} {{ load.pin | node }} 0 {{ load.farads | num }}
 {% endfor %}
 
 {% for line in circuit %}
@@ -36,7 +36,8 @@ print points
 
 * Equation 4 and 6 rates are written as Isub^m Ids^(1-m) with Ids = 0 guarded, because one zero Ids in
 * a vector divide voids the whole let. The windows of equations 16 and 17 count the gate from the
-* terminal that acts as source, so reverse conduction is judged the same way.
+* terminal that acts as source, so reverse conduction is judged the same way. Their weighted window
+* time stops at the cycle, because the factor 8 of equation 16 stands for switching current.
 {% for d in devices %}
 
 * {{ d.name }}: {{ d.method }}
@@ -56,8 +57,10 @@ let t_window = (abs(t_vds) gt {{ drain_window | num }} * vmax_{{ d.key }}) and (
 let t_window = (abs(t_vds) gt {{ drain_window | num }} * vmax_{{ d.key }}) and (t_vgs gt t_vth) and (t_vgs lt t_vth + {{ gate_span | num }})
 {% endif %}
 meas tran win_{{ d.key }} integ t_window from={{ start | num }} to={{ stop | num }}
+let t_weighted = {{ d.weight | num }} * win_{{ d.key }}
+let t_weighted = t_weighted - (t_weighted - {{ cycle | num }}) * (t_weighted gt {{ cycle | num }})
 let t_vmax = vmax_{{ d.key }} + (vmax_{{ d.key }} eq 0)
-let age_{{ d.key }} = {{ d.scale | num }} * win_{{ d.key }} * exp(-{{ d.b | num }} / t_vmax)
+let age_{{ d.key }} = {{ d.scale | num }} * t_weighted * exp(-{{ d.b | num }} / t_vmax)
 print win_{{ d.key }}
 {% endif %}
 print age_{{ d.key }}
@@ -67,7 +70,7 @@ print vmax_{{ d.key }}
 
 * idle state {{ state.name }}
 {% for pin, volts in state.levels %}
-alter @v_{{ pin | lower }}[dc] = {{ volts | num }}
+alter @v_{{ pin | node | lower }}[dc] = {{ volts | num }}
 {% endfor %}
 op
 {% for d in devices %}
