@@ -79,22 +79,51 @@ Equations 16 and 17 are built and tested, but no xres4v2 device takes them.
 
 The integrand of equations 4 and 6 is written as Isub^m Ids^(1-m) / (W H), with Ids = 0
 guarded, because one zero in a vector divide voids the whole ``let``. ngspice's ``[id]`` and
-``[isub]`` include the instance multiplier, so W is w times nf times m.
+``[isub]`` include the instance multiplier, and the kit's w is the total BSIM4 width over all
+fingers, so W is w times m. At w = 10 um, L = 0.5 um and the reference stress of the stress
+tests, nfet_g5v0d10v5 carries 1.20 mA with two fingers and 1.15 mA with one (tests/test_stress.py,
+stress-test age table, tt, 25 C). The fingers are never counted a second time.
 
 H is derived for each kind and geometry (W, L, nf) from that geometry's own Ids and Isub at the
 kind's reference DC stress, so that every geometry reaches Age = 1 at the table's DC lifetime.
 One geometry deck runs every distinct geometry of a pad in one ngspice session. The kit's
 substrate current changes irregularly between model bins, and one H per kind would have turned
-bin fitting into Age.
+bin fitting into Age. Two nfet_g5v0d10v5 of w = 10 um, L = 0.5 um with one and with two fingers
+get H of 2.42e-6 and 2.37e-6, 2.4% apart, in the run of tests/test_stress.py (its stress-test age
+table, tt, 25 C). The geometry deck biases a PMOS with negative gate and drain. ngspice reports
+the Vgs and Vds of a PMOS in the NMOS sense (source less drain), so a PMOS at its reference stress
+of -1.8 V and -3.6 V reads Vds = +3.58 V inside its drain and source resistances.
+
+Age 1 is the DC lifetime at the reference bias of the age table, not at the model's own worst
+bias. The reference |Vgs| is the one of peak Isub, but with m = 3 the integrand Isub^m Ids^(1-m)
+peaks at a lower |Vgs|, where Ids is smaller. A device held there ages faster than the table's
+DC lifetime says. reports/integrand_peak.md gives, for every kind of the age table at its monitor
+geometry, the |Vgs| of the peak and its ratio to the rate at the reference bias, from the run
+``python3 -m tarnish.peak``.
 
 Equations 16 and 17 count the time that a device spends in its window (drain above 90% of its
 own largest |Vds|, gate above Vt + 0.3 V for NMOS, between Vt and Vt + 1.5 V for PMOS). The
-paper's duty factors are lifetime ratios (NDF = 28 and PDF = 350 for a ring oscillator), so the
-NMOS window time is divided by the factor 8 of equation 16. The window time is turned into Age
-through the kind's DC lifetime, scaled from the reference |Vds| to the device's own largest
-|Vds| by the kind's acceleration law, tau(V) = tau_ref exp(b (1/V - 1/V_ref)). Without that
-scaling a device that never sees more than 0.3 V would age as fast as a driver that swings
-3.3 V.
+duty factor of equation 14 is the AC Age per cycle over the DC Age per cycle. Equation 16
+multiplies the NMOS window time by 8 because the drain current while switching is lower than
+under DC stress and Age goes as Id^-(m-1). Equation 17 takes the PMOS window time as it is. The
+paper's NDF = 28 and PDF = 350 are then AC to DC lifetime ratios, the reciprocal of that duty
+factor. They stand for an NMOS window of 1/(8 x 28) of the ring oscillator's cycle (0.45%) and a
+PMOS window of 1/350 (0.29%). On synthetic waveforms with exactly these windows the stress deck
+gives lifetime ratios of 28.00 and 350.0 (tests/test_stress.py,
+test_duty_factor_rule_gives_the_papers_lifetime_ratios).
+
+The weighted window time is turned into Age through the kind's DC lifetime, scaled from the
+reference |Vds| to the device's own largest |Vds| by the kind's acceleration law,
+tau(V) = tau_ref exp(b (1/V - 1/V_ref)). Without that scaling a device that never sees more
+than 0.3 V would age as fast as a driver that swings 3.3 V.
+
+The factor 8 stands for switching current, so it never makes a cycle count for more than a
+whole cycle of DC stress. The weighted window time is capped at the cycle time. A device that
+sits inside its window through a whole stress cycle without switching therefore ages exactly as
+the same bias held as an idle state, and an NMOS that spends more than an eighth of the cycle in
+its window ages as if it were held there all cycle. An idle state is DC stress, so its rate
+carries no factor at all: an equation 16 NMOS held at its kind's reference bias for one DC
+lifetime reaches Age 1.
 
 End-of-life Age is the Age per cycle times the cycles in the active share of the lifetime,
 plus, for each idle state of the profile, its share of the lifetime times the Age rate at that
@@ -123,6 +152,15 @@ list is an error.
 With this table the 5 V devices age very little at VDDIO 3.3 V, because their substrate current
 falls steeply below the 5.5 V reference. In the vddio3v3 run the largest end-of-life Age in
 xres4v2 is 1.3e-6, so the tt_eol10y corner lies close to the fresh one.
+
+The same law decides where the aged pull-up check and its fault can show. With b = 171 V for
+pfet_g5v0d10v5, ten years of DC stress give an Age of 6.7e-8 at 3.3 V and 2.97 at 5.0 V
+(tests/test_stress.py, test_ten_years_reach_the_fault_only_in_the_vddio5v0_class). At Age 6.7e-8
+the table gives the PMOS a delvto of 0.36 mV and mulu0 of 1.003, and the NMOS 0.08 mV and 0.9997,
+so swapping the two shifts cannot move gpiov2's pull-up delay past a bound of a few percent. At
+Age 2.97 they are 15.4 mV and 1.128 against 60.5 mV and 0.783. The check and its fault therefore
+run on the vddio5v0 class, the shifts of the ff_eol10y corner, and the profile's stress is never
+raised to make the fault show. Both come with gpiov2.
 
 Aged netlist
 ------------
