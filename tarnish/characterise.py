@@ -60,6 +60,7 @@ CAP_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
 DECKS = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "decks"),
     undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+DECKS.filters.update(node=spice.node, nodes=spice.nodes)
 
 
 class CharacteriseError(RuntimeError):
@@ -415,7 +416,7 @@ def render_arc(setting, points, title):
     return DECKS.get_template("arc.sp").render(
         title=title, models=spice.models_header(setting["process"]).strip(), netlist=setting["netlist"],
         temp=number(setting["temp"]), method=METHOD, trtol=TRTOL, reltol=RELTOL, abstol=number(ABSTOL),
-        gmin=number(GMIN), cell=setting["cell"], nodes=setting["ports"],
+        gmin=number(GMIN), cell=setting["cell"], ports=setting["ports"],
         holds=[{"pin": p, "volts": number(v)} for p, v in setting["holds"].items()],
         sides=[{"pin": p, "volts": number(v)} for p, v in setting["side_volts"].items()],
         related=setting["related"], output=setting["output"], low=number(setting["input_rails"][0]),
@@ -520,7 +521,7 @@ def side_search(arc, setting, folder):
     """Slowest state of the side pins at the grid's centre point."""
     states = legal_states(side_states(setting["sides"]), arc.get("when"), setting["limits"])
     if len(states) == 1:
-        return {}, None
+        return states[0], None
     slew = arc["index_1"][len(arc["index_1"]) // 2]
     load = arc["index_2"][len(arc["index_2"]) // 2]
     expected = expected_from_kit(arc, (slew, load))
@@ -634,7 +635,7 @@ def render_pincap(job, corner, ports, supplies, levels, measured):
     return DECKS.get_template("pincap.sp").render(
         title=f"{job['cell']} {corner.name} pin capacitance", models=spice.models_header(corner.process).strip(),
         netlist=str(job["netlist"]), temp=number(corner.temp), method=METHOD, trtol=TRTOL, reltol=RELTOL,
-        cell=job["cell"], nodes=ports,
+        cell=job["cell"], ports=ports,
         supplies=[{"pin": p, "volts": number(v)} for p, v in supplies.items() if p in ports],
         pins=[{"pin": p, "volts": number(v), "ohms": number(OPEN_OHMS if p not in levels else SHORT_OHMS)}
               for p, v in driven.items()],
@@ -657,7 +658,7 @@ def pin_capacitance(job):
         low, high = capacitance_rails(plan, limits, name)
         ramp = ramp_time(capacitance_ramp(plan, pin_entry(plan, name)), limits_, "rise") * scale
         t0 = ramp / 10
-        runs = [{"tag": f"{name}_{edge}".lower(), "v0": number(v0), "v1": number(v1), "t0": number(t0),
+        runs = [{"tag": capacitance_tag(name, edge), "v0": number(v0), "v1": number(v1), "t0": number(t0),
                  "t1": number(t0 + ramp), "tstop": number(t0 + 2 * ramp), "span": number(2 * ramp),
                  "tmax": number(ramp / 50), "tstep": number(ramp / 500)}
                 for edge, v0, v1 in (("rise", low, high), ("fall", high, low))]
@@ -674,6 +675,10 @@ def pin_capacitance(job):
     pins, left_out = read_capacitances(log, measured, plan, cap_scale(plan))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return pins, left_out, round((used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime), 1)
+
+
+def capacitance_tag(pin, edge):
+    return f"{spice.node(pin)}_{edge}".lower()
 
 
 def charge(found, tag):
@@ -698,7 +703,7 @@ def read_capacitances(log, measured, plan, cap_unit):
         positive(f"{name} swing", swing)
         figures, reason = {}, None
         for edge in ("rise", "fall"):
-            moved, static = charge(found, f"{name}_{edge}".lower())
+            moved, static = charge(found, capacitance_tag(name, edge))
             # the source's current reads negative while it charges the pin
             farads = -moved / swing if edge == "rise" else moved / swing
             if abs(moved) / swing <= CHARGE_FLOOR_F:

@@ -25,6 +25,7 @@ class CheckError(RuntimeError):
 def render(name, **context):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
+    environment.filters.update(node=spice.node, nodes=spice.nodes)
     return environment.get_template(name).render(**context)
 
 
@@ -42,7 +43,7 @@ def judge_ties(values, targets, swing, states):
     worst = 0.0
     for position, (pin, (_, rail)) in enumerate(sorted(targets.items())):
         for state in states:
-            key = f"{pin.lower()}_{position}_s{state['index']}"
+            key = f"{spice.node(pin).lower()}_{position}_s{state['index']}"
             if key not in values:
                 raise CheckError(f"no level printed for {pin} at state {state['index']}")
             miss = abs(values[key][-1] - rail)
@@ -53,12 +54,8 @@ def judge_ties(values, targets, swing, states):
     return worst
 
 
-def ties(corner_name, cell=CELL):
-    corner = corners.corner(corner_name)
-    env = envelope.load(cell, corner)
-    netlist = corners.netlist(corner.name, cell)
-    if not netlist.is_file():
-        raise CheckError(f"no netlist {netlist}")
+def tie_deck(cell, corner, env, netlist):
+    """The deck that prints every tie output at every legal input state, its targets and its states."""
     targets = tie_targets(env)
     if not targets:
         raise CheckError(f"{cell} states no tie output")
@@ -71,8 +68,18 @@ def ties(corner_name, cell=CELL):
         if env.allowed(logic):
             states.append({"index": len(states), **{p: env.high(p) * v for p, v in logic.items()}})
     deck = render("ties.sp", cell=cell, corner=corner.name, models=spice.models_header(corner.process),
-                  netlist=netlist.resolve(), temp=corner.temp, fixed=fixed, inputs=inputs, states=states,
+                  netlist=Path(netlist).resolve(), temp=corner.temp, fixed=fixed, inputs=inputs, states=states,
                   outputs=sorted(targets), ports=ports)
+    return deck, targets, states
+
+
+def ties(corner_name, cell=CELL):
+    corner = corners.corner(corner_name)
+    env = envelope.load(cell, corner)
+    netlist = corners.netlist(corner.name, cell)
+    if not netlist.is_file():
+        raise CheckError(f"no netlist {netlist}")
+    deck, targets, states = tie_deck(cell, corner, env, netlist)
     log = spice.run(deck, corners.runs("checks") / f"ties_{corner.name}", "ties")
     worst = judge_ties(spice.values(log), targets, max(env.supplies().values()), states)
     return {"corner": corner.name, "states": len(states), "outputs": sorted(targets), "worst_miss_v": worst}

@@ -32,6 +32,7 @@ class DirectError(RuntimeError):
 
 def render(name, **context):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined)
+    environment.filters.update(node=spice.node, nodes=spice.nodes)
     return environment.get_template(name).render(**context)
 
 
@@ -65,7 +66,7 @@ def held_levels(plan, env):
     built = [arc for arc in plan["arcs"] if arc.get("state") == "built"]
     when = {}
     if built and built[0].get("when"):
-        for term in re.findall(r"!?\s*[A-Za-z_]\w*", built[0]["when"]):
+        for term in re.findall(r"!?\s*[A-Za-z_][\w\[\]]*", built[0]["when"]):
             name = term.lstrip("!").strip()
             when[name] = 0 if term.startswith("!") else 1
     levels = dict(env.straps())
@@ -114,29 +115,38 @@ def pin_capacitance(cell, corner_name, library=None, pin="PAD"):
         if entry is None or entry.get("related_power_pin") not in env.supplies():
             raise DirectError(f"{pin}: no level in the envelope and no related power pin with a supply")
         high = env.supplies()[entry["related_power_pin"]]
-    guess = stated["capacitance"] * cap_unit
-    push = guess * high / RAMP_S
-    span = RAMP_S
+    push = stated["capacitance"] * cap_unit * high / RAMP_S
     measured = {}
-    for edge, start, current, sense in (("rise", 0.0, push, "rise"), ("fall", high, -push, "fall")):
-        low_v, high_v = END_SHARE * high, (1 - END_SHARE) * high
-        deck = render("pincap_current.sp", cell=cell, pin=pin, corner=corner.name, models=spice.models_header(corner.process),
-                      netlist=netlist.resolve(), temp=corner.temp, fixed=fixed, ports=ports, start=start,
-                      t0=span / 10, t1=span / 10 + span / 1000, current=current, step=span / 2000,
-                      stop=3 * span, low=low_v if sense == "rise" else high_v,
-                      high=high_v if sense == "rise" else low_v, sense=sense)
-        log = spice.run(deck, corners.runs("directcheck") / f"{corner.name}_{pin}_{edge}", "pincap")
-        found = spice.values(log).get("span")
-        if not found:
-            raise DirectError(f"{pin} {edge}: no span measured")
-        farads = push * spice.finite("span", found[-1]) / ((1 - 2 * END_SHARE) * high)
-        if farads <= 0:
-            raise DirectError(f"{pin} {edge}: capacitance {farads} F is not positive")
-        measured[f"{edge}_capacitance"] = farads / cap_unit
+    for edge in ("rise", "fall"):
+        deck = current_deck(cell, corner, netlist, ports, fixed, pin, high, push, edge)
+        log = spice.run(deck, corners.runs("directcheck") / f"{corner.name}_{spice.node(pin)}_{edge}", "pincap")
+        measured[f"{edge}_capacitance"] = swing_capacitance(log, pin, edge, push, high) / cap_unit
     rows = []
     for key in ("rise_capacitance", "fall_capacitance"):
         rows.append(judge(f"{pin} {key}", stated[key], measured[key]))
     return rows
+
+
+def current_deck(cell, corner, netlist, ports, fixed, pin, high, push, edge):
+    """Deck that starts PIN at one rail and times a constant current PUSH (A) swinging it to the other."""
+    start, current = (0.0, push) if edge == "rise" else (high, -push)
+    near_low, near_high = END_SHARE * high, (1 - END_SHARE) * high
+    first, last = (near_low, near_high) if edge == "rise" else (near_high, near_low)
+    return render("pincap_current.sp", cell=cell, pin=pin, corner=corner.name,
+                  models=spice.models_header(corner.process), netlist=Path(netlist).resolve(), temp=corner.temp,
+                  fixed=fixed, ports=ports, start=start, t0=RAMP_S / 10, t1=RAMP_S / 10 + RAMP_S / 1000,
+                  current=current, step=RAMP_S / 2000, stop=3 * RAMP_S, low=first, high=last, sense=edge)
+
+
+def swing_capacitance(log, pin, edge, push, high):
+    """Capacitance (F) from the span that a current deck printed."""
+    found = spice.values(log).get("span")
+    if not found:
+        raise DirectError(f"{pin} {edge}: no span measured")
+    farads = push * spice.finite("span", found[-1]) / ((1 - 2 * END_SHARE) * high)
+    if farads <= 0:
+        raise DirectError(f"{pin} {edge}: capacitance {farads} F is not positive")
+    return farads
 
 
 def judge(name, stated, measured, bound=BOUND):

@@ -326,33 +326,35 @@ def path_deck(corner, netlist, case, thresholds, slew=SLEW_NS, load=LOAD_PF):
              ""]
 
     # supplies, straps and mode pins
+    ports = subckt_ports(netlist, CELL)
     nodes = []
-    for port in subckt_ports(netlist, CELL):
+    for port, node in zip(ports, spice.nodes(ports)):
         if port in supplies:
-            lines.append(f"V{port} {port} 0 {supplies[port]}")
+            lines.append(f"V{node} {node} 0 {supplies[port]}")
         elif port in straps:
-            lines.append(f"V{port} {port} 0 {straps[port]}")
+            lines.append(f"V{node} {node} 0 {straps[port]}")
         elif port in case:
-            lines.append(f"V{port} {port} 0 {pad.high(port) if case[port] else 0.0}")
+            lines.append(f"V{node} {node} 0 {pad.high(port) if case[port] else 0.0}")
         elif port in open_pins:
-            port = f"open_{port}"
+            node = f"open_{node}"
         elif port in ("PAD", "XRES_H_N"):
             pass
         elif port in pad.signal_pins():
             # a side pin that neither the when nor the straps set is held low
-            lines.append(f"V{port} {port} 0 0")
+            lines.append(f"V{node} {node} 0 0")
         else:
             raise PathError(f"{netlist}: port {port} has no role in the envelope")
-        nodes.append(port)
+        nodes.append(node)
 
     # PAD edges and the load; each edge starts from its own operating point, because the RC
     # filter settles so slowly that a fall 5 us after a rise still came 2.7% early
+    pad_node, out_node = spice.node("PAD"), spice.node("XRES_H_N")
     rise_source = f"PWL(0 0 {first}n 0 {first + ramp}n {vpad})"
     fall_points = f"0 {vpad} {first * 1e-9!r} {vpad} {(first + ramp) * 1e-9!r} 0"
     lines += ["",
               f"Vpad_source pad_source 0 {rise_source}",
-              f"Rpad_source pad_source PAD {SOURCE_OHMS}",
-              f"Cload XRES_H_N 0 {load}p",
+              f"Rpad_source pad_source {pad_node} {SOURCE_OHMS}",
+              f"Cload {out_node} 0 {load}p",
               f"Xpad {' '.join(nodes)} {CELL}",
               ""]
 
@@ -362,14 +364,14 @@ def path_deck(corner, netlist, case, thresholds, slew=SLEW_NS, load=LOAD_PF):
     half_out_fall = thresholds["output_threshold_pct_fall"] * vout
     # measures are named m_* and copied, because meas itself prints find results as name = value
     rising = {
-        "pad_slew_rise": f"trig v(PAD) val={lower * vpad} rise=1 targ v(PAD) val={upper * vpad} rise=1",
-        "delay_rise": f"trig v(PAD) val={half_in} rise=1 targ v(XRES_H_N) val={half_out} rise=1",
-        "out_before_rise": f"find v(XRES_H_N) at={first}n",
+        "pad_slew_rise": f"trig v({pad_node}) val={lower * vpad} rise=1 targ v({pad_node}) val={upper * vpad} rise=1",
+        "delay_rise": f"trig v({pad_node}) val={half_in} rise=1 targ v({out_node}) val={half_out} rise=1",
+        "out_before_rise": f"find v({out_node}) at={first}n",
     }
     falling = {
-        "pad_slew_fall": f"trig v(PAD) val={upper * vpad} fall=1 targ v(PAD) val={lower * vpad} fall=1",
-        "delay_fall": f"trig v(PAD) val={half_in_fall} fall=1 targ v(XRES_H_N) val={half_out_fall} fall=1",
-        "out_before_fall": f"find v(XRES_H_N) at={first}n",
+        "pad_slew_fall": f"trig v({pad_node}) val={upper * vpad} fall=1 targ v({pad_node}) val={lower * vpad} fall=1",
+        "delay_fall": f"trig v({pad_node}) val={half_in_fall} fall=1 targ v({out_node}) val={half_out_fall} fall=1",
+        "out_before_fall": f"find v({out_node}) at={first}n",
     }
     lines += [".control", f"tran 0.1n {stop}n 0 2n"]
     lines += [f"meas tran m_{name} {how}" for name, how in rising.items()]

@@ -15,7 +15,9 @@ VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE
 ERROR = re.compile(
     r"^\s*(error\b|.*\berror:|.*timestep too small|.*could not find a valid modelname"
     r"|.*singular matrix|.*no such vector|.*measure.*failed|.*\bfailed!|.*unknown subckt"
-    r"|.*unknown model|.*simulation\(s\) aborted|.*doanalyses:)",
+    r"|.*unknown model|.*simulation\(s\) aborted|.*doanalyses:"
+    # a vector or device that a control line names but ngspice lacks, and a name read as a redirection
+    r"|.*is not available|.*no such device|.*no such file or directory)",
     re.IGNORECASE,
 )
 

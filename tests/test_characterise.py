@@ -491,3 +491,14 @@ def test_side_states_keep_out_the_hold_state():
     assert not any(s["ENABLE_H"] == 1 and s["ENABLE_VDDIO"] == 0 for s in kept)
     with pytest.raises(ch.CharacteriseError):
         ch.legal_states([{"ENABLE_H": 1, "ENABLE_VDDIO": 0}], "", limits)
+
+
+def test_one_legal_side_state_is_applied_as_it_is(tmp_path):
+    # with ENABLE_H high in the when, ENABLE_VDDIO can only be high; nothing is simulated
+    limits = envelope.load("sky130_fd_io__top_xres4v2", corners.corner("tt"))
+    setting = {"sides": ["ENABLE_VDDIO"], "limits": limits}
+    state, search = ch.side_search({"when": "ENABLE_H"}, setting, tmp_path)
+    assert state == {"ENABLE_VDDIO": 1}
+    assert search is None
+    state, _ = ch.side_search({"when": "ENABLE_H & ENABLE_VDDIO"}, {"sides": [], "limits": limits}, tmp_path)
+    assert state == {}

@@ -10,39 +10,39 @@
 * its leakage shortens the falling PAD to XRES_H_N delay by 3.3%; 1e-15 and 1e-18 agree.
 .option method={{ method }} trtol={{ trtol }} reltol={{ reltol }} abstol={{ abstol }} gmin={{ gmin }}
 
-Xdut {{ nodes | join(" ") }} {{ cell }}
+Xdut {{ ports | nodes | join(" ") }} {{ cell }}
 
 * supplies, straps and pins held by the when condition
 {% for source in holds %}
-V{{ source.pin }} {{ source.pin }} 0 dc {{ source.volts }}
+V{{ source.pin | node }} {{ source.pin | node }} 0 dc {{ source.volts }}
 {% endfor %}
 
 * side pins, set per point
 {% for source in sides %}
-V{{ source.pin }} {{ source.pin }} 0 dc {{ source.volts }}
+V{{ source.pin | node }} {{ source.pin | node }} 0 dc {{ source.volts }}
 {% endfor %}
 
 * related pin, straight ramp from an ideal source
-Vrelated {{ related }} 0 pwl(0 {{ low }} 1e-9 {{ low }} 2e-9 {{ high }})
-Cload {{ output }} 0 {{ first_load }}
+Vrelated {{ related | node }} 0 pwl(0 {{ low }} 1e-9 {{ low }} 2e-9 {{ high }})
+Cload {{ output | node }} 0 {{ first_load }}
 
 .control
-save v({{ related }}) v({{ output }})
+save v({{ related | node }}) v({{ output | node }})
 {% for point in points %}
 
 echo point {{ point.name }} slew {{ point.slew }} load {{ point.load }}
 {% for source in point.sides %}
-alter V{{ source.pin }} dc = {{ source.volts }}
+alter V{{ source.pin | node }} dc = {{ source.volts }}
 {% endfor %}
 alter Cload = {{ point.farads }}
 {% for run in point.runs %}
 alter @Vrelated[pwl] = [ 0 {{ run.v0 }} {{ run.t0 }} {{ run.v0 }} {{ run.t1 }} {{ run.v1 }} ]
 tran {{ run.tstep }} {{ run.tstop }} 0 {{ run.tmax }}
-meas tran {{ run.delay }} trig v({{ related }}) val={{ run.input_mid }} {{ run.input_edge }}=1 targ v({{ output }}) val={{ run.output_mid }} {{ run.output_edge }}=1
-meas tran {{ run.transition }} trig v({{ output }}) val={{ run.slew_from }} {{ run.output_edge }}=1 targ v({{ output }}) val={{ run.slew_to }} {{ run.output_edge }}=1
-meas tran {{ run.input_slew }} trig v({{ related }}) val={{ run.input_from }} {{ run.input_edge }}=1 targ v({{ related }}) val={{ run.input_to }} {{ run.input_edge }}=1
-let {{ run.start }} = v({{ output }})[0]
-let {{ run.end }} = v({{ output }})[length(v({{ output }})) - 1]
+meas tran {{ run.delay }} trig v({{ related | node }}) val={{ run.input_mid }} {{ run.input_edge }}=1 targ v({{ output | node }}) val={{ run.output_mid }} {{ run.output_edge }}=1
+meas tran {{ run.transition }} trig v({{ output | node }}) val={{ run.slew_from }} {{ run.output_edge }}=1 targ v({{ output | node }}) val={{ run.slew_to }} {{ run.output_edge }}=1
+meas tran {{ run.input_slew }} trig v({{ related | node }}) val={{ run.input_from }} {{ run.input_edge }}=1 targ v({{ related | node }}) val={{ run.input_to }} {{ run.input_edge }}=1
+let {{ run.start }} = v({{ output | node }})[0]
+let {{ run.end }} = v({{ output | node }})[length(v({{ output | node }})) - 1]
 print {{ run.delay }} {{ run.transition }} {{ run.input_slew }} {{ run.start }} {{ run.end }}
 destroy all
 {% endfor %}

@@ -3,22 +3,22 @@
 .include "{{ netlist }}"
 .temp {{ temp }}
 {% for pin, volts in fixed.items() %}
-V{{ pin }} {{ pin }} 0 {{ volts }}
+V{{ pin | node }} {{ pin | node }} 0 {{ volts }}
 {%- endfor %}
 {% for pin in inputs %}
-V{{ pin }} {{ pin }} 0 0
+V{{ pin | node }} {{ pin | node }} 0 0
 {%- endfor %}
-X1 {{ ports | join(" ") }} {{ cell }}
+X1 {{ ports | nodes | join(" ") }} {{ cell }}
 
 .control
 {% for state in states %}
 {%- for pin in inputs %}
-alter V{{ pin }} dc = {{ state[pin] }}
+alter V{{ pin | node }} dc = {{ state[pin] }}
 {%- endfor %}
 op
 {%- for out in outputs %}
-let {{ out | lower }}_{{ loop.index0 }}_s{{ state["index"] }} = v({{ out }})
-print {{ out | lower }}_{{ loop.index0 }}_s{{ state["index"] }}
+let {{ out | node | lower }}_{{ loop.index0 }}_s{{ state["index"] }} = v({{ out | node }})
+print {{ out | node | lower }}_{{ loop.index0 }}_s{{ state["index"] }}
 {%- endfor %}
 {% endfor %}
 .endc
