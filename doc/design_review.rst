@@ -115,8 +115,10 @@ First review, minor findings
      - Fix
      - Test or run
    * - ngspice's currents include the instance multiplier
-     - W counts w, nf and m
-     - test_stress.py: test_one_line_with_m4_equals_four_lines_with_m1
+     - W counts w and m. The kit's w already spans every finger, so counting nf as well, as this
+       row first said, was wrong (third review, case 3).
+     - test_stress.py: test_one_line_with_m4_equals_four_lines_with_m1,
+       test_equal_width_with_two_fingers_gets_the_same_h
    * - sio_macro's ports and file names differ from its Liberty
      - a corner-to-file table (tarnish.kit)
      - not built yet (sio_macro)
@@ -167,12 +169,111 @@ Second review
      - pending row tarnish:loadonpad:gpiov2
    * - 3
      - Corners outside the locked limits could be written and shipped unjudged.
-     - ss, ff and their aged corners stay in pending and none is written. ``tarnish run`` fails
-       when a written library is named by no signoff configuration.
-     - test_cli.py: test_unsigned_library_fails; pending rows tarnish:corner:*
+     - ss, ff and their aged corners are not written yet. Every pad's locked limits now name all
+       six corners, and each corner not built stands in pending as NAME:liberty:CORNER/present.
+       ``tarnish run`` fails when a written library is named by no signoff configuration.
+     - test_cli.py: test_unsigned_library_fails; pending rows NAME:liberty:CORNER/present
    * - 4
      - Devices with standing current did not age while the pad was idle.
      - Fixed. The profile states idle states and their levels; the stress deck takes an operating
        point per idle state, and its Age rate times the state's share of the lifetime is added.
      - test_stress.py: test_device_that_conducts_only_when_idle_still_ages,
        test_end_of_life_adds_active_and_idle
+
+Third review
+------------
+
+This review ran the project's own decks on a g5v0d10v5 inverter, read the plan against the code,
+and reran the CI sample. Cases 1 to 5 are in the method, 6 to 8 in configurations, decks and
+the fault. The last three rows were found while case 7 was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Equation 16's factor 8 divided the NMOS Age, so an inverter at 5.5 V and 10 MHz gave an
+       AC to DC lifetime ratio of 2,415 by equation 16 against 224 by equation 4.
+     - serious
+     - The factor multiplies the NMOS window time, as the duty factor of equation 14 defines it.
+       The weighted time is capped at the cycle. No xres4v2 device takes equation 16, so its
+       libraries do not change.
+     - test_stress.py: test_duty_factor_rule_gives_the_papers_lifetime_ratios (28.00 and 350.0
+       on windows of 1/(8 x 28) and 1/350 of the cycle),
+       test_equation_16_window_and_age_on_a_known_waveform
+   * - 2
+     - A DC idle state took the AC factor, so an equation 16 NMOS held at its reference bias for
+       one DC lifetime reached Age 0.125.
+     - serious
+     - No factor at a DC point. A device inside its window for the whole stress cycle ages as the
+       same bias held idle, because of the cap in case 1.
+     - test_stress.py: test_window_device_idle_at_its_reference_reaches_age_one,
+       test_equation_16_gate_window_edges
+   * - 3
+     - W counted the fingers twice (w times nf times m), though the kit's w spans every finger.
+       Age was unchanged only because H used the same width.
+     - minor
+     - W is w times m in Age, in H and in the H column of CELL.age.csv.
+     - test_stress.py: test_width_counts_every_finger_once,
+       test_equal_width_with_two_fingers_gets_the_same_h (H 2.42e-6 and 2.37e-6)
+   * - 4
+     - PMOS Age had no hand check. Biasing the PMOS geometries with positive gate and drain
+       passed every stress test while a PMOS reference Ids fell from 1.96e-4 A to 3.9e-8 A.
+     - serious
+     - A PMOS at its kind's reference stress and a second PMOS at a lower gate drive, each
+       against equation 6 with W_g = 0 from the operating point of the same deck. The mutant
+       now fails.
+     - test_stress.py: test_pmos_under_dc_bias_matches_the_hand_formula
+   * - 5
+     - With m = 3 the integrand Isub^m Ids^(1-m) peaks below the peak-Isub |Vgs| at which H is
+       set, so a device held there ages faster than the table's DC lifetime.
+     - minor
+     - The peak is measured for every kind and the method states that Age 1 is the DC lifetime
+       at the reference bias. The ratio is 3.27 to 6.47 over the seven kinds.
+     - ``python3 -m tarnish.peak``, reports/integrand_peak.md; test_peak.py
+   * - 6
+     - A per-pad configuration with libs for two of six locked corners stopped every later
+       ``tarnish run``, because the path resolution filled the netlist template of every locked
+       corner.
+     - serious
+     - Netlists are resolved for corners that have a lib. Each other locked corner needs its
+       NAME:liberty:CORNER/present row in signoff/pending, or the run fails.
+     - test_cli.py; signoff/xres4v2.toml
+   * - 7
+     - Bus ports (DM[2], pad<1>) reached ngspice's control language, which misreads them, and
+       ngspice exited 0. gpiov2's stress deck would have stopped at its first idle state.
+     - serious
+     - Every deck connects the ports to plain node names on its instance line (DM_2, pad_1) and
+       uses only those names. A log line that names a missing vector or device, or a
+       redirection, fails the run.
+     - test_bracket_ports.py; test_stress.py: test_stress_deck_runs_with_bus_ports;
+       test_spice.py
+   * - 8
+     - At VDDIO 3.3 V use the 5 V devices reach Ages near 1e-7, so the NMOS-on-PMOS fault moves
+       the pull-up delay by far less than the check's bound and cannot fail.
+     - serious
+     - The aged pull-up check and its fault run on the vddio5v0 class (ff_eol10y shifts), where
+       ten years of DC stress give Age 2.97. The profile's stress is not raised. The check comes
+       with gpiov2 and stands in pending until then.
+     - test_stress.py: test_ten_years_reach_the_fault_only_in_the_vddio5v0_class; pending row
+       tarnish:fault:nmos_shift_on_pmos
+   * - 9
+     - directcheck read a bus pin in a ``when`` (DM[2]) as DM and held it at 0.
+     - serious
+     - The term pattern takes bus bits.
+     - test_bracket_ports.py: test_direct_check_holds_bus_pins_of_the_when
+   * - 10
+     - The side-state search dropped the only legal state and held every side pin low.
+     - serious
+     - The single legal state is applied.
+     - test_characterise.py: test_one_legal_side_state_is_applied_as_it_is
+   * - 11
+     - The timed path's ``when`` reader stopped on a bus pin.
+     - minor
+     - The term pattern takes bus bits.
+     - test_paths.py: test_when_state

@@ -238,7 +238,7 @@ def when_state(when):
         body = body[1:-1].strip()
     state = {}
     for term in body.split("&"):
-        match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", term)
+        match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_][\w\[\]]*)\s*", term)
         if not match:
             raise PathError(f"when {when!r} is not a product of pin literals")
         pin = match.group(2)

@@ -117,6 +117,7 @@ def test_worst_both_orders():
 def test_when_state():
     state = paths.when_state("( !INP_SEL_H & ENABLE_H & ENABLE_VDDIO & !EN_VDDIO_SIG_H )")
     assert state == {"INP_SEL_H": 0, "ENABLE_H": 1, "ENABLE_VDDIO": 1, "EN_VDDIO_SIG_H": 0}
+    assert paths.when_state("( DM[2] & !DM[1] & SLOW )") == {"DM[2]": 1, "DM[1]": 0, "SLOW": 1}
 
 
 @pytest.mark.parametrize("when", ["( A | B )", "A & !A", "", "A & (B)"])
