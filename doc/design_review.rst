@@ -80,7 +80,7 @@ First review, serious findings
      - Age from 3.3 V use was applied at the 5.5 V ff corner.
      - serious
      - Use classes with their own supplies; each aged corner names its class.
-     - not built yet for ff (pending row tarnish:corner:ff_eol10y); the tt_eol10y library names
+     - not built yet for ff (pending row xres4v2:liberty:ff_eol10y/present); the tt_eol10y library names
        vddio3v3
    * - 10
      - The CI sample could not be built on two cores.

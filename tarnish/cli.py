@@ -3,13 +3,14 @@
 import argparse
 import json
 import os
+import re
 import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import corners
+from . import corners, pending
 
 SAMPLES = {
     # the fixed CI sample: xres4v2 at tt fresh and aged
@@ -18,6 +19,7 @@ SAMPLES = {
 
 AGE_TABLE = "tests/cases/age_table.toml"
 SIGNOFF_CONFIGS = "signoff/*.toml"
+PENDING = "signoff/pending"
 
 
 class RunError(RuntimeError):
@@ -117,41 +119,88 @@ def run_cell(cell, bases, profile_path, profile, workers, command):
     return failures
 
 
-def configured_paths(config):
-    """Every lib and netlist path that a signoff configuration names, with its corners."""
+def read_config(config):
     with open(config, "rb") as handle:
-        data = tomllib.load(handle)
-    include = data.get("include")
+        return tomllib.load(handle)
+
+
+def locked_corners(data):
+    """The corner names of the files that a configuration includes."""
+    include = data.get("include", [])
     names = []
-    if include:
-        with open(include, "rb") as handle:
-            names = [c["name"] for c in tomllib.load(handle).get("corner", [])]
+    for path in [include] if isinstance(include, str) else include:
+        with open(path, "rb") as handle:
+            names += [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    return names
+
+
+def built_corners(data):
+    return [corner["name"] for corner in data.get("corner", []) if corner.get("lib")]
+
+
+def configured_paths(config):
+    """The locked corners of a signoff configuration, and every lib and netlist path it names."""
+    data = read_config(config)
+    names = locked_corners(data)
+    built = built_corners(data)
     paths = []
     for corner in data.get("corner", []):
         paths += corner.get("lib", [])
+
+    # netlists only where a lib is given; a corner without one is not simulated by signoff
     library = data.get("library", {})
-    for cell in library.get("cells", []):
-        for name in names:
-            if "netlist" in library:
-                paths.append(library["netlist"].format(corner=name, cell=cell))
+    timed = [name for name in names if name in built] + [name for name in built if name not in names]
+    if "netlist" in library:
+        for cell in library.get("cells", []):
+            paths += [library["netlist"].format(corner=name, cell=cell) for name in timed]
+
     for entry in data.get("rebuilt", []):
         paths.append(entry["built"])
     return names, paths
 
 
-def resolve(configs, written):
-    """Fail when a configured path is missing or a written library's corner is in no configuration."""
-    missing, covered = [], set()
+def unbuilt_rows(config):
+    """The pending keys that must stand for the locked corners the configuration gives no lib."""
+    data = read_config(config)
+    name = data.get("name", Path(config).name.removesuffix(".toml"))
+    built = built_corners(data)
+    return [f"{name}:liberty:{corner}/present" for corner in locked_corners(data) if corner not in built]
+
+
+def covers(row, key):
+    """Whether a pending row stands for key, read as signoff reads it: * in NAME and ITEM, no ITEM for all."""
+    def matches(pattern, text):
+        return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), text) is not None
+
+    name, check, item = (row.split(":", 2) + ["", ""])[:3]
+    wanted_name, wanted_check, wanted_item = key.split(":", 2)
+    return matches(name, wanted_name) and check == wanted_check and matches(item or "*", wanted_item)
+
+
+def resolve(configs, written, pending_path):
+    """Fail on a missing configured path, a corner with neither lib nor pending row, or an unsigned library.
+    Returns the libraries that the configurations cover."""
+    try:
+        keys = [key for key, _ in pending.rows(pending_path)]
+    except pending.PendingError as error:
+        raise RunError(str(error)) from error
+
+    missing, unlisted, covered = [], [], set()
     for config in configs:
         names, paths = configured_paths(config)
         for path in paths:
             if not list(Path().glob(path)):
                 missing.append(f"{config}: {path}")
             covered.update(Path(p).resolve() for p in Path().glob(path) if p.suffix == ".lib")
+        unlisted += [(config, key) for key in unbuilt_rows(config) if not any(covers(row, key) for row in keys)]
+
     unsigned = [str(p) for p in written if Path(p).resolve() not in covered]
-    problems = [f"missing {m}" for m in missing] + [f"no signoff configuration names {u}" for u in unsigned]
+    problems = ([f"missing {m}" for m in missing]
+                + [f"{config} gives no lib for a corner and {pending_path} has no row {key}" for config, key in unlisted]
+                + [f"no signoff configuration names {u}" for u in unsigned])
     if problems:
         raise RunError("; ".join(problems))
+    return sorted(str(path) for path in covered)
 
 
 def main(argv=None):
@@ -184,7 +233,7 @@ def main(argv=None):
         for cell in cells:
             failures += run_cell(cell, bases, profile_path, profile, args.workers, command)
         written = sorted(str(p) for p in corners.build().glob("lib/*/*.lib"))
-        resolve(configs, written)
+        resolve(configs, written, PENDING)
     except Exception as error:
         say(f"FAILED: {type(error).__name__}: {error}")
         return 1
