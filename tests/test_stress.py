@@ -530,27 +530,29 @@ def test_summary_names_methods_and_memory(stressed):
     assert "Peak resident memory, measured" in summary
 
 
+def forced_window_run(cell, forced):
+    """Stress deck of a small cell whose devices take the window method named in forced."""
+    table = stress.load_age_table(TABLE)
+    prepare_cell(cell)
+    profile = stress.load_profile(PROFILE)
+    use, pad = profile.use_class("test"), profile.pad(cell)
+    fets = stress.read_fets(corners.netlist("tt", cell), corners.devices(cell))
+    found = {f.geometry: stress.Reference(*f.geometry, label=f.name, method=forced[f.name]) for f in fets}
+    items = stress.entries(fets, found, table, instance="xpad")
+    env = envelope.Envelope(envelope_data(cell), use)
+    path = corners.netlist("tt", cell)
+    deck = stress.stress_deck(cell, path.resolve(), netlist.subckt_ports(path, cell), env, use, pad, items)
+    log = spice.run(deck, corners.runs("stress") / cell, "stress")
+    return table, pad, {r.entry.fet.name: r for r in stress.read_stress(log, items, pad.idle)}
+
+
 @pytest.fixture(scope="module")
 def windows(tmp_path_factory):
-    root = tmp_path_factory.mktemp("windows")
-    cell = "tarnish_window_cell"
-    table = stress.load_age_table(TABLE)
+    # the models give Isub, so the window methods are set by name
     with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("TARNISH_ROOT", str(root))
-        prepare_cell(cell)
-        profile = stress.load_profile(PROFILE)
-        use, pad = profile.use_class("test"), profile.pad(cell)
-        fets = stress.read_fets(corners.netlist("tt", cell), corners.devices(cell))
-        # the models give Isub, so the window methods are set here by hand
-        forced = {"XFULL": "equation 16", "XHALF": "equation 16", "XP17": "equation 17"}
-        found = {f.geometry: stress.Reference(*f.geometry, label=f.name, method=forced[f.name]) for f in fets}
-        items = stress.entries(fets, found, table, instance="xpad")
-        env = envelope.Envelope(envelope_data(cell), use)
-        path = corners.netlist("tt", cell)
-        deck = stress.stress_deck(cell, path.resolve(), netlist.subckt_ports(path, cell), env, use, pad, items)
-        log = spice.run(deck, corners.runs("stress") / cell, "stress")
-    results = stress.read_stress(log, items, pad.idle)
-    return table, pad, {r.entry.fet.name: r for r in results}
+        patch.setenv("TARNISH_ROOT", str(tmp_path_factory.mktemp("windows")))
+        return forced_window_run("tarnish_window_cell",
+                                 {"XFULL": "equation 16", "XHALF": "equation 16", "XP17": "equation 17"})
 
 
 @pytest.mark.spice
@@ -589,21 +591,6 @@ def test_window_age_follows_the_stress_voltage(windows):
     assert close(half.per_cycle / full.per_cycle, law)
     assert half.per_cycle < 1e-3 * full.per_cycle
 
-
-def forced_window_run(cell, forced):
-    """Stress deck of a small cell whose devices take the window method named in forced."""
-    table = stress.load_age_table(TABLE)
-    prepare_cell(cell)
-    profile = stress.load_profile(PROFILE)
-    use, pad = profile.use_class("test"), profile.pad(cell)
-    fets = stress.read_fets(corners.netlist("tt", cell), corners.devices(cell))
-    found = {f.geometry: stress.Reference(*f.geometry, label=f.name, method=forced[f.name]) for f in fets}
-    items = stress.entries(fets, found, table, instance="xpad")
-    env = envelope.Envelope(envelope_data(cell), use)
-    path = corners.netlist("tt", cell)
-    deck = stress.stress_deck(cell, path.resolve(), netlist.subckt_ports(path, cell), env, use, pad, items)
-    log = spice.run(deck, corners.runs("stress") / cell, "stress")
-    return table, pad, {r.entry.fet.name: r for r in stress.read_stress(log, items, pad.idle)}
 
 
 @pytest.mark.spice
