@@ -25,15 +25,15 @@ Against a fixed 0.01 ns step, the adaptive step kept delays within 0.03% and tra
 
 | Step | Wall time |
 |---|---|
-| install (venv and Python packages) | 49 s |
-| unit tests | 118 s |
-| CI sample from scratch (prepare, plans, stress, both corners, libraries) | 1,182 s (19.7 min) |
-| own checks | 122 s |
-| signoff | 206 s |
-| directcheck | 385 s |
-| total | 2,062 s (34.4 min) |
+| install (venv and Python packages) | 35 s |
+| unit tests (424) | 172 s |
+| CI sample from scratch (prepare, plans, stress, both corners, libraries) | 903 s (15.1 min) |
+| own checks | 87 s |
+| signoff | 197 s |
+| directcheck | 277 s |
+| total | 1,671 s (27.9 min) |
 
-Commit: 4380b99. The budget is 45 minutes, and the run ended SIGNOFF OPEN with only the two 'tool:' rows of signoff/pending open. In the sample the fresh and aged corners are characterised side by side, one worker each, so the two cores stay busy until the last arc.
+Commit: a7d33b9. The budget is 45 minutes, and the run ended SIGNOFF OPEN with only the two 'tool:' rows of signoff/pending open. The earlier run of 4380b99 took 2,062 s, with 1,182 s for the sample. The sample's deck work did not change between the two, so the difference is the load on the machine during each run. In the sample the fresh and aged corners are characterised side by side, one worker each, so the two cores stay busy until the last arc.
 
 ## Whole library
 
