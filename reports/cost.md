@@ -33,7 +33,7 @@ Against a fixed 0.01 ns step, the adaptive step kept delays within 0.03% and tra
 | directcheck | 277 s |
 | total | 1,671 s (27.9 min) |
 
-Commit: a7d33b9. The budget is 45 minutes, and the run ended SIGNOFF OPEN with only the two 'tool:' rows of signoff/pending open. The earlier run of 4380b99 took 2,062 s, with 1,182 s for the sample. The sample's deck work did not change between the two, so the difference is the load on the machine during each run. In the sample the fresh and aged corners are characterised side by side, one worker each, so the two cores stay busy until the last arc.
+Commit: a7d33b9. The budget is 45 minutes, and the run ended SIGNOFF OPEN with only the two 'tool:' rows of signoff/pending open. The earlier run of 4380b99 took 2,062 s, with 1,182 s for the sample. The sample's decks are the same in both. The cause of the difference was not measured, and CPU figures on this machine have moved by up to a third with its load. In the sample the fresh and aged corners are characterised side by side, one worker each, so the two cores stay busy until the last arc.
 
 ## Whole library
 
