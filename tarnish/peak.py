@@ -17,7 +17,6 @@ SAME_VOLTS = 1e-6
 HEADER = re.compile(r"^Index\s+(\S.*?)\s*$")
 ROW = re.compile(r"^\s*\d+\s")
 RULE = re.compile(r"^-+\s*$")
-MISSING_VECTOR = re.compile(r"is not available|no such device", re.IGNORECASE)
 
 
 class PeakError(RuntimeError):
@@ -151,7 +150,7 @@ def _tables(log):
 
 def read_sweeps(log, items):
     """The printed sweep of every kind, as |Vgs|, |Ids| and |Isub| lists."""
-    if MISSING_VECTOR.search(log):
+    if stress.MISSING_VECTOR.search(log):
         raise PeakError("the peak deck asked for a device or vector that ngspice does not have")
     found = {}
     for columns, rows in _tables(log):
