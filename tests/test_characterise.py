@@ -1,6 +1,7 @@
 import math
 import shutil
 
+import numpy as np
 import pytest
 
 from tarnish import characterise as ch
@@ -217,13 +218,22 @@ def test_failed_run_names_the_point():
 # grids and refinement
 
 def test_bilinear_off_grid_in_both_axes_and_in_the_last_interval():
-    xs, ys = [0.0, 1.0, 3.0], [0.0, 2.0, 4.0]
-    table = [[1.0, 2.0, 4.0], [3.0, 7.0, 5.0], [11.0, 13.0, 17.0]]
-    assert ch.bilinear(xs, ys, table, 0.5, 1.0) == pytest.approx((1 + 2 + 3 + 7) / 4)
-    assert ch.bilinear(xs, ys, table, 2.0, 3.0) == pytest.approx((7 + 5 + 13 + 17) / 4)
-    assert ch.bilinear(xs, ys, table, 3.0, 4.0) == pytest.approx(17.0)
-    with pytest.raises(ch.CharacteriseError):
-        ch.bilinear(xs, ys, table, 3.1, 1.0)
+    # 3 slews by 4 loads, every corner different, so a transposed or swapped read shows
+    xs, ys = [0.0, 1.0, 3.0], [0.0, 2.0, 4.0, 5.0]
+    table = [[1.0, 2.0, 4.0, 8.0], [3.0, 7.0, 5.0, 6.0], [11.0, 13.0, 17.0, 19.0]]
+    assert ch.bilinear(xs, ys, table, 0.5, 3.0) == pytest.approx(4.5)
+    assert ch.bilinear(xs, ys, table, 0.25, 4.5) == pytest.approx(5.875)
+    assert ch.bilinear(xs, ys, table, 2.5, 4.75) == pytest.approx(15.3125)
+    assert ch.bilinear(xs, ys, table, 3.0, 5.0) == pytest.approx(19.0)
+    assert ch.bilinear(xs, ys, table, 0.0, 2.0) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("x, y", [(3.1, 1.0), (-0.1, 1.0), (1.0, 5.1), (1.0, -0.1)])
+def test_bilinear_refuses_a_point_outside_the_grid(x, y):
+    xs, ys = [0.0, 1.0, 3.0], [0.0, 2.0, 4.0, 5.0]
+    table = [[1.0, 2.0, 4.0, 8.0], [3.0, 7.0, 5.0, 6.0], [11.0, 13.0, 17.0, 19.0]]
+    with pytest.raises(ch.CharacteriseError, match="outside"):
+        ch.bilinear(xs, ys, table, x, y)
 
 
 @pytest.mark.parametrize("predicted, missed", [(96.1, False), (95.9, True), (103.9, False), (104.1, True)])
@@ -284,6 +294,20 @@ def test_refinement_holds_an_axis_to_twice_its_kit_count():
     assert len(xs) == 2 * len(KIT_X)
     assert len(added[0]) == len(KIT_X)
     assert ys == KIT_Y
+
+
+@pytest.mark.parametrize("bumps, gains", [((2.0, 0.0, 0.0, 4.0), 1.75), ((4.0, 0.0, 0.0, 2.0), 0.25)])
+def test_refinement_with_room_for_one_point_splits_the_worst_interval(bumps, gains):
+    # the first pass splits both kit intervals and leaves room for one more slew; of the
+    # halves missed in the second pass, the one with the larger miss gains it
+    assert (ch.REFINE_GROWTH, ch.REFINE_PASSES) == (2, 2)
+    knots = [0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0]
+    values = [10.0, 15.0 + bumps[0], 20.0, 15.0 + bumps[1], 10.0, 15.0 + bumps[2], 20.0, 15.0 + bumps[3], 10.0]
+    simulate, calls = simulator(lambda x, y: float(np.interp(x, knots, values)))
+    xs, ys, results, added, count = ch.refine([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], simulate, 0.0016)
+    assert added == [sorted([0.5, 1.5, gains]), []]
+    assert xs == sorted([0.0, 0.5, 1.0, 1.5, 2.0, gains])
+    assert count == 3
 
 
 def test_refinement_passes_expectations_from_the_measured_grid():
