@@ -28,6 +28,11 @@ SLEW_NS = 1.0
 LOAD_PF = 0.1
 BOUND = 0.10
 
+# how far the stimulus may stray before the run timed something else
+PAD_SLEW_SHARE = 0.02
+LEVEL_SHARE = 0.10
+LOAD_TOLERANCE_PF = 1e-6
+
 # PAD is driven through this resistor, because an ideal source on PAD stops ngspice
 SOURCE_OHMS = 10.0
 
@@ -396,17 +401,30 @@ def spice_path(corner, netlist, case, thresholds, folder, slew=SLEW_NS, load=LOA
     found = printed(log, ["pad_slew_rise", "pad_slew_fall", "delay_rise", "delay_fall",
                           "out_before_rise", "out_before_fall"])
 
-    # XRES_H_N must sit at its rail before each PAD edge, or the run timed some other event
-    vout = pad.high("XRES_H_N")
-    if not found["out_before_rise"] < 0.1 * vout:
+    check_levels(found, pad.high("XRES_H_N"))
+    return {name: found[name] * 1e9 for name in ("pad_slew_rise", "pad_slew_fall", "delay_rise", "delay_fall")}
+
+
+# The stimulus each run must have had
+
+def check_levels(found, vout):
+    """XRES_H_N must sit at its rail before each PAD edge, or the run timed some other event."""
+    if not found["out_before_rise"] < LEVEL_SHARE * vout:
         raise PathError(f"XRES_H_N is {found['out_before_rise']} V before the rising PAD edge")
-    if not found["out_before_fall"] > 0.9 * vout:
+    if not found["out_before_fall"] > (1 - LEVEL_SHARE) * vout:
         raise PathError(f"XRES_H_N is {found['out_before_fall']} V before the falling PAD edge")
-    result = {name: found[name] * 1e9 for name in ("pad_slew_rise", "pad_slew_fall", "delay_rise", "delay_fall")}
+
+
+def check_pad_slews(sim, slew=SLEW_NS):
     for edge in ("rise", "fall"):
-        if result[f"pad_slew_{edge}"] <= 0:
-            raise PathError(f"PAD {edge} slew is not positive: {result[f'pad_slew_{edge}']} ns")
-    return result
+        value = sim[f"pad_slew_{edge}"]
+        if not abs(value - slew) <= PAD_SLEW_SHARE * slew:
+            raise PathError(f"PAD {edge} slew in ngspice is {value} ns, not {slew} ns")
+
+
+def check_load(sta_load, load=LOAD_PF):
+    if not abs(sta_load - load) <= LOAD_TOLERANCE_PF:
+        raise PathError(f"OpenSTA's load on XRES_H_N is {sta_load} pF, not the {load} pF that ngspice attaches")
 
 
 # The comparison
@@ -424,6 +442,24 @@ def worst(errors):
     return max(errors.items(), key=lambda item: abs(item[1]))
 
 
+def pairing(sta, spice_delays):
+    """Summed miss of each edge against its own ngspice edge and against the other one, in ns.
+
+    The bound alone cannot see swapped edges where rise and fall differ by less than it, so
+    the pairs must also match better than the crossed pairs. Where ngspice's edges are too
+    close for that to be told, the path cannot show a swap and the check fails.
+    """
+    values = [sta["rise"], sta["fall"], spice_delays["rise"], spice_delays["fall"]]
+    if not all(math.isfinite(value) for value in values):
+        raise PathError(f"cannot pair the edges of {sta} and {spice_delays}")
+    paired = abs(sta["rise"] - spice_delays["rise"]) + abs(sta["fall"] - spice_delays["fall"])
+    crossed = abs(sta["rise"] - spice_delays["fall"]) + abs(sta["fall"] - spice_delays["rise"])
+    if not paired < crossed:
+        raise PathError(f"OpenSTA's edges {sta} match ngspice's {spice_delays} no better than swapped "
+                        f"({paired:.4g} ns paired, {crossed:.4g} ns crossed)")
+    return paired, crossed
+
+
 def within(error, bound=BOUND):
     if not math.isfinite(error):
         raise PathError(f"error is not finite: {error}")
@@ -438,13 +474,9 @@ def timed_path(corner_name, library=None, netlist=None, folder=None):
     facts = library_facts(library)
 
     sta = sta_path(library, facts["case"], folder / "sta")
-    if abs(sta["sta_load"] - LOAD_PF) > 1e-6:
-        raise PathError(f"OpenSTA's load on XRES_H_N is {sta['sta_load']} pF, "
-                        f"not the {LOAD_PF} pF that ngspice attaches")
+    check_load(sta["sta_load"])
     sim = spice_path(corner, netlist, facts["case"], facts["thresholds"], folder / "spice")
-    for edge in ("rise", "fall"):
-        if abs(sim[f"pad_slew_{edge}"] - SLEW_NS) > 0.02 * SLEW_NS:
-            raise PathError(f"PAD {edge} slew in ngspice is {sim[f'pad_slew_{edge}']} ns, not {SLEW_NS} ns")
+    check_pad_slews(sim)
 
     result = {"cell": CELL, "corner": corner.name, "library": str(library), "netlist": str(netlist),
               "when": facts["when"], "case": facts["case"], "slew_ns": SLEW_NS, "load_pf": LOAD_PF,
@@ -456,7 +488,10 @@ def timed_path(corner_name, library=None, netlist=None, folder=None):
         result[edge] = {"sta_ns": sta[f"sta_{edge}"], "spice_ns": sim[f"delay_{edge}"], "error": error}
         errors[edge] = error
     edge, error = worst(errors)
-    result.update(worst_edge=edge, worst_error=error, passed=within(error))
+    paired, crossed = pairing({e: sta[f"sta_{e}"] for e in ("rise", "fall")},
+                              {e: sim[f"delay_{e}"] for e in ("rise", "fall")})
+    result.update(worst_edge=edge, worst_error=error, paired_ns=paired, crossed_ns=crossed,
+                  passed=within(error))
     return result
 
 
@@ -488,6 +523,7 @@ def main(argv=None):
         for edge in ("rise", "fall"):
             row = result[edge]
             print(f"  {edge:<6}{row['sta_ns']:>12.3f}{row['spice_ns']:>12.3f}{row['error']:>9.2%}")
+        print(f"  edges paired {result['paired_ns']:.3f} ns apart in sum, crossed {result['crossed_ns']:.3f} ns")
         print(f"  SDF round trip: {trip['sdf_rise']:.4f} / {trip['sdf_fall']:.4f} ns")
         verdict = "within" if result["passed"] else "outside"
         print(f"  worst {result['worst_edge']} {result['worst_error']:.2%}, {verdict} {BOUND:.0%}")

@@ -112,6 +112,71 @@ def test_worst_both_orders():
         paths.worst({})
 
 
+@pytest.mark.parametrize("sta, spice", [
+    ({"rise": 162.98, "fall": 157.27}, {"rise": 163.15, "fall": 156.67}),
+    ({"rise": 157.27, "fall": 162.98}, {"rise": 156.67, "fall": 163.15}),
+])
+def test_pairing_of_the_sample_path(sta, spice):
+    # tt's path: 0.17 + 0.60 ns paired, 6.31 + 5.88 ns crossed
+    paired, crossed = paths.pairing(sta, spice)
+    assert paired == pytest.approx(0.77)
+    assert crossed == pytest.approx(12.19)
+
+
+@pytest.mark.parametrize("sta, spice", [
+    ({"rise": 157.27, "fall": 162.98}, {"rise": 163.15, "fall": 156.67}),
+    ({"rise": 162.98, "fall": 157.27}, {"rise": 156.67, "fall": 163.15}),
+    ({"rise": 160.0, "fall": 160.0}, {"rise": 160.5, "fall": 159.5}),
+    ({"rise": 160.0, "fall": 159.0}, {"rise": 160.0, "fall": 160.0}),
+])
+def test_pairing_fails_on_swapped_or_indistinct_edges(sta, spice):
+    # both swaps are inside the 10% bound (4.0% and 3.6%), so only the pairing sees them
+    with pytest.raises(paths.PathError, match="no better than swapped"):
+        paths.pairing(sta, spice)
+
+
+def test_pairing_refuses_nan():
+    with pytest.raises(paths.PathError, match="cannot pair"):
+        paths.pairing({"rise": math.nan, "fall": 1.0}, {"rise": 1.0, "fall": 2.0})
+
+
+@pytest.mark.parametrize("rise, fall, passed", [
+    (1.0199, 1.0, True), (1.0201, 1.0, False), (1.0, 0.9801, True), (1.0, 0.9799, False), (1.0, -1.0, False),
+])
+def test_pad_slew_within_two_percent(rise, fall, passed):
+    sim = {"pad_slew_rise": rise, "pad_slew_fall": fall}
+    if passed:
+        paths.check_pad_slews(sim)
+    else:
+        with pytest.raises(paths.PathError, match="slew in ngspice"):
+            paths.check_pad_slews(sim)
+
+
+@pytest.mark.parametrize("before_rise, before_fall, message", [
+    (0.3299, 2.9701, None),
+    (0.3301, 2.9701, "before the rising"),
+    (0.3299, 2.9699, "before the falling"),
+    (3.3, 0.0, "before the rising"),
+])
+def test_output_level_before_each_edge(before_rise, before_fall, message):
+    found = {"out_before_rise": before_rise, "out_before_fall": before_fall}
+    if message is None:
+        paths.check_levels(found, 3.3)
+    else:
+        with pytest.raises(paths.PathError, match=message):
+            paths.check_levels(found, 3.3)
+
+
+@pytest.mark.parametrize("load, passed", [(0.1000009, True), (0.0999991, True), (0.1000011, False),
+                                          (0.0999989, False), (math.nan, False)])
+def test_sta_load_must_equal_the_spice_load(load, passed):
+    if passed:
+        paths.check_load(load)
+    else:
+        with pytest.raises(paths.PathError, match="load on XRES_H_N"):
+            paths.check_load(load)
+
+
 # the library's view
 
 def test_when_state():
@@ -151,15 +216,9 @@ def test_sta_reads_the_first_pad_arc(tmp_path):
     found = paths.sta_path(library, facts["case"], tmp_path / "sta")
     assert found["sta_load"] == pytest.approx(paths.LOAD_PF, rel=1e-6)
 
-    # the first PAD arc's tables at the path's slew and load, read apart from OpenSTA
-    cell = parse_liberty(library.read_text()).get_group("cell", CELL)
-    pin = next(p for p in cell.get_groups("pin") if paths.text(p.args[0]) == "XRES_H_N")
-    arc = next(t for t in pin.get_groups("timing") if paths.text(t["related_pin"]) == "PAD")
+    expected = library_delays(library)
     for edge in ("rise", "fall"):
-        group = arc.get_group(f"cell_{edge}")
-        expected = bilinear(group.get_array("values").tolist(), group.get_array("index_1")[0].tolist(),
-                            group.get_array("index_2")[0].tolist(), paths.SLEW_NS, paths.LOAD_PF)
-        assert found[f"sta_{edge}"] == pytest.approx(expected, rel=1e-5)
+        assert found[f"sta_{edge}"] == pytest.approx(expected[edge], rel=1e-5)
 
 
 def test_sta_path_unknown_mode_pin_fails(tmp_path):
@@ -288,15 +347,35 @@ def test_timed_path_missing_library_fails(tmp_path, monkeypatch):
         paths.timed_path("tt")
 
 
-@pytest.mark.spice
-def test_spice_path(tmp_path, monkeypatch):
-    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
-    netlist.prepare(CELL, ["tt"])
-    found = paths.spice_path(corners.corner("tt"), corners.netlist("tt", CELL), CASE, THRESHOLDS,
-                             tmp_path / "spice")
+def library_delays(library):
+    """The first PAD arc's cell_rise and cell_fall at the path's slew and load, read apart from OpenSTA."""
+    cell = parse_liberty(library.read_text()).get_group("cell", CELL)
+    pin = next(p for p in cell.get_groups("pin") if paths.text(p.args[0]) == "XRES_H_N")
+    arc = next(t for t in pin.get_groups("timing") if paths.text(t["related_pin"]) == "PAD")
+    found = {}
     for edge in ("rise", "fall"):
-        assert found[f"pad_slew_{edge}"] == pytest.approx(paths.SLEW_NS, rel=0.02)
-        assert found[f"delay_{edge}"] > 0
+        group = arc.get_group(f"cell_{edge}")
+        found[edge] = bilinear(group.get_array("values").tolist(), group.get_array("index_1")[0].tolist(),
+                               group.get_array("index_2")[0].tolist(), paths.SLEW_NS, paths.LOAD_PF)
+    return found
+
+
+@pytest.mark.spice
+def test_spice_path_matches_the_characterised_tables(tmp_path, monkeypatch):
+    # The committed tt library holds the characteriser's own runs of this arc. Its rise and fall
+    # differ by 4% at the path's point, so an edge swapped in the path deck is 3% past the 1% allowed.
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    library = paths.REPO / "liberty" / "tt" / f"{CELL}__tt.lib"
+    facts = paths.library_facts(library)
+    expected = library_delays(library)
+    assert abs(expected["rise"] / expected["fall"] - 1) > 0.03
+
+    netlist.prepare(CELL, ["tt"])
+    found = paths.spice_path(corners.corner("tt"), corners.netlist("tt", CELL), facts["case"],
+                             facts["thresholds"], tmp_path / "spice")
+    paths.check_pad_slews(found)
+    for edge in ("rise", "fall"):
+        assert found[f"delay_{edge}"] == pytest.approx(expected[edge], rel=0.01)
 
 
 def test_copies_of_one_library_read_in_separate_sessions(tmp_path):
