@@ -24,7 +24,7 @@ Every run prints its run folder. Built files go under build/ and are never commi
 
 The project needs the `signoff` command of the machine image. `signoff run signoff/sample.toml` judges the CI sample, and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The specification's part of each configuration is the locked limits file of the same name in signoff/, which must equal the locked copy (`signoff lock`).
 
-signoff/pending lists every figure not yet met and every cell, arc, corner and fault of the specification not yet built. CI prints it and fails when an accuracy check stands on it.
+signoff/pending lists every figure not yet met and every cell, arc, corner and fault of the specification not yet built. Each reason starts with what the row is: `not built yet`, `not measured yet` or `next release` for a part still to come, `tool:` where signoff itself is wrong, and `miss:` for a measured miss, followed by the figure. CI prints the list and fails on any other start, and on a `miss:` of an accuracy check (signoff's arcs, reference, rebuilt and spec, and our own kitcompare, directcheck, paths or timedpath, playback, pullup, ties and capacitance), in any case. A cell, arc or corner whose model misses is left out of the written library and stands as a `miss:` under its own name.
 
 ## Layout
 
@@ -39,4 +39,5 @@ signoff/pending lists every figure not yet met and every cell, arc, corner and f
 | liberty/ | written libraries that are committed |
 | reports/ | short reports, each naming the command and commit that made it |
 | doc/ | the method and the design review table |
-| tests/ | tests, with inputs we wrote in tests/cases and deliberate test bugs in tests/faults |
+| tests/ | tests, with inputs we wrote in tests/cases |
+| tests/faults | deliberate test bugs, applied to a copy by signoff's faults check; the folder comes with the gpiov2 fault and does not exist yet |
