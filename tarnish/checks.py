@@ -3,6 +3,7 @@
 import argparse
 import itertools
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -40,13 +41,23 @@ def tie_targets(env):
 
 def judge_ties(values, targets, swing, states):
     """Every tie output at every state within TIE_BAND of its rail; returns the worst miss in volts."""
+    if not targets:
+        raise CheckError("no tie output to judge")
+    if not states:
+        raise CheckError("no legal input state to judge the ties at")
+    if not (math.isfinite(swing) and swing > 0):
+        raise CheckError(f"rail swing {swing} V cannot set the band")
+
     worst = 0.0
     for position, (pin, (_, rail)) in enumerate(sorted(targets.items())):
         for state in states:
             key = f"{spice.node(pin).lower()}_{position}_s{state['index']}"
-            if key not in values:
+            if not values.get(key):
                 raise CheckError(f"no level printed for {pin} at state {state['index']}")
             miss = abs(values[key][-1] - rail)
+            if not math.isfinite(miss):
+                raise CheckError(f"{pin} prints {values[key][-1]} V against a rail of {rail} V "
+                                 f"at state {state['index']}")
             worst = max(worst, miss)
             if miss > TIE_BAND * swing:
                 raise CheckError(f"{pin} sits at {values[key][-1]:.3f} V, {miss:.3f} V from its rail, "
