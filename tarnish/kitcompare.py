@@ -94,13 +94,16 @@ def compare_table(arc_id, name, kit_grid, kit_values, ours_grid, ours_values):
             if kit == 0:
                 raise CompareError(f"{arc_id} {name}: the kit's value at ({x}, {y}) is zero")
             errors.append((ours[i, j] - kit) / kit)
+    if not errors:
+        raise CompareError(f"{arc_id} {name}: none of our {outside} points lies inside the kit's grid")
+
     absolute = [abs(e) for e in errors]
     return {
         "arc": arc_id,
         "table": name,
-        "median_pct": 100 * statistics.median(absolute) if absolute else None,
-        "max_pct": 100 * max(absolute) if absolute else None,
-        "mean_signed_pct": 100 * statistics.fmean(errors) if errors else None,
+        "median_pct": 100 * statistics.median(absolute),
+        "max_pct": 100 * max(absolute),
+        "mean_signed_pct": 100 * statistics.fmean(errors),
         "compared": len(errors),
         "outside": outside,
     }, absolute
@@ -157,6 +160,10 @@ def check(report, limit_pct=LIMIT_PCT):
     median = report.get("pooled_median_pct")
     if median is None or not math.isfinite(median) or not report.get("compared"):
         raise CompareFailure("the report holds no pooled median")
+    rows = report.get("tables") or []
+    empty = [f"{row.get('arc')} {row.get('table')}" for row in rows if not row.get("compared")]
+    if not rows or empty:
+        raise CompareFailure(f"tables with no compared point: {', '.join(empty) or 'all'}")
     if median > limit_pct:
         raise CompareFailure(f"{report['cell']} at {report['corner']}: pooled median {median:.2f}% "
                              f"exceeds {limit_pct:g}%")
@@ -199,6 +206,10 @@ def main(argv=None):
     parser.add_argument("corner")
     args = parser.parse_args(argv)
 
+    # our own checks take a verdict file as it stands, so an earlier one must not outlive a failure here
+    path = output(args.cell, args.corner)
+    path.unlink(missing_ok=True)
+
     try:
         plan = read_json(corners.plan(args.cell, args.corner), "plan")
         tables = read_json(corners.tables(args.cell, args.corner), "tables")
@@ -215,7 +226,6 @@ def main(argv=None):
         report["verdict"], status = f"fail: {failure}", 1
     report["limit_pct"] = LIMIT_PCT
 
-    path = output(args.cell, args.corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(report, indent=1) + "\n")
     print(f"\n{report['verdict']} ({path})")

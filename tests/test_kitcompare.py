@@ -166,6 +166,63 @@ def test_no_point_inside_fails():
         kitcompare.compare(plan, tables)
 
 
+def test_table_with_no_point_inside_fails():
+    plan = json.loads((CASES / "liberty_plan.json").read_text())
+    tables = json.loads((CASES / "liberty_tables.json").read_text())
+    tables["arcs"][1]["index_1"] = [2.5, 3.0]
+    with pytest.raises(kitcompare.CompareError, match="FILT_to_OUT_0 cell_rise: none of our 8 points"):
+        kitcompare.compare(plan, tables)
+
+
+def test_compare_table_with_no_point_inside_fails():
+    grid = ([1.0, 2.0], [10.0, 20.0])
+    with pytest.raises(kitcompare.CompareError, match="PAD_to_OUT_0 cell_fall"):
+        kitcompare.compare_table("PAD_to_OUT_0", "cell_fall", grid, [[100.0, 100.0], [100.0, 100.0]],
+                                 ([3.0, 4.0], [10.0, 20.0]), [[100.0, 100.0], [100.0, 100.0]])
+
+
+# errors 0.1, -0.3, 0.05, 0.2: |error| median (0.1 + 0.2) / 2 = 15%, largest |error| 30% (the
+# largest signed error is 20%), mean signed (0.1 - 0.3 + 0.05 + 0.2) / 4 = 1.25%
+@pytest.mark.parametrize("errors, mean", [
+    ([0.1, -0.3, 0.05, 0.2], 1.25),
+    ([0.2, 0.05, -0.3, 0.1], 1.25),
+    ([-0.1, 0.3, -0.05, -0.2], -1.25),
+    ([-0.2, -0.05, 0.3, -0.1], -1.25),
+])
+def test_table_statistics(errors, mean):
+    grid = ([1.0, 2.0], [10.0, 20.0])
+    ours = [[100.0 * (1 + errors[0]), 100.0 * (1 + errors[1])], [100.0 * (1 + errors[2]), 100.0 * (1 + errors[3])]]
+    row, absolute = kitcompare.compare_table("PAD_to_OUT_0", "cell_rise", grid, [[100.0, 100.0], [100.0, 100.0]],
+                                             grid, ours)
+    assert row["median_pct"] == pytest.approx(15.0, rel=1e-12)
+    assert row["max_pct"] == pytest.approx(30.0, rel=1e-12)
+    assert row["mean_signed_pct"] == pytest.approx(mean, rel=1e-9)
+    assert row["compared"] == 4 and row["outside"] == 0
+    assert absolute == pytest.approx([abs(e) for e in errors], rel=1e-12)
+
+
+def checked_report(median):
+    return {"cell": "sample_pad", "corner": "tt", "pooled_median_pct": median, "compared": 18,
+            "tables": [{"arc": "PAD_to_OUT_0", "table": "cell_rise", "compared": 9},
+                       {"arc": "PAD_to_OUT_0", "table": "cell_fall", "compared": 9}]}
+
+
+def test_check_at_the_limit():
+    assert kitcompare.check(checked_report(25.0)) == 25.0
+    with pytest.raises(kitcompare.CompareFailure):
+        kitcompare.check(checked_report(25.01))
+
+
+def test_check_fails_a_table_with_no_compared_point():
+    report = checked_report(10.0)
+    report["tables"][1]["compared"] = 0
+    with pytest.raises(kitcompare.CompareFailure, match="PAD_to_OUT_0 cell_fall"):
+        kitcompare.check(report)
+    del report["tables"]
+    with pytest.raises(kitcompare.CompareFailure):
+        kitcompare.check(report)
+
+
 def test_empty_report_fails_the_check():
     with pytest.raises(kitcompare.CompareFailure):
         kitcompare.check({"cell": "sample_pad", "corner": "tt", "pooled_median_pct": None, "compared": 0})
@@ -203,6 +260,16 @@ def test_main_missing_tables_file_fails(root, capsys):
     assert kitcompare.main(["sample_pad", "tt"]) != 0
     assert "no tables" in capsys.readouterr().err
     assert not (root / "build" / "kitcompare" / "sample_pad.tt.json").exists()
+
+
+def test_main_failure_removes_an_earlier_verdict(root):
+    place(root, *corner_case(spread(0.1), spread(0.1)))
+    assert kitcompare.main(["sample_pad", "tt"]) == 0
+    path = root / "build" / "kitcompare" / "sample_pad.tt.json"
+    assert json.loads(path.read_text())["verdict"] == "pass"
+    corners.tables("sample_pad", "tt").write_text("{ not json")
+    assert kitcompare.main(["sample_pad", "tt"]) == 2
+    assert not path.exists()
 
 
 def test_main_arc_missing_from_tables_fails(root):
