@@ -278,6 +278,12 @@ def playback_deck(kind, shapes, models_text, process):
 
 
 def read_playback(log, cases, shapes, points):
+    def reading(text, line):
+        try:
+            return float(text)
+        except ValueError:
+            raise AgedError(f"unreadable number in the playback log: {line.strip()}") from None
+
     kit_delvto, parameters = {}, {}
     currents = {}
     bias = None
@@ -288,22 +294,28 @@ def read_playback(log, cases, shapes, points):
             continue
         match = KIT_DELVTO.match(line)
         if match:
-            kit_delvto[int(match.group(1))] = float(match.group(2))
+            kit_delvto[int(match.group(1))] = reading(match.group(2), line)
             continue
         match = PARAMETER.match(line)
         if match:
-            parameters[(match.group(1).lower(), int(match.group(2)), match.group(3).lower())] = float(match.group(4))
+            key = (match.group(1).lower(), int(match.group(2)), match.group(3).lower())
+            parameters[key] = reading(match.group(4), line)
             continue
         match = CURRENT.match(line)
         if match:
             if bias is None:
                 raise AgedError(f"current printed before any bias: {line.strip()}")
-            currents[(bias, match.group(1).lower(), int(match.group(2)))] = float(match.group(3))
+            currents[(bias, match.group(1).lower(), int(match.group(2)))] = reading(match.group(3), line)
 
-    expected = len(points) * (len(shapes) + 2 * len(cases))
-    if len(currents) != expected or len(kit_delvto) != len(cases) or len(parameters) != 4 * len(cases):
-        raise AgedError(f"playback log incomplete: {len(currents)} of {expected} currents, "
-                        f"{len(kit_delvto)} of {len(cases)} kit delvto readings")
+    # compare key sets, not counts, so that a stray reading cannot stand in for a missing one
+    indices = range(len(cases))
+    expected = {(bias, "f", shape) for bias in range(len(points)) for shape in range(len(shapes))}
+    expected |= {(bias, side, index) for bias in range(len(points)) for side in "kw" for index in indices}
+    wanted = {(side, index, name) for side in "kw" for index in indices for name in ("delvto", "mulu0")}
+    if set(currents) != expected or set(kit_delvto) != set(indices) or set(parameters) != wanted:
+        raise AgedError(f"playback log incomplete: {len(set(currents) & expected)} of {len(expected)} currents, "
+                        f"{len(set(kit_delvto) & set(indices))} of {len(cases)} kit delvto readings, "
+                        f"{len(set(parameters) & wanted)} of {len(wanted)} parameters")
     return kit_delvto, parameters, currents
 
 
@@ -317,7 +329,13 @@ def check_kind(kind, process, models_text, cells, folder, tolerance=TOLERANCE):
     deck, cases = playback_deck(kind, shapes, models_text, process)
     log = spice.run(deck, folder, "playback")
     kit_delvto, parameters, currents = read_playback(log, cases, shapes, points)
+    worst, problems, change = judge_kind(kind, cases, points, kit_delvto, parameters, currents, tolerance)
+    return dict(kind=kind.name, process=process, shapes=len(shapes), sets=len(kind.ages), points=len(points),
+                worst=worst, problems=problems, linear_change=change)
 
+
+def judge_kind(kind, cases, points, kit_delvto, parameters, currents, tolerance=TOLERANCE):
+    """Worst wrapper current miss, the problems found and the linear Id change of each Age at the monitor."""
     problems, worst = [], 0.0
     for index, case in enumerate(cases):
         label = f"{kind.name} W={case['w']:g} L={case['l']:g} dvth={case['delvto']:g} mulu0={case['mulu0']:g}"
@@ -349,8 +367,7 @@ def check_kind(kind, process, models_text, cells, folder, tolerance=TOLERANCE):
         if (case["w"], case["l"], case["nf"]) == monitor:
             fresh = currents[(0, "f", case["shape"])]
             change[kind.ages[case["set"]]] = currents[(0, "k", index)] / fresh - 1.0
-    return dict(kind=kind.name, process=process, shapes=len(shapes), sets=len(kind.ages), points=len(points),
-                worst=worst, problems=problems, linear_change=change)
+    return worst, problems, change
 
 
 def playback(table_path=None, cells=CELLS, processes=("tt", "ss"), workers=2, tolerance=TOLERANCE):

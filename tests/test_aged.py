@@ -197,6 +197,87 @@ def test_playback_log_missing_a_current():
         aged.read_playback("\n".join(log[1:]), cases, shapes, points)
 
 
+# playback judgement
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+def playback_case():
+    kind = shift.load_table(COMMITTED)[NFET]
+    shapes = [(kind.monitor["w_um"], kind.monitor["l_um"], 1)]
+    _, cases = aged.playback_deck(kind, shapes, MODELS, "tt")
+    return kind, shapes, cases, aged.biases(kind)
+
+
+def playback_log(cases, points, wrapped=lambda bias, index, altered: altered):
+    """A log as ngspice prints it: kit delvto 0.01 V, fresh Id 1 mA, every set 10% below it."""
+    log = [f"kd{i} = 1.000000000000e-02" for i in range(len(cases))]
+    for i, case in enumerate(cases):
+        for side in "kw":
+            log.append(f"@m.x{side}{i}.m{NFET}[delvto] = {0.01 + case['delvto']:.12e}")
+            log.append(f"@m.x{side}{i}.m{NFET}[mulu0] = {case['mulu0']:.12e}")
+    for bias in range(len(points)):
+        log += [f"playback bias {bias}", "i(vf0) = 1.000000000000e-03"]
+        for i in range(len(cases)):
+            log.append(f"i(vk{i}) = {0.9e-3:.12e}")
+            log.append(f"i(vw{i}) = {wrapped(bias, i, 0.9e-3):.12e}")
+    return "\n".join(log) + "\n"
+
+
+def judged(log):
+    kind, shapes, cases, points = playback_case()
+    found = aged.read_playback(log, cases, shapes, points)
+    return aged.judge_kind(kind, cases, points, *found, aged.TOLERANCE)
+
+
+def test_playback_matching_wrapper_passes():
+    kind, _, cases, points = playback_case()
+    worst, problems, change = judged(playback_log(cases, points))
+    assert problems == [] and worst == pytest.approx(0.0, abs=1e-12)
+    assert change == {age: pytest.approx(-0.1, rel=1e-9) for age in kind.ages}
+
+
+@pytest.mark.parametrize("miss, passes", [(0.0009, True), (-0.0009, True), (0.0011, False), (-0.0011, False)])
+def test_playback_wrapper_current_at_the_tolerance(miss, passes):
+    _, _, cases, points = playback_case()
+    off = (1, 2)
+    log = playback_log(cases, points, lambda bias, index, altered: altered * (1 + miss) if (bias, index) == off
+                       else altered)
+    worst, problems, _ = judged(log)
+    assert worst == pytest.approx(abs(miss), rel=1e-6)
+    if passes:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and "(0.1100%)" in problems[0]
+
+
+@pytest.mark.parametrize("first, second", [(0.0005, 0.0008), (0.0008, 0.0005)])
+def test_playback_worst_in_either_order(first, second):
+    _, _, cases, points = playback_case()
+    misses = {0: first, 3: -second}
+    log = playback_log(cases, points, lambda bias, index, altered: altered * (1 + misses.get(index, 0.0)))
+    worst, problems, _ = judged(log)
+    assert problems == [] and worst == pytest.approx(0.0008, rel=1e-6)
+
+
+def test_playback_set_that_moves_nothing_fails():
+    _, _, cases, points = playback_case()
+    log = playback_log(cases, points).replace(f"i(vk2) = {0.9e-3:.12e}", f"i(vk2) = {0.9995e-3:.12e}", 1)
+    _, problems, _ = judged(log)
+    assert any("checks nothing" in problem for problem in problems)
+
+
+def test_playback_garbled_log_fails():
+    _, _, cases, points = playback_case()
+    log = playback_log(cases, points)
+    with pytest.raises(aged.AgedError, match="unreadable"):
+        judged(log.replace(f"i(vw1) = {0.9e-3:.12e}", "i(vw1) = 9.0e-04x", 1))
+    with pytest.raises(aged.AgedError, match="incomplete"):
+        judged(log.replace("i(vw1) =", "i(vw99) =", 1))
+    _, problems, _ = judged(log.replace(f"i(vw1) = {0.9e-3:.12e}", "i(vw1) = nan", 1))
+    assert any("no usable current" in problem for problem in problems)
+
+
 # ngspice
 
 def replacing_wrapper(original):
