@@ -59,12 +59,24 @@ def write_library(cell, corner_name, notes, use_class=""):
                          corners.library(cell, corner_name), notes)
 
 
+def clear_outputs(cell, names):
+    """Remove the libraries and kit comparisons that an earlier run wrote for these corners.
+    Returns the removed paths."""
+    from . import kitcompare
+
+    removed = []
+    for name in names:
+        for path in (corners.library(cell, name), kitcompare.output(cell, name)):
+            if path.exists():
+                path.unlink()
+                removed.append(path)
+    return removed
+
+
 def run_cell(cell, bases, profile_path, profile, workers, command):
     from . import aged, characterise, kitcompare, kitlib, netlist, shift, stress
     from . import report as reports
 
-    say(f"{cell}: prepare")
-    netlist.prepare(cell, bases)
     names = []
     for base in bases:
         use_class = class_of(profile, base)
@@ -72,6 +84,13 @@ def run_cell(cell, bases, profile_path, profile, workers, command):
         old = corners.corner_name(base, profile["name"])
         names += [(fresh, ""), (old, use_class)]
 
+    # A corner that fails below, or is left out for its kit comparison, must leave no library or
+    # verdict of an earlier run behind, because signoff and our own checks read whatever build holds.
+    for path in clear_outputs(cell, [name for name, _ in names]):
+        say(f"{cell}: removed the earlier {path}")
+
+    say(f"{cell}: prepare")
+    netlist.prepare(cell, bases)
     for name, _ in names:
         kitlib.plan(cell, name)
 
@@ -112,6 +131,7 @@ def run_cell(cell, bases, profile_path, profile, workers, command):
             say(f"{cell}: kit median at {name} {compared['pooled_median_pct']:.2f}% ({compared['verdict']})")
             if compared["verdict"] != "pass":
                 say(f"{cell}: {name} is left out of the written library")
+                say(f"{cell}: report {reports.write(cell, name, command, use_class)}")
                 continue
         write_library(cell, name, notes, use_class)
         say(f"{cell}: wrote {corners.library(cell, name)}")
@@ -179,20 +199,32 @@ def covers(row, key):
 
 def resolve(configs, written, pending_path):
     """Fail on a missing configured path, a corner with neither lib nor pending row, or an unsigned library.
-    Returns the libraries that the configurations cover."""
+
+    Returns what was checked: the paths found for each configuration, the pending rows that stand for
+    its unbuilt corners, and the libraries that the configurations cover.
+    """
     try:
         keys = [key for key, _ in pending.rows(pending_path)]
     except pending.PendingError as error:
         raise RunError(str(error)) from error
 
     missing, unlisted, covered = [], [], set()
+    found, waived = {}, {}
     for config in configs:
         names, paths = configured_paths(config)
+        found[config] = []
         for path in paths:
-            if not list(Path().glob(path)):
+            matches = list(Path().glob(path))
+            if not matches:
                 missing.append(f"{config}: {path}")
-            covered.update(Path(p).resolve() for p in Path().glob(path) if p.suffix == ".lib")
-        unlisted += [(config, key) for key in unbuilt_rows(config) if not any(covers(row, key) for row in keys)]
+            found[config] += sorted(str(match) for match in matches)
+            covered.update(match.resolve() for match in matches if match.suffix == ".lib")
+        waived[config] = []
+        for key in unbuilt_rows(config):
+            if any(covers(row, key) for row in keys):
+                waived[config].append(key)
+            else:
+                unlisted.append((config, key))
 
     unsigned = [str(p) for p in written if Path(p).resolve() not in covered]
     problems = ([f"missing {m}" for m in missing]
@@ -200,7 +232,7 @@ def resolve(configs, written, pending_path):
                 + [f"no signoff configuration names {u}" for u in unsigned])
     if problems:
         raise RunError("; ".join(problems))
-    return sorted(str(path) for path in covered)
+    return {"found": found, "waived": waived, "covered": sorted(str(path) for path in covered)}
 
 
 def main(argv=None):

@@ -387,8 +387,11 @@ def opensta(path, library_name, cell):
         script = Path(folder) / "read.tcl"
         script.write_text(f"read_liberty {{{Path(path).resolve()}}}\n"
                           f"puts \"{READ_MARK} [llength [get_lib_cells {{{library_name}/{cell}}}]]\"\n")
-        result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
-                                capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+        try:
+            result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
+                                    capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise LibertyError(f"OpenSTA did not finish reading {Path(path).name} in 300 s") from None
     output = (result.stdout + result.stderr).splitlines()
     problems = [line for line in output if line.strip() and line.strip() != f"{READ_MARK} 1"]
     if result.returncode != 0 or problems or f"{READ_MARK} 1" not in output:
@@ -398,20 +401,24 @@ def opensta(path, library_name, cell):
 
 def write(cell, corner_name, plan, tables, functions, library_name, out_path, notes=()):
     """Write, read back and keep one Liberty file; raises LibertyError and keeps nothing on a problem."""
-    text, per_pin, capacitances = render(cell, corner_name, plan, tables, functions or {}, library_name, notes)
+    # Drop the library of an earlier run first. The STA and signoff steps glob build/lib, so a stale
+    # file left after any failure below would be read as this run's.
+    out_path = Path(out_path)
+    out_path.unlink(missing_ok=True)
+
+    try:
+        text, per_pin, capacitances = render(cell, corner_name, plan, tables, functions or {}, library_name, notes)
+    except KeyError as missing:
+        raise LibertyError(f"{cell} at {corner_name}: the plan or tables hold no {missing}") from None
     readback(text, cell, per_pin, capacitances)
 
-    out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     trial = out_path.with_name(out_path.name + ".trial")
     trial.write_text(text)
     try:
         opensta(trial, library_name, cell)
-    except LibertyError:
-        rejected = out_path.with_name(out_path.name + ".rejected")
-        os.replace(trial, rejected)
-        if out_path.exists():
-            out_path.unlink()
+    except Exception:
+        os.replace(trial, out_path.with_name(out_path.name + ".rejected"))
         raise
     os.replace(trial, out_path)
     return out_path

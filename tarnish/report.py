@@ -107,8 +107,10 @@ def write(cell, corner_name, command, use_class=""):
     kit = corners.build() / "kitcompare" / f"{cell}.{corner_name}.json"
     if not corner.aged:
         report = load(kit)
-        lines += ["## Against the kit", "", kitcompare.markdown(report), "",
-                  f"Verdict: {report.get('verdict', 'not judged')}.", ""]
+        verdict = report.get("verdict", "not judged")
+        lines += ["## Against the kit", "", kitcompare.markdown(report), "", f"Verdict: {verdict}.", ""]
+        if verdict != "pass":
+            lines += ["This corner is left out of the written library.", ""]
     else:
         lines += ["## Against the kit", "",
                   "Not compared: the kit's tables describe fresh silicon, and this corner carries ten years "

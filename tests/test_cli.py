@@ -1,6 +1,9 @@
+import json
+import types
+
 import pytest
 
-from tarnish import cli
+from tarnish import cli, corners
 
 LIMITS = """
 kind = "models"
@@ -80,8 +83,10 @@ def test_configured_paths(project):
 
 
 def test_everything_present_passes(project):
-    covered = cli.resolve(["signoff/x.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
-    assert covered == [str(project / "build/lib/tt/pad__tt.lib")]
+    checked = cli.resolve(["signoff/x.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
+    assert checked == {"found": {"signoff/x.toml": ["build/lib/tt/pad__tt.lib", "build/netlists/tt/pad.sp"]},
+                       "waived": {"signoff/x.toml": []},
+                       "covered": [str(project / "build/lib/tt/pad__tt.lib")]}
 
 
 def test_missing_configured_path_fails(project):
@@ -106,8 +111,11 @@ def test_netlists_only_of_corners_with_a_lib(pad):
 
 def test_unbuilt_corners_with_their_rows_pass(pad):
     written = ["build/lib/tt/pad__tt.lib", "build/lib/tt_eol10y/pad__tt_eol10y.lib"]
-    covered = cli.resolve(["signoff/x.toml", "signoff/pad.toml"], written, "signoff/pending")
-    assert covered == sorted(str(pad / path) for path in written)
+    checked = cli.resolve(["signoff/x.toml", "signoff/pad.toml"], written, "signoff/pending")
+    assert checked["covered"] == sorted(str(pad / path) for path in written)
+    assert checked["found"]["signoff/pad.toml"] == written + ["build/netlists/tt/pad.sp",
+                                                              "build/netlists/tt_eol10y/pad.sp"]
+    assert checked["waived"] == {"signoff/x.toml": [], "signoff/pad.toml": UNBUILT}
 
 
 @pytest.mark.parametrize("key", UNBUILT)
@@ -134,7 +142,8 @@ def test_name_key_names_the_rows(pad):
 
 def test_wildcard_row_covers_every_corner(pad):
     pending(pad, ["pad:liberty:*/present"])
-    cli.resolve(["signoff/pad.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
+    checked = cli.resolve(["signoff/pad.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
+    assert checked["waived"] == {"signoff/pad.toml": UNBUILT}
 
 
 def test_corner_with_an_empty_lib_needs_its_row(pad):
@@ -184,3 +193,105 @@ def test_use_class_of_a_corner():
         cli.class_of(profile, "nokit")
     with pytest.raises(cli.RunError):
         cli.class_of({"use_class": {"a": {"corners": ["tt"]}, "b": {"corners": ["tt"]}}}, "tt")
+
+
+# libraries of an earlier run
+
+CELL = "sample_pad"
+PROFILE = {"name": "eol10y", "use_class": {"vddio3v3": {"corners": ["tt"]}}}
+
+
+def verdict(cell, name):
+    return corners.build() / "kitcompare" / f"{cell}.{name}.json"
+
+
+@pytest.fixture
+def earlier(tmp_path, monkeypatch):
+    """A build folder holding the libraries of an earlier run at tt and tt_eol10y, its passing kit
+    comparison at tt, and the same of another cell."""
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    for cell in (CELL, "other_pad"):
+        for name in ("tt", "tt_eol10y"):
+            path = corners.library(cell, name)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("earlier run")
+        verdict(cell, "tt").parent.mkdir(parents=True, exist_ok=True)
+        verdict(cell, "tt").write_text('{"verdict": "pass"}')
+    return tmp_path
+
+
+def test_clear_outputs(earlier):
+    removed = cli.clear_outputs(CELL, ["tt", "tt_eol10y", "ss"])
+    assert removed == [corners.library(CELL, "tt"), verdict(CELL, "tt"), corners.library(CELL, "tt_eol10y")]
+    assert not any(path.exists() for path in removed)
+    assert corners.library("other_pad", "tt").read_text() == "earlier run"
+    assert corners.library("other_pad", "tt_eol10y").read_text() == "earlier run"
+    assert verdict("other_pad", "tt").is_file()
+    assert cli.clear_outputs(CELL, ["tt", "tt_eol10y"]) == []
+
+
+@pytest.fixture
+def stages(earlier, monkeypatch):
+    """Every stage of run_cell replaced by a stand-in; the kit comparison at tt misses its limit."""
+    from tarnish import aged, characterise, kitcompare, kitlib, netlist, report, shift, stress
+
+    for module, name in ((netlist, "prepare"), (kitlib, "plan"), (shift, "run"), (aged, "write_aged")):
+        monkeypatch.setattr(module, name, lambda *args: None)
+    monkeypatch.setattr(stress, "run", lambda *args: types.SimpleNamespace(cpu_geometry=1.0, cpu_stress=2.0))
+    monkeypatch.setattr(kitlib, "load", lambda cell, name: {"cell": cell, "corner": name})
+    reports = []
+    monkeypatch.setattr(report, "write", lambda *args: reports.append(args[:2]) or "report.md")
+
+    def characterised(cell, name, workers):
+        corners.tables(cell, name).parent.mkdir(parents=True, exist_ok=True)
+        corners.tables(cell, name).write_text("{}")
+
+    monkeypatch.setattr(characterise, "characterise", characterised)
+    monkeypatch.setattr(kitcompare, "compare", lambda plan, tables: {
+        "cell": plan["cell"], "corner": plan["corner"], "pooled_median_pct": 30.0, "compared": 9,
+        "tables": [{"arc": "PAD_to_OUT_0", "table": "cell_rise", "compared": 9}]})
+
+    def written(cell, name, notes, use_class=""):
+        corners.library(cell, name).write_text("this run")
+        return corners.library(cell, name)
+
+    monkeypatch.setattr(cli, "write_library", written)
+    return types.SimpleNamespace(root=earlier, reports=reports)
+
+
+def test_corner_left_out_by_the_kit_comparison_leaves_no_library(stages):
+    failures = cli.run_cell(CELL, ["tt"], "profile.toml", PROFILE, 2, "tarnish run")
+    assert len(failures) == 1 and failures[0].startswith(f"{CELL} tt: ")
+    assert not corners.library(CELL, "tt").exists()
+    assert corners.library(CELL, "tt_eol10y").read_text() == "this run"
+    assert json.loads(verdict(CELL, "tt").read_text())["verdict"].startswith("fail")
+    assert stages.reports == [(CELL, "tt"), (CELL, "tt_eol10y")]
+
+
+def test_failed_characterisation_leaves_no_library(stages, monkeypatch):
+    from tarnish import characterise
+
+    def broken(cell, name, workers):
+        raise RuntimeError(f"{name}: arc deck stopped")
+
+    monkeypatch.setattr(characterise, "characterise", broken)
+    with pytest.raises(RuntimeError, match="arc deck stopped"):
+        cli.run_cell(CELL, ["tt"], "profile.toml", PROFILE, 2, "tarnish run")
+    assert not corners.library(CELL, "tt").exists()
+    assert not corners.library(CELL, "tt_eol10y").exists()
+    assert not verdict(CELL, "tt").exists()
+    assert corners.library("other_pad", "tt").read_text() == "earlier run"
+
+
+def test_kit_comparison_that_cannot_run_leaves_no_verdict(stages, monkeypatch):
+    from tarnish import kitcompare
+
+    def unreadable(plan, tables):
+        raise kitcompare.CompareError("PAD_to_OUT_0 cell_rise: none of our 9 points lies inside the kit's grid")
+
+    monkeypatch.setattr(kitcompare, "compare", unreadable)
+    with pytest.raises(kitcompare.CompareError):
+        cli.run_cell(CELL, ["tt"], "profile.toml", PROFILE, 2, "tarnish run")
+    assert not verdict(CELL, "tt").exists()
+    assert not corners.library(CELL, "tt").exists()
+    assert not corners.library(CELL, "tt_eol10y").exists()

@@ -182,11 +182,41 @@ def test_note_cannot_end_the_comment(plan, tables, tmp_path):
 
 def test_failed_write_removes_the_old_library(plan, tables, tmp_path):
     path = write(plan, tables, tmp_path / "kept.lib")
+    assert path.is_file()
     broken = copy.deepcopy(tables)
     broken["arcs"][0]["tables"]["cell_rise"][0][0] = float("nan")
-    with pytest.raises(liberty.LibertyError):
+    with pytest.raises(liberty.LibertyError, match="cell_rise: a value is not finite"):
         write(plan, broken, path)
-    assert path.exists()
+    assert not path.exists()
+
+
+def test_failed_readback_removes_the_old_library(plan, tables, tmp_path, monkeypatch):
+    path = write(plan, tables, tmp_path / "kept.lib")
+
+    def misread(*args):
+        raise liberty.LibertyError("pin OUT: 1 timing groups read back, 2 written")
+
+    monkeypatch.setattr(liberty, "readback", misread)
+    with pytest.raises(liberty.LibertyError, match="read back"):
+        write(plan, tables, path)
+    assert not path.exists()
+
+
+def test_failed_opensta_read_removes_the_old_library(plan, tables, tmp_path, monkeypatch):
+    path = write(plan, tables, tmp_path / "kept.lib")
+    monkeypatch.setattr(liberty.shutil, "which", lambda name: None)
+    with pytest.raises(liberty.LibertyError, match="not on PATH"):
+        write(plan, tables, path)
+    assert not path.exists()
+    assert (tmp_path / "kept.lib.rejected").is_file() and not (tmp_path / "kept.lib.trial").exists()
+
+
+def test_garbled_plan_removes_the_old_library(plan, tables, tmp_path):
+    path = write(plan, tables, tmp_path / "kept.lib")
+    del plan["header"]
+    with pytest.raises(liberty.LibertyError, match="no 'header'"):
+        write(plan, tables, path)
+    assert not path.exists()
 
 
 def test_opensta_warning_fails(plan, tables, tmp_path):

@@ -33,3 +33,25 @@ def test_no_common_point_fails():
     fresh = {"arcs": [arc([[1.0, 2.0], [3.0, 4.0]], index_1=(0.2, 2.0))]}
     with pytest.raises(ValueError):
         report.delay_shift(fresh, {"arcs": [arc([[1.0, 2.0], [3.0, 4.0]])]})
+
+
+@pytest.mark.parametrize("verdict, left_out", [("pass", False), ("fail: pooled median 31.00% exceeds 25%", True)])
+def test_fresh_report_says_when_the_corner_is_left_out(tmp_path, monkeypatch, verdict, left_out):
+    import json
+
+    from tarnish import corners
+
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    cell = "pad"
+    tables = {"arcs": [arc([[1.0, 2.0], [3.0, 4.0]])], "pins": {}}
+    corners.tables(cell, "tt").parent.mkdir(parents=True)
+    corners.tables(cell, "tt").write_text(json.dumps(tables))
+    compared = {"cell": cell, "corner": "tt", "kit_file": "kit.lib", "pooled_median_pct": 31.0, "compared": 4,
+                "outside": 0, "verdict": verdict,
+                "tables": [{"arc": "A_to_Y_0", "table": "cell_rise", "median_pct": 31.0, "max_pct": 33.0,
+                            "mean_signed_pct": -31.0, "compared": 4, "outside": 0}]}
+    (corners.build() / "kitcompare").mkdir(parents=True)
+    (corners.build() / "kitcompare" / f"{cell}.tt.json").write_text(json.dumps(compared))
+    text = report.write(cell, "tt", "tarnish run").read_text()
+    assert f"Verdict: {verdict}." in text
+    assert ("This corner is left out of the written library." in text) is left_out
