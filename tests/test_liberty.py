@@ -238,3 +238,16 @@ def test_missing_opensta_fails(plan, tables, tmp_path, monkeypatch):
     monkeypatch.setattr(liberty.shutil, "which", lambda name: None)
     with pytest.raises(liberty.LibertyError, match="not on PATH"):
         write(plan, tables, tmp_path / "nosta.lib")
+
+
+def test_opensta_time_out_fails(plan, tables, tmp_path, monkeypatch):
+    import subprocess
+
+    path = write(plan, tables, tmp_path / "good.lib")
+
+    def stuck(command, **options):
+        raise subprocess.TimeoutExpired(command, options.get("timeout"))
+
+    monkeypatch.setattr(liberty.subprocess, "run", stuck)
+    with pytest.raises(liberty.LibertyError, match="did not finish"):
+        liberty.opensta(path, "sample_pad__tt", CELL)
