@@ -277,3 +277,112 @@ the fault. The last three rows were found while case 7 was fixed.
      - minor
      - The term pattern takes bus bits.
      - test_paths.py: test_when_state
+
+Fourth review
+-------------
+
+This review read tests/ against the modules and ran one-line mutants of the product in a copy
+of the project, so cases 1 to 5 are checks or tests that passed a planted mistake or an empty
+input. Case 6 is a measured offset. Rows 7 to 12 were found while the first five were fixed.
+Each mutant named here now fails a test, and each was run in a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The pending reader missed the project's own check names (ties, timedpath, capacitance)
+       and compared them case-sensitively, so ``tarnish:Kitcompare:X  31%`` left CI green.
+     - serious
+     - Every reason starts with its kind: ``not built yet``, ``not measured yet``,
+       ``next release``, ``tool:`` or ``miss:``. Any other start fails. A ``miss:`` under an
+       accuracy check, in any case, fails CI. The FILT_IN_H row now says that a model of the
+       pin's load with INP_SEL_H high is not built.
+     - test_pending.py: test_measured_miss_of_an_accuracy_check_fails and
+       test_accuracy_check_of_a_part_not_built_stands, each over every accuracy check in three
+       spellings; test_row_of_no_known_kind_fails; test_project_list_reads
+   * - 2
+     - The timed path could not catch a swapped edge. At tt OpenSTA gives 162.98 and 157.27 ns
+       against ngspice's 163.15 and 156.67 ns, so a swap is 4.0% and 3.6% off, inside 10%.
+     - serious
+     - Each OpenSTA edge must match its own ngspice edge better than the crossed pair does
+       (0.78 ns paired against 12.19 ns crossed, at tt and at tt_eol10y), and edges too close
+       to tell fail. The ngspice path is held to the committed tt library's own tables within
+       1%, which a swapped edge misses by 3%. PAD slew, output levels and load checks are
+       functions of their own with just-past tests.
+     - test_paths.py: test_pairing_fails_on_swapped_or_indistinct_edges,
+       test_spice_path_matches_the_characterised_tables, test_pad_slew_within_two_percent,
+       test_output_level_before_each_edge, test_sta_load_must_equal_the_spice_load
+   * - 3
+     - The characteriser's bilinear lookup passed with table[j][i], and refinement passed with
+       the smallest misses winning the room left (``sorted(missed)[:room]``).
+     - serious
+     - Tests only. The lookup is tested on a 3 by 4 table with unequal fractions and in the
+       last interval of both axes. Refinement is given room for one slew and two missed
+       halves, with the larger miss on either side.
+     - test_characterise.py: test_bilinear_off_grid_in_both_axes_and_in_the_last_interval,
+       test_refinement_with_room_for_one_point_splits_the_worst_interval
+   * - 4
+     - judge_ties passed with no legal state, kitcompare passed a table with no point inside
+       the kit grid, max_pct was never asserted, and playback had no case near 0.1%.
+     - serious
+     - judge_ties fails on no state, no target or no swing. compare_table refuses a table that
+       compares nothing, and check() refuses a report with such a row. The playback judgement
+       is a function apart from its ngspice run.
+     - test_checks.py: test_no_state_fails, test_band_edge; test_kitcompare.py:
+       test_table_with_no_point_inside_fails, test_table_statistics, test_check_at_the_limit;
+       test_aged.py: test_playback_wrapper_current_at_the_tolerance (0.09% and 0.11%, both
+       signs)
+   * - 5
+     - After a failed write the library of an earlier run stayed in build/lib, where
+       written_libraries() and signoff read it. test_cli.py's test of resolve asserted nothing.
+     - serious
+     - write() removes the old library before anything else. run_cell removes the libraries
+       and kit verdicts of its corners before it starts. resolve returns what it checked.
+     - test_liberty.py: test_failed_write_removes_the_old_library and three more;
+       test_cli.py: test_corner_left_out_by_the_kit_comparison_leaves_no_library,
+       test_failed_characterisation_leaves_no_library, test_everything_present_passes
+   * - 6
+     - At PAD to XRES_H_N (ENABLE_H high), slew 12.5 ns, loads 0.420 and 1.069 pF, the written
+       rise_transition was 0.45% above a run at a 2.4 ps fixed step.
+     - minor
+     - None to the policy. The cause is the truncation error control on the output edge, and
+       the step error at that point is stated in the method. It is within the policy's 1% goal.
+     - ``python3 -m tarnish.steperror``, reports/step_error.md; test_steperror.py
+   * - 7
+     - judge_ties counted a level that is not a number as a miss of 0, and stopped with an
+       IndexError on an empty printout.
+     - serious
+     - Both fail with the pin and state named.
+     - test_checks.py: test_level_that_is_not_a_number_fails, test_empty_level_fails
+   * - 8
+     - A kit comparison that could not run left the verdict file of an earlier run, which
+       the own checks read as a pass.
+     - serious
+     - The verdict file is removed before the comparison starts.
+     - test_kitcompare.py: test_main_failure_removes_an_earlier_verdict; test_cli.py:
+       test_kit_comparison_that_cannot_run_leaves_no_verdict
+   * - 9
+     - The playback reader counted its readings, so a stray current could stand in for a
+       missing one, and an unreadable number stopped with a ValueError.
+     - minor
+     - The reader compares the sets of readings it expects and found, and names an unreadable
+       number.
+     - test_aged.py: test_playback_garbled_log_fails
+   * - 10
+     - A corner left out for its kit comparison kept the report of an earlier run in reports/.
+     - minor
+     - The report is written with the failing verdict and says the corner is left out.
+     - test_report.py: test_fresh_report_says_when_the_corner_is_left_out; test_cli.py:
+       test_corner_left_out_by_the_kit_comparison_leaves_no_library
+   * - 11
+     - A plan without a header stopped the write with a KeyError, and an OpenSTA read that
+       timed out with a TimeoutExpired, neither naming the library.
+     - minor
+     - Both raise LibertyError, and the old library is gone in either case.
+     - test_liberty.py: test_garbled_plan_removes_the_old_library, test_opensta_time_out_fails

@@ -15,6 +15,7 @@ The machine image must provide ngspice, OpenSTA (`sta`), Yosys, the sky130A kit 
 | `tarnish run --sample ci` | builds the fixed CI sample (xres4v2 at tt and tt_eol10y) |
 | `python3 -m tarnish.checks ci` | our own checks of the built sample: tie levels, kit median, wrapper playback, timed paths, SDF, OpenSTA and Yosys reads |
 | `python3 -m tarnish.directcheck sky130_fd_io__top_xres4v2 build/signoff/sample/report.json` | pin capacitances by a second method, and what signoff notes as not simulated |
+| `python3 -m tarnish.steperror sky130_fd_io__top_xres4v2 tt PAD_to_XRES_H_N_0 --slew 12.5 --load 0.420067 --load 1.06942` | after the sample is built: its written tables against the characteriser's own deck at a 2.4 ps fixed step (reports/step_error.md) |
 | `python3 -m tarnish.peak` | where the hot-carrier integrand of each device kind peaks against its reference bias (reports/integrand_peak.md) |
 | `bash .ci/run` | what CI runs: tests, the sample from scratch, our own checks, signoff, the pending list |
 
