@@ -311,7 +311,7 @@ Each mutant named here now fails a test, and each was run in a copy.
        against ngspice's 163.15 and 156.67 ns, so a swap is 4.0% and 3.6% off, inside 10%.
      - serious
      - Each OpenSTA edge must match its own ngspice edge better than the crossed pair does
-       (0.78 ns paired against 12.19 ns crossed, at tt and at tt_eol10y), and edges too close
+       (0.78 ns paired against 12.19 ns crossed at tt, and 12.18 ns at tt_eol10y), and edges too close
        to tell fail. The ngspice path is held to the committed tt library's own tables within
        1%, which a swapped edge misses by 3%. PAD slew, output levels and load checks are
        functions of their own with just-past tests.

@@ -226,6 +226,27 @@ fine steps on the output edge and long ones on the slow RC filter ramp of xres4v
 fixed 0.01 ns step this policy is within 1% on every table at the three points we compared
 (light, middle and heavy corner of the grid), at about 2 CPU s per point instead of about 90.
 
+The step error is one-sided, with transitions long and delays short. At PAD to XRES_H_N in the
+ENABLE_H-high state, with a 12.5 ns input slew, the written tables against the same deck at a
+fixed 2.4 ps step are:
+
+=========  ===============  ===============  =========  =========
+Load (pF)  rise_transition  fall_transition  cell_rise  cell_fall
+=========  ===============  ===============  =========  =========
+0.420      +0.46%           +0.51%           -0.022%    -0.034%
+1.069      +0.43%           +0.34%           -0.021%    -0.036%
+=========  ===============  ===============  =========  =========
+
+The table comes from ``python3 -m tarnish.steperror`` (reports/step_error.md). The cause is the
+truncation error control. It takes long steps across the 20 to 80% part of the output edge, so
+the computed edge is slightly slow, and the ``meas`` lines interpolate linearly across those
+long steps at the two thresholds. The largest step plays no part, because the steps on the edge
+are already far below it, and a tighter ``reltol`` shortens them and removes most of the offset
+at more CPU time per point. These two findings come from runs of the same deck with a ten times
+smaller largest step and with ``reltol`` 1e-5, which were made while the offset was traced and
+are not kept in the project. We keep 1e-4, because the offset is a tenth of
+the 5% bound of the arcs check and well inside the policy's own 1% goal.
+
 Two more options differ from ngspice's defaults, ``abstol=1e-10`` and ``gmin=1e-15``. At the
 default 1 pA current tolerance some runs starting with PAD high spent thousands of iterations,
 or with the trapezoidal method stopped with "Timestep too small", on a source's branch while
