@@ -244,8 +244,8 @@ long steps at the two thresholds. The largest step plays no part, because the st
 are already far below it, and a tighter ``reltol`` shortens them and removes most of the offset
 at more CPU time per point. These two findings come from runs of the same deck with a ten times
 smaller largest step and with ``reltol`` 1e-5, which were made while the offset was traced and
-are not kept in the project. We keep 1e-4, because the offset is a tenth of
-the 5% bound of the arcs check and well inside the policy's own 1% goal.
+are not kept in the project. We keep 1e-4, because the offset is a tenth of the 5% bound of the
+arcs check and well inside the policy's own 1% goal.
 
 Two more options differ from ngspice's defaults, ``abstol=1e-10`` and ``gmin=1e-15``. At the
 default 1 pA current tolerance some runs starting with PAD high spent thousands of iterations,
