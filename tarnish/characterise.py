@@ -535,6 +535,11 @@ def side_search(arc, setting, folder):
     return slowest(states, delays), {"point": [slew, load], "delays": delays}
 
 
+def apply_side_state(setting, state):
+    for pin, level in state.items():
+        setting["side_volts"][pin] = rails(setting["plan"], setting["limits"], pin)[level]
+
+
 def characterise_arc(job):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
@@ -543,8 +548,7 @@ def characterise_arc(job):
     setting = arc_setting(job)
 
     state, search = side_search(arc, setting, folder)
-    for pin, level in state.items():
-        setting["side_volts"][pin] = rails(setting["plan"], setting["limits"], pin)[level]
+    apply_side_state(setting, state)
 
     decks = iter(["grid", "refine1", "refine2"])
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import corners, envelope, kit, spice
+from . import corners, envelope, kit, kitcompare, spice
 from .netlist import subckt_ports
 
 DECKS = Path(__file__).parent / "decks"
@@ -97,7 +97,7 @@ def ties(corner_name, cell=CELL):
 
 
 def kit_median(cell, corner_name):
-    path = corners.build() / "kitcompare" / f"{cell}.{corner_name}.json"
+    path = kitcompare.output(cell, corner_name)
     if not path.is_file():
         raise CheckError(f"no kit comparison {path}")
     report = json.loads(path.read_text())

@@ -104,9 +104,8 @@ def write(cell, corner_name, command, use_class=""):
              + ("Fresh corner, plain schematic netlist." if not corner.aged else
                 f"Aged corner: profile {corner.profile}, use class {corner.use_class}."), ""]
 
-    kit = corners.build() / "kitcompare" / f"{cell}.{corner_name}.json"
     if not corner.aged:
-        report = load(kit)
+        report = load(kitcompare.output(cell, corner_name))
         verdict = report.get("verdict", "not judged")
         lines += ["## Against the kit", "", kitcompare.markdown(report), "", f"Verdict: {verdict}.", ""]
         if verdict != "pass":

@@ -38,8 +38,7 @@ def arc_setting(cell, corner_name, arc_id):
            "netlist": str(corners.netlist(corner_name, cell).resolve()),
            "pad_capacitance": tables["pins"][pad]["capacitance"] if pad else None}
     setting = ch.arc_setting(job)
-    for pin, level in entry["side_state"].items():
-        setting["side_volts"][pin] = ch.rails(plan, setting["limits"], pin)[level]
+    ch.apply_side_state(setting, entry["side_state"])
     return arcs[arc_id], entry, setting
 
 

@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+import test_characterise
 
 from tarnish import characterise as ch
 from tarnish import checks, corners, directcheck, envelope, kit, netlist, paths, spice
@@ -19,13 +20,7 @@ NODES = ("DM_2", "SLEW_CTL_1", "pad_1", "TIE_LO_0")
 GATE_AREA = {"DM[2]": 1 * 0.15 + 0.42 * 1 + 1 * 0.15, "SLEW_CTL[1]": 2 * 0.15}
 OXIDE = 8.3e-15
 
-ATTRIBUTES = {
-    "time_unit": "1ns", "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
-    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
-    "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
-    "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
-    "slew_derate_from_library": 1.0, "default_max_transition": 1.0,
-}
+ATTRIBUTES = {**test_characterise.ATTRIBUTES, "default_max_transition": 1.0}
 
 # ngspice's own brackets: an instance parameter, a vector literal and a vector index
 OWN_BRACKETS = re.compile(r"@\w+\[\w+\]|= \[ [^\]]* \]|\)\[[^\]]*\]")

@@ -517,6 +517,16 @@ def test_side_states_keep_out_the_hold_state():
         ch.legal_states([{"ENABLE_H": 1, "ENABLE_VDDIO": 0}], "", limits)
 
 
+def test_side_state_sets_each_pin_to_its_own_rail(setting):
+    # ENABLE_VDDIO sits on VCCHIB (1.8 V) and FILT_IN_H on VDDIO (3.3 V), so a swapped level or rail shows
+    ch.apply_side_state(setting, {"FILT_IN_H": 1, "ENABLE_VDDIO": 0})
+    assert setting["side_volts"]["FILT_IN_H"] == pytest.approx(3.3)
+    assert setting["side_volts"]["ENABLE_VDDIO"] == 0.0
+    ch.apply_side_state(setting, {"FILT_IN_H": 0, "ENABLE_VDDIO": 1})
+    assert setting["side_volts"]["FILT_IN_H"] == 0.0
+    assert setting["side_volts"]["ENABLE_VDDIO"] == pytest.approx(1.8)
+
+
 def test_one_legal_side_state_is_applied_as_it_is(tmp_path):
     # with ENABLE_H high in the when, ENABLE_VDDIO can only be high; nothing is simulated
     limits = envelope.load("sky130_fd_io__top_xres4v2", corners.corner("tt"))
