@@ -25,9 +25,13 @@ First review, serious findings
      - Tables driven at PAD are indexed by total net capacitance and the deck attaches the index
        less the stated PAD capacitance. xres4v2 drives no table at PAD, so the rule is written
        into the characteriser but has no table to act on yet.
-     - not built yet for gpiov2 (pending row tarnish:loadonpad:gpiov2); xres4v2's timed path
-       checks that OpenSTA's load equals the load ngspice attaches
-       (test_paths.py, timed_path)
+     - test_characterise.py: test_pad_driven_table_attaches_the_index_less_the_pad_capacitance;
+       test_directcheck.py (the deck's external capacitor is the index less the stated PAD
+       capacitance); ``python3 -m tarnish.directcheck sky130_fd_io__top_gpiov2 ...`` off the grid at
+       tt and tt_eol10y (reports/sky130_fd_io__top_gpiov2.directcheck.md); gpiov2's timed path, whose
+       load OpenSTA reads as the board load plus the stated PAD capacitance (test_paths.py). The
+       path runs at 14.2 pF, not 1 pF, because at 2.2 pF its edges are too close to pair
+       (doc/method.rst, Own checks)
    * - 2
      - Linear interpolation in log Age gave lightly stressed devices large shifts of the wrong
        sign.
@@ -48,8 +52,10 @@ First review, serious findings
      - serious
      - tarnish.directcheck measures PAD capacitance by a second method (constant current) and
        fails when signoff notes a kind it does not cover.
-     - test_directcheck.py; directcheck's run in .ci/run. PAD to IN and disable arcs come with
-       gpiov2.
+     - test_directcheck.py; directcheck's run in .ci/run for xres4v2, and for gpiov2 after its
+       signoff run (reports/sky130_fd_io__top_gpiov2.directcheck.md: PAD capacitance with the
+       driver off and OUT to PAD off the grid, worst -3.50%). PAD to IN and disable arcs are not
+       built yet and stand in signoff/pending.
    * - 5
      - Netlist and corner paths did not match between stages and signoff.
      - serious
@@ -80,8 +86,10 @@ First review, serious findings
      - Age from 3.3 V use was applied at the 5.5 V ff corner.
      - serious
      - Use classes with their own supplies; each aged corner names its class.
-     - not built yet for ff (pending row xres4v2:liberty:ff_eol10y/present); the tt_eol10y library names
-       vddio3v3
+     - no ff_eol10y library is built yet (pending rows xres4v2:liberty:ff_eol10y/present and
+       gpiov2:liberty:ff_eol10y/present); the tt_eol10y libraries name vddio3v3; gpiov2's vddio5v0
+       stress report (build/age/sky130_fd_io__top_gpiov2.vddio5v0.md) names its class, and the
+       aged pull-up check runs at ff_eol10y on it
    * - 10
      - The CI sample could not be built on two cores.
      - serious
@@ -97,12 +105,17 @@ First review, serious findings
      - Saving every transistor's quantities from t = 0 needed gigabytes.
      - serious
      - Only the last whole cycle is stored; the stress report states the measured peak memory.
-     - build/age/CELL.CLASS.md from the stress run (134 MiB for xres4v2)
+     - build/age/CELL.CLASS.md from the stress run: 134 MiB for xres4v2; for gpiov2, 49.9 MiB of
+       saved vectors stated and 813 MiB peak resident memory measured (vddio3v3). The worker
+       pool does not reserve it yet (pending row tarnish:stress:memory_reservation)
    * - 13
      - Per-table kit errors exceed 25% for gpiov2 though the pooled median does not.
      - serious
      - kitcompare pools delays and slews per corner and reports every table's median.
-     - test_kitcompare.py: test_per_table_medians_differ; reports/sky130_fd_io__top_xres4v2.tt.md
+     - test_kitcompare.py: test_per_table_medians_differ; reports/sky130_fd_io__top_gpiov2.tt.md:
+       pooled 21.92% (pass) with per-table medians of 26.65% (cell_rise), 30.22%
+       (rise_transition), 25.25% (cell_fall) and 18.11% (fall_transition), as the finding
+       foresaw
 
 First review, minor findings
 ----------------------------

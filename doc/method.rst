@@ -43,6 +43,19 @@ that the netlist has. For xres4v2 the weak pull-up stays disabled (DISABLE_PULLU
 the pad's own function is stated as ``(PAD & !INP_SEL_H) | (FILT_IN_H & INP_SEL_H)``, because
 with INP_SEL_H high the output follows FILT_IN_H. The kit's library states ``(PAD)``.
 
+For gpiov2 the straps hold the pad enabled and out of hold (ENABLE_H, ENABLE_VDDIO,
+ENABLE_VDDA_H and HLD_H_N high, HLD_OVR low), the analog mux off (ANALOG_EN, ANALOG_SEL,
+ANALOG_POL and ENABLE_VSWITCH_H low), and ENABLE_INP_H low, as a board ties it to the pad's own
+TIE_LO_ESD. ENABLE_INP_H only acts while ENABLE_H is low. The mode pins are DM[2:0], SLOW, OE_N,
+IB_MODE_SEL, VTRIP_SEL and INP_DIS.
+
+The envelope also says which arcs are built so far. gpiov2's lists one, OUT to PAD in the strong
+push-pull mode (``!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW``), and the plan marks the other 47 arcs
+of the kit's library, its 55 constraints and its power groups as not built yet. Each stands in
+signoff/pending by its plan id (tests/test_pending.py,
+test_every_gpiov2_arc_not_built_stands_by_name). An envelope with no such list, as xres4v2's,
+builds every arc of a timing type that the characteriser handles.
+
 ENABLE_H high with ENABLE_VDDIO low is left out by the envelope's legal expression
 ``!(ENABLE_H & !ENABLE_VDDIO)``. In that power-sequencing state the input buffer holds its
 value: at tt, XRES_H_N did not follow a PAD rise within 6 us. The kit's library has no arc in
@@ -55,7 +68,19 @@ profiles/eol10y.toml states ten years of use. Each timing corner takes the Age o
 class that lists it: vddio3v3 (VDDIO 3.3 V, tt and ss) and vddio5v0 (VDDIO 5.0 V, ff). For
 xres4v2 the profile states how often reset is pulsed, the PAD edge rate and source resistance,
 the filter mode (INP_SEL_H low), the load on XRES_H_N and the idle state in which the pad sits
-for the rest of its powered life. All of these are assumptions of use.
+for the rest of its powered life. For gpiov2 it states a strong push-pull output (DM = 110,
+SLOW = 0) whose core toggles OUT at 10 MHz with 1 ns edges for a tenth of the lifetime, into a
+10 pF board load, with the input buffer enabled and following PAD; the rest of the powered life
+the pad drives a static low. All of these are assumptions of use.
+
+The stress of both use classes runs on the tt models, with the class's own supplies and
+temperature. The ff models give the long pfet_g5v0d10v5 bins a substrate current that no impact
+ionisation gives. At |Vgs| = 1.73 V and |Vds| = 4.85 V, a W/L = 0.42/8 um device carries
+0.66 uA with an Isub of 0.35 uA at ff, against 3.3 pA at tt and none at ss. In gpiov2's stress
+run at VDDIO 5.0 V on the ff models, that device (a bias transistor of the strong pull-up's
+predriver) reached an Age of 6e12 and stopped the shift stage. H of every device comes from tt,
+so the stress runs on tt as well, and the timing corner's process then acts only through the
+characterisation.
 
 The stress deck drives the use pattern for a fixed number of cycles after a settling time and
 stores only the last whole cycle (``tran tstep tstop tstart``). For every transistor it saves
@@ -160,7 +185,44 @@ the table gives the PMOS a delvto of 0.36 mV and mulu0 of 1.003, and the NMOS 0.
 so swapping the two shifts cannot move gpiov2's pull-up delay past a bound of a few percent. At
 Age 2.97 they are 15.4 mV and 1.128 against 60.5 mV and 0.783. The check and its fault therefore
 run on the vddio5v0 class, the shifts of the ff_eol10y corner, and the profile's stress is never
-raised to make the fault show. Both come with gpiov2.
+raised to make the fault show.
+
+Under the profile's use, not ten years of DC stress, gpiov2's PAD drivers age far less than that.
+The strong pull-up's PMOS devices reach Ages of 8.3e-6 to 6.2e-5 in the vddio5v0 class, and the
+largest Age of any device is 0.078. The section on the aged pull-up check below gives what that
+does to the pull-up delay and to the fault.
+
+Aged pull-up check
+------------------
+
+``python3 -m tarnish.pullup`` judges the shift and aged-netlist stages on the one arc where the
+PMOS shifts act alone. It takes gpiov2's OUT to PAD rise in the strong push-pull mode at the
+kit grid's largest load, 551.117 pF of total net capacitance (550.508 pF outside the pad, with the
+0.609 pF PAD capacitance of the committed tt library), where the PAD driver sets the delay. The
+input slew is 0.76 ns and the corner is ff_eol10y (ff models, -40 C, VCCD 1.95 V, VDDIO 5.5 V)
+with the shifts of the vddio5v0 class. Two runs are compared: the aged netlist, and the fresh
+netlist with every shifted device altered in ngspice (the kit's delvto read first and the shift
+added, mulu0 set). The second run takes each shift from its own reading of the age table, which
+shares no code with tarnish.shift. It also fails when the devices it alters and the devices that
+the aged netlist re-points differ in name or kind. A third run of the fresh netlist with no shift
+tells how far ageing moves the delay.
+
+================================================  ============  ========================
+Run                                               cell_rise     Against (b)
+================================================  ============  ========================
+(a) aged netlist                                  23.350650 ns  +0.01 ps (+0.00004%)
+(b) fresh netlist, every shift set by ``alter``   23.350640 ns
+(c) fresh netlist, no shift                       23.433200 ns  ageing moves (b) by -82.56 ps (-0.352%)
+(a) with the NMOS shift on every PMOS device      23.487420 ns  +136.78 ps (+0.586%)
+================================================  ============  ========================
+
+The plan's bound is 2% or 2 ps, tighter where the unfaulted agreement supports it. Here (a) and
+(b) agree to 0.01 ps, and the fault moves the delay by 0.59%, so a 2% bound would pass the fault.
+The bound is therefore 0.1% or 2 ps, whichever is larger. That is 2,000 times the measured
+agreement and a sixth of the fault's margin. The figures come from the runs of
+``python3 -m tarnish.pullup`` in the project and in a copy with tests/faults/nmos_shift_on_pmos.patch
+applied and the shifts and aged netlist remade. The check takes about 280 CPU s for its three
+runs, and CI runs it on the sample.
 
 Aged netlist
 ------------
@@ -257,6 +319,16 @@ any re-simulation of these tables must lower gmin in the same way to reproduce i
 trapezoidal method was about 25% cheaper, but at these tolerances it either stopped or took
 ever smaller steps without end on a few runs of several arcs, so it is not used.
 
+gpiov2 is seven times the size of xres4v2, and at ``reltol=1e-4`` one OUT to PAD point took
+about 36 CPU s on 1,789 time points. Its envelope therefore sets ``reltol=1e-3`` and ngspice's
+device bypass, which skips a transistor whose terminal voltages have not moved since the last
+iteration. At 0.76 ns and 15.58 pF this stays within 0.85% of a 2.4 ps fixed step on every table
+(fall_transition is the worst) at about half the time points (reports/cost.md, from
+``python3 -m tarnish.steperror ... --cost``). It still misses the 8 CPU s goal per point, and
+the miss stands in signoff/pending. xres4v2 keeps ``reltol=1e-4`` without bypass. An arc with
+fewer than the worker count of arcs beside it has each deck split over several ngspice sessions
+of at least six points each, side by side, so gpiov2's one arc uses three workers per corner.
+
 The window carries margin because the plain netlist is about 12% faster than the kit's
 tables and an aged netlist is slower than the fresh one. A point whose output has not
 settled to within 10% of the far rail at the window's end, or did not start within 10% of
@@ -276,6 +348,11 @@ Arc                            Side pins                                    Stat
 PAD to XRES_H_N (each `when`)  FILT_IN_H                                    2
 FILT_IN_H to XRES_H_N          PAD, ENABLE_H, ENABLE_VDDIO, EN_VDDIO_SIG_H  16
 =============================  ===========================================  ======
+
+For gpiov2's OUT to PAD arc in the strong push-pull mode the side pins are IB_MODE_SEL,
+VTRIP_SEL and INP_DIS (8 states), because the envelope straps every other pin and the ``when``
+fixes OE_N, DM[2:0] and SLOW. The 8 states lie within 0.6 ps of 2.941 ns at tt (0.76 ns,
+3.46 pF), and the recorded state has all three low.
 
 On xres4v2 the side pins barely matter: FILT_IN_H gives identical PAD delays, and the 16
 states of the FILT_IN_H arc lie within 10 ps of 160.7 ns. The recorded state is therefore
@@ -331,6 +408,11 @@ PAD_A_ESD_H                                                                     
 AMUXBUS_A, AMUXBUS_B                                                            no        reach no device in the schematic netlist
 ==============================================================================  ========  ================================================================================
 
+On gpiov2 every input pin and both AMUXBUS pins are measured, and PAD is measured first and
+alone, with OE_N high so that the driver is off (0.611 pF rising and 0.607 pF falling at tt,
+against the kit's 1.117 pF, which includes the layout's wiring). The other 21 pins run in a
+session of their own beside the arc decks.
+
 FILT_IN_H is measured with INP_SEL_H low, where it sees only the input mux. With INP_SEL_H high
 it drives the RC filter through the mux, and the charge it moves then depends on the ramp time.
 
@@ -353,9 +435,23 @@ Load on PAD
 Every table driven at PAD is indexed by total net capacitance, as OpenSTA computes it and as the
 kit's own tables are indexed. OpenSTA adds the PAD pin's own capacitance to the external load
 (``set_load 2.0`` on a 1.0 pF inout reads back as 3.0 pF), so a deck driving PAD attaches the
-index less the PAD capacitance that the same library states. xres4v2 drives no table at PAD:
-its output XRES_H_N states no pin capacitance, so its index is the external load and the deck
-attaches it unchanged.
+index less the PAD capacitance that the same library states. The netlist already holds the pad's
+own capacitance, so attaching the whole index would count it twice and read every delay too
+far out along the load axis. The kit does the same: gpiov2's timing index is its power index
+plus the 1.117 pF that it states for PAD.
+
+PAD's capacitance is measured first, before any table driven at PAD, with the driver off (OE_N
+high), as Liberty states the capacitance of a three-state inout. The characteriser then attaches
+``index - C_PAD`` (tests/test_characterise.py,
+test_pad_driven_table_attaches_the_index_less_the_pad_capacitance), and an index below C_PAD
+stops the table. xres4v2 drives no table at PAD. Its output XRES_H_N states no pin capacitance,
+so its index is the external load and the deck attaches it unchanged.
+
+signoff attaches the whole index outside the pad when it re-simulates a table. Its ngspice value
+then reads about C_PAD times the table's slope along the load axis more delay than ours. Where
+that shows as a failed item, the item stands in signoff/pending as a 'tool:' row with what was
+seen, and tarnish.directcheck, which attaches the index less the stated C_PAD in a deck of its
+own, stands in.
 
 Own checks
 ----------
@@ -376,11 +472,13 @@ does not, and each fails when it cannot run. CI runs all of them on the sample.
        over every delay and slew of the corner, and each table's median beside it
      - 25% pooled (plain netlists)
    * - tarnish.directcheck
-     - every pin capacitance that the library states, against the time that a constant current
-       takes to swing the pin from 0.5% to 99.5% of its rail, in a deck apart from the
-       characteriser's; it also fails when signoff's report notes a kind of figure as not
-       simulated that nothing here covers
-     - 5%, worst
+     - every pin capacitance that the library states (gpiov2: PAD only, with the driver off),
+       against the time that a constant current takes to swing the pin from 0.5% to 99.5% of its
+       rail; every table driven at PAD at one point off the grid in both axes and one in the last
+       interval of both, against a deck of its own that attaches the index less the stated PAD
+       capacitance; both in decks apart from the characteriser's. It also fails when signoff's
+       report notes a kind of figure as not simulated that nothing here covers
+     - 5% or 2 ps, worst
    * - tarnish.paths
      - PAD (1 ns slew) to XRES_H_N (0.1 pF) timed by OpenSTA with the written library, against
        one ngspice run of the same path, each edge from its own operating point; OpenSTA's SDF
@@ -390,6 +488,15 @@ does not, and each fails when it cannot run. CI runs all of them on the sample.
    * - tarnish.aged playback
      - each wrapper against the kit device with the same shift set by ``alter``
      - 0.1% in Id
+   * - tarnish.paths, gpiov2
+     - a sky130_fd_sc_hd__dfxtp_1 flop and buf_2 driving gpiov2's OUT in the strong push-pull mode,
+       PAD into a 1 pF receiver at the end of a 110 mm trace (0.12 pF/mm, lumped, 14.2 pF in all),
+       clock pin to PAD timed by OpenSTA with the committed libraries against one ngspice run
+     - 10%, edges paired
+   * - tarnish.pullup
+     - gpiov2's OUT to PAD rise at 551.117 pF and ff_eol10y, the aged netlist against the fresh
+       netlist with every shift set by ``alter`` from a separate reading of the age table
+     - 0.1% or 2 ps
    * - tarnish.checks ties
      - TIE_LO_ESD and TIE_HI_ESD at every legal input state, standing in for signoff's logic check
        on constant outputs
@@ -399,3 +506,30 @@ The timed path once compared badly on the fall edge (5.0%) while the tables were
 the fall only 500 ns after the rise, the RC filter had not settled, and even 5 us later the fall
 came 2.7% early. NLDM tables start from a settled state, so each edge of the path run now starts
 from its own operating point, and the error at tt is 0.38%.
+
+gpiov2's path carries a long trace because the check must tell its edges apart. With a 10 mm
+trace (2.2 pF in all) OpenSTA was within +2.76% (rise) and +4.04% (fall) of ngspice at tt, but
+ngspice's rise and fall differed by only 0.6% and both OpenSTA values lay above both ngspice
+values, so the paired and crossed sums were equal and the pairing could not decide. At 14.2 pF
+the edges differ by 9% and the errors are +3.25% and +3.51% at tt, +3.23% and +3.52% at
+tt_eol10y (``python3 -m tarnish.paths --cell sky130_fd_io__top_gpiov2 tt tt_eol10y``). About
+0.13 ns of each error comes from the flop and buffer, whose kit SPICE holds no wiring while
+their Liberty does. At 14.2 pF the PAD capacitance is a small part of the load, so the path
+says little about the load-on-PAD rule. That rule is judged by tarnish.directcheck, whose own
+deck attaches the index less the stated PAD capacitance at points off the grid.
+
+Speed rule
+----------
+
+Equation 13 of "Simulation of CMOS Circuit Degradation due To Hot-Carrier Effects" (section V,
+Speed Rule) turns the linear drain current change of an inverter's devices into a propagation
+delay change, dtp/tp = (1/8) dIDn/IDn + (1/4) dIDp/IDp, with dI a current loss.
+``python3 -m tarnish.speedrule`` finds gpiov2's PAD driver devices from the netlist's
+connectivity and the pad's DC state in the arc's mode, simulates each at |Vgs| = VDDIO and
+|Vds| = 0.1 V fresh and shifted, and sets equation 13 beside the delay change of the tt_eol10y
+tables (reports/speed_rule.md). It is reported only. At VDDIO 3.3 V use the driver's currents
+move by -5.1e-6 (NMOS) and +1.1e-4 (PMOS), so equation 13 predicts -2.7e-5, while the tables
+move by up to a few tenths of a percent. Those table changes come from the predriver and level
+shifter, whose Ages are far larger than the driver's, and from step error, so the comparison
+neither confirms nor refutes the rule here.
+

@@ -8,7 +8,7 @@ import re
 import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import jinja2
@@ -25,6 +25,9 @@ TRTOL = 1
 RELTOL = 1e-4
 ABSTOL = 1e-10
 GMIN = 1e-15
+
+# a pad's envelope may set its own reltol and device bypass, where its step-error run supports them
+POLICY = {"reltol": RELTOL, "bypass": False}
 
 # window and step policy, as multiples of the expected delay and transition
 DELAY_MARGIN = 1.5
@@ -45,6 +48,10 @@ LEVEL_SHARE = 0.1
 INPUT_SLEW_SHARE = 0.01
 
 MAX_SIDE_STATES = 64
+
+# a deck split over several sessions loads the models and netlist once per part, so each part
+# carries at least this many points (a gpiov2 deck takes about 40 s to load)
+MIN_CHUNK = 6
 
 # pin capacitance: the static current may carry at most this share of the edge's charge,
 # and less than 1 aF per volt counts as no charge
@@ -124,9 +131,10 @@ def thresholds(plan):
 
 
 def ramp_time(slew, limits, edge):
-    """Full 0-100% ramp of a straight edge whose thresholded slew, derated, is SLEW."""
+    """Full 0-100% ramp of a straight edge whose table slew is SLEW. Liberty's table slew times
+    slew_derate_from_library is the time between the slew thresholds."""
     span = limits[f"slew_upper_threshold_pct_{edge}"] - limits[f"slew_lower_threshold_pct_{edge}"]
-    return positive("input slew", slew) / limits["derate"] / span
+    return positive("input slew", slew) * limits["derate"] / span
 
 
 # grids
@@ -413,10 +421,11 @@ def point_entry(arc, name, slew, load, expected, setting, sides=None):
 
 def render_arc(setting, points, title):
     first = points[0]["farads"] if points else "1e-15"
+    tolerances = setting.get("policy", POLICY)
     return DECKS.get_template("arc.sp").render(
         title=title, models=spice.models_header(setting["process"]).strip(), netlist=setting["netlist"],
-        temp=number(setting["temp"]), method=METHOD, trtol=TRTOL, reltol=RELTOL, abstol=number(ABSTOL),
-        gmin=number(GMIN), cell=setting["cell"], ports=setting["ports"],
+        temp=number(setting["temp"]), method=METHOD, trtol=TRTOL, reltol=number(tolerances["reltol"]),
+        bypass=tolerances["bypass"], abstol=number(ABSTOL), gmin=number(GMIN), cell=setting["cell"], ports=setting["ports"],
         holds=[{"pin": p, "volts": number(v)} for p, v in setting["holds"].items()],
         sides=[{"pin": p, "volts": number(v)} for p, v in setting["side_volts"].items()],
         related=setting["related"], output=setting["output"], low=number(setting["input_rails"][0]),
@@ -442,12 +451,12 @@ def read_point(log, name, setting, slew=None):
         scale = setting["time_scale"]
         derate = setting["thresholds"]["derate"]
         if slew is not None:
-            at_pin = found[f"{name}_{edge}_input".lower()][0] * derate / scale
+            at_pin = found[f"{name}_{edge}_input".lower()][0] / derate / scale
             if not abs(at_pin - slew) <= INPUT_SLEW_SHARE * slew:
                 raise CharacteriseError(f"point {name}: the {edge} run's input slew at the pin is {at_pin:.4g}, "
                                         f"not {slew:.4g}")
         values[delay_name] = check_table(delay_name, found[f"{name}_{delay_name}".lower()][0] / scale, name)
-        values[slew_name] = check_table(slew_name, found[f"{name}_{slew_name}".lower()][0] * derate / scale, name)
+        values[slew_name] = check_table(slew_name, found[f"{name}_{slew_name}".lower()][0] / derate / scale, name)
     return values
 
 
@@ -459,6 +468,33 @@ def failing_point(log):
         elif spice.ERROR.match(line):
             return current
     return None
+
+
+def chunks(points, parts):
+    """PARTS runs of at least MIN_CHUNK points each (fewer where there are fewer points), in order."""
+    parts = max(1, min(int(parts), len(points) // MIN_CHUNK or 1))
+    size, extra = divmod(len(points), parts)
+    found, start = [], 0
+    for index in range(parts):
+        end = start + size + (1 if index < extra else 0)
+        found.append(points[start:end])
+        start = end
+    return [chunk for chunk in found if chunk]
+
+
+def run_decks(setting, points, folder, name, title, parts=1):
+    """The points split over PARTS ngspice sessions side by side, each in its own run folder."""
+    split = chunks(points, parts)
+    if len(split) == 1:
+        return run_deck(setting, points, folder, name, title)
+    with ThreadPoolExecutor(max_workers=len(split)) as pool:
+        found = pool.map(lambda item: run_deck(setting, item[1], Path(folder) / f"{name}_{item[0]}",
+                                               name, f"{title}, part {item[0] + 1} of {len(split)}"),
+                         enumerate(split))
+        merged = {}
+        for part in found:
+            merged.update(part)
+    return merged
 
 
 def run_deck(setting, points, folder, name, title):
@@ -493,6 +529,21 @@ def expected_for(arc, point, xs, ys, results):
     return expected_from_kit(arc, point)
 
 
+def policy(limits):
+    """Transient tolerances of a pad: its envelope's [characterise] table over POLICY."""
+    given = limits.data.get("characterise", {})
+    unknown = sorted(set(given) - set(POLICY))
+    if unknown:
+        raise CharacteriseError(f"{limits.cell}: unknown characterise settings {unknown}")
+    reltol = given.get("reltol", POLICY["reltol"])
+    if isinstance(reltol, bool) or not isinstance(reltol, (int, float)) or not 0 < reltol <= 1e-2:
+        raise CharacteriseError(f"{limits.cell}: reltol {reltol!r} is not a number above 0 and at most 0.01")
+    bypass = given.get("bypass", POLICY["bypass"])
+    if not isinstance(bypass, bool):
+        raise CharacteriseError(f"{limits.cell}: bypass {bypass!r} is not true or false")
+    return {"reltol": float(reltol), "bypass": bypass}
+
+
 def arc_setting(job):
     plan, arc, corner = job["plan"], job["arc"], corners.corner(job["corner"])
     limits = envelope.load(job["cell"], corner)
@@ -509,11 +560,12 @@ def arc_setting(job):
         "related": arc["related_pin"], "output": arc["pin"],
         "input_rails": rails(plan, limits, arc["related_pin"]), "output_rails": rails(plan, limits, arc["pin"]),
         "thresholds": thresholds(plan), "time_scale": time_scale(plan), "cap_scale": cap_scale(plan),
-        "limits": limits, "plan": plan,
+        "limits": limits, "plan": plan, "policy": policy(limits),
     }
     if output.get("is_pad"):
         # tables driven at PAD are indexed by the total net capacitance
         setting["pad_farads"] = positive("PAD capacitance", job["pad_capacitance"]) * setting["cap_scale"]
+    setting["parts"] = max(1, int(job.get("parts", 1)))
     return setting
 
 
@@ -530,7 +582,8 @@ def side_search(arc, setting, folder):
         sides = [{"pin": pin, "volts": number(rails(setting["plan"], setting["limits"], pin)[level])}
                  for pin, level in state.items()]
         points.append(point_entry(arc, f"s{index}", slew, load, expected, setting, sides))
-    found = run_deck(setting, points, folder, "side", f"{setting['cell']} {arc['id']} side-state search")
+    found = run_decks(setting, points, folder, "side", f"{setting['cell']} {arc['id']} side-state search",
+                      setting.get("parts", 1))
     delays = [max(found[f"s{k}"]["cell_rise"], found[f"s{k}"]["cell_fall"]) for k in range(len(states))]
     return slowest(states, delays), {"point": [slew, load], "delays": delays}
 
@@ -559,7 +612,8 @@ def characterise_arc(job):
             label = f"p{index}"
             names[label] = point
             points.append(point_entry(arc, label, point[0], point[1], expected, setting))
-        found = run_deck(setting, points, folder, name, f"{setting['cell']} {arc['id']} {name}")
+        found = run_decks(setting, points, folder, name, f"{setting['cell']} {arc['id']} {name}",
+                          setting.get("parts", 1))
         return {names[label]: values for label, values in found.items()}
 
     floor = REFINE_FLOOR_S / setting["time_scale"]
@@ -595,6 +649,17 @@ def capacitance_pins(plan):
     return chosen
 
 
+def chosen_pins(plan, chosen=None):
+    """The capacitance pins of the plan, or those of them in CHOSEN, in plan order."""
+    names = capacitance_pins(plan)
+    if chosen is None:
+        return names
+    unknown = [name for name in chosen if name not in names]
+    if unknown or not chosen:
+        raise CharacteriseError(f"no capacitance is measured on {unknown or 'an empty list'}")
+    return [name for name in names if name in chosen]
+
+
 def capacitance_rails(plan, limits, name):
     if name in limits.signal_pins():
         return rails(plan, limits, name)
@@ -621,6 +686,14 @@ def capacitance_state(plan, limits, ports):
             levels[port] = rails(plan, limits, port)[when[port]]
         elif port in signals and pin_entry(plan, port)["direction"] != "output":
             levels[port] = rails(plan, limits, port)[0]
+
+    # a three-state pad is measured with its driver off, as Liberty states an inout's capacitance
+    for pin in plan["pins"]:
+        if pin.get("is_pad") and pin.get("three_state"):
+            for name, level in when_levels(pin["three_state"]).items():
+                if name not in levels:
+                    raise CharacteriseError(f"{pin['name']}: three_state names {name}, which no source holds")
+                levels[name] = rails(plan, limits, name)[level]
     return levels
 
 
@@ -656,7 +729,7 @@ def pin_capacitance(job):
     limits_ = thresholds(plan)
 
     measured = []
-    for name in capacitance_pins(plan):
+    for name in chosen_pins(plan, job.get("pins")):
         if name not in ports:
             raise CharacteriseError(f"{name} is not a port of {job['cell']}")
         low, high = capacitance_rails(plan, limits, name)
@@ -755,14 +828,22 @@ def characterise(cell, corner_name, workers):
     entries, pins, left_out, cpu_pins = {}, {}, {}, 0.0
     with ProcessPoolExecutor(max_workers=max(int(workers), 1)) as pool:
         pad_driven = any(pin_entry(plan, arc["pin"]).get("is_pad") for arc in arcs)
-        capacitance = pool.submit(pin_capacitance, {**base, "folder": str(runs / "pincap")})
         pad_capacitance = None
         if pad_driven:
-            pins, left_out, cpu_pins = capacitance.result()
+            # tables driven at PAD wait for PAD's own capacitance; the other pins run beside the arcs
             pad = next(pin["name"] for pin in plan["pins"] if pin.get("is_pad"))
+            others = [name for name in capacitance_pins(plan) if name != pad]
+            pins, left_out, cpu_pins = pin_capacitance({**base, "folder": str(runs / "pincap_pad"), "pins": [pad]})
             pad_capacitance = pins[pad]["capacitance"]
+            capacitance = (pool.submit(pin_capacitance, {**base, "folder": str(runs / "pincap"), "pins": others})
+                           if others else None)
+        else:
+            capacitance = pool.submit(pin_capacitance, {**base, "folder": str(runs / "pincap")})
+        # with fewer arcs than workers, each arc's decks are split over the spare workers
+        parts = max(1, int(workers) // len(arcs))
         futures = {pool.submit(characterise_arc, {**base, "arc": arc, "folder": str(runs / arc["id"]),
-                                                  "pad_capacitance": pad_capacitance}): arc["id"] for arc in arcs}
+                                                  "pad_capacitance": pad_capacitance, "parts": parts}): arc["id"]
+                   for arc in arcs}
         done = 0
         try:
             for future in as_completed(futures):
@@ -777,8 +858,9 @@ def characterise(cell, corner_name, workers):
             for future in futures:
                 future.cancel()
             raise
-        if not pad_driven:
-            pins, left_out, cpu_pins = capacitance.result()
+        if capacitance is not None:
+            found, missed, cpu = capacitance.result()
+            pins, left_out, cpu_pins = {**pins, **found}, {**left_out, **missed}, cpu_pins + cpu
 
     result = {
         "cell": cell, "corner": corner.name,

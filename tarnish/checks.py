@@ -14,6 +14,7 @@ from .netlist import subckt_ports
 
 DECKS = Path(__file__).parent / "decks"
 CELL = "sky130_fd_io__top_xres4v2"
+GPIO = "sky130_fd_io__top_gpiov2"
 
 # a tie output must sit within this share of its rail's swing, as signoff's logic check asks of any output
 TIE_BAND = 0.10
@@ -107,13 +108,13 @@ def kit_median(cell, corner_name):
 
 
 def ci():
-    from . import aged, paths
+    from . import aged, paths, pullup
 
     results = {}
     for name in ("tt", "tt_eol10y"):
         results[f"ties {name}"] = ties(name)
     results["kit median tt"] = kit_median(CELL, "tt")["pooled_median_pct"]
-    results["playback"] = len(aged.playback(cells=(CELL,), workers=2))
+    results["playback"] = len(aged.playback(cells=aged.CELLS, workers=2))
     libraries = paths.written_libraries()
     paths.read_all(libraries)
     results["read_all"] = len(libraries)
@@ -124,6 +125,16 @@ def ci():
             raise CheckError(f"timed path at {name}: {timed['worst_edge']} off by {timed['worst_error']:.2%}")
         results[f"path {name}"] = {edge: timed[edge] for edge in ("rise", "fall")}
         results[f"sdf {name}"] = paths.sdf_round_trip(timed["library"], corners.runs("paths") / name / "sdf")
+
+    # gpiov2's libraries are committed, not rebuilt in CI; its netlists are the sample's own
+    for name in ("tt", "tt_eol10y"):
+        timed = paths.gpio_timed_path(name, library=corners.committed_library(GPIO, name))
+        if not timed["passed"]:
+            raise CheckError(f"gpiov2 timed path at {name}: {timed['worst_edge']} off by {timed['worst_error']:.2%}")
+        results[f"gpio path {name}"] = {edge: timed[edge] for edge in ("rise", "fall")}
+    if not pullup.check():
+        raise CheckError("the aged pull-up check of gpiov2 failed")
+    results["pull-up"] = "pass"
     return results
 
 

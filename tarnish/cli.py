@@ -13,8 +13,10 @@ from pathlib import Path
 from . import corners, pending
 
 SAMPLES = {
-    # the fixed CI sample: xres4v2 at tt fresh and aged
-    "ci": {"profile": "profiles/eol10y.toml", "cells": ["sky130_fd_io__top_xres4v2"], "corners": ["tt"]},
+    # The fixed CI sample: xres4v2 at tt fresh and aged, and gpiov2 aged only, for its pull-up check at
+    # ff_eol10y and its timed path at tt_eol10y. gpiov2's Liberty is built outside CI.
+    "ci": {"profile": "profiles/eol10y.toml", "cells": ["sky130_fd_io__top_xres4v2"], "corners": ["tt"],
+           "aged_only": {"sky130_fd_io__top_gpiov2": ["tt", "ff"]}},
 }
 
 AGE_TABLE = "tests/cases/age_table.toml"
@@ -139,6 +141,34 @@ def run_cell(cell, bases, profile_path, profile, workers, command):
     return failures
 
 
+def age_cell(cell, bases, profile_path, profile, workers):
+    """Fresh and aged netlists of a cell at these timing corners, with no library: prepare, stress,
+    shifts and the aged netlist of each corner's use class."""
+    from . import aged, netlist, shift, stress
+
+    say(f"{cell}: prepare {', '.join(bases)}")
+    netlist.prepare(cell, bases)
+    classes = {}
+    for base in bases:
+        classes.setdefault(class_of(profile, base), []).append(base)
+
+    def stress_class(use_class):
+        outcome = stress.run(cell, use_class, profile_path, AGE_TABLE)
+        say(f"{cell}: stress of {use_class} took {outcome.cpu_geometry + outcome.cpu_stress:.0f} CPU s, "
+            f"peak {outcome.peak_bytes / 2**20:.0f} MiB")
+        shift.run(cell, use_class, AGE_TABLE)
+        return use_class
+
+    say(f"{cell}: stress, use classes {', '.join(sorted(classes))}")
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(classes)))) as pool:
+        list(pool.map(stress_class, sorted(classes)))
+    for use_class, names in sorted(classes.items()):
+        for base in names:
+            path = aged.write_aged(cell, base, corners.corner_name(base, profile["name"]),
+                                   corners.shifts(cell, use_class))
+            say(f"{cell}: wrote {path}")
+
+
 def read_config(config):
     with open(config, "rb") as handle:
         return tomllib.load(handle)
@@ -243,28 +273,43 @@ def main(argv=None):
     run.add_argument("--sample", choices=sorted(SAMPLES))
     run.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     run.add_argument("--configs", nargs="*", default=None)
+    run.add_argument("--cells", nargs="+", default=None, help="only these of the profile's cells")
     args = parser.parse_args(argv)
 
     if bool(args.profile) == bool(args.sample):
         parser.error("give a profile or --sample, not both")
+    aged_only = {}
     if args.sample:
+        if args.cells:
+            parser.error("--cells narrows a profile, not a sample")
         sample = SAMPLES[args.sample]
         profile_path, cells, bases = sample["profile"], sample["cells"], sample["corners"]
+        aged_only = sample.get("aged_only", {})
         configs = args.configs if args.configs is not None else ["signoff/sample.toml"]
         profile = read_profile(profile_path)
     else:
         profile_path = args.profile
         profile = read_profile(profile_path)
         cells, bases = profile["cells"], profile["corners"]
+        if args.cells:
+            unknown = [cell for cell in args.cells if cell not in cells]
+            if unknown:
+                parser.error(f"the profile names no cell {', '.join(unknown)}")
+            cells = [cell for cell in cells if cell in args.cells]
         configs = args.configs if args.configs is not None else sorted(str(p) for p in Path().glob(SIGNOFF_CONFIGS)
                                                                       if not p.name.endswith(".limits.toml"))
     command = "tarnish run " + (f"--sample {args.sample}" if args.sample else profile_path)
+    if args.cells:
+        command += " --cells " + " ".join(args.cells)
     say(f"run folder {corners.runs('').resolve()}")
     failures = []
     try:
         for cell in cells:
             failures += run_cell(cell, bases, profile_path, profile, args.workers, command)
-        written = sorted(str(p) for p in corners.build().glob("lib/*/*.lib"))
+        for cell, aged_bases in aged_only.items():
+            age_cell(cell, aged_bases, profile_path, profile, args.workers)
+        # the libraries of the cells this run built; another cell's earlier build is not this run's to sign
+        written = sorted(str(p) for cell in cells for p in corners.build().glob(f"lib/*/{cell}__*.lib"))
         resolve(configs, written, PENDING)
     except Exception as error:
         say(f"FAILED: {type(error).__name__}: {error}")

@@ -3,12 +3,13 @@
 import hashlib
 import json
 import math
+import tomllib
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from . import corners, kit
+from . import corners, envelope, kit
 
 DELAY_TABLES = ("cell_rise", "cell_fall")
 SLEW_TABLES = ("rise_transition", "fall_transition")
@@ -46,6 +47,7 @@ REASONS = {
     "internal_power": "power tables are not characterised yet; the library states timing and pin capacitance only",
     "leakage_power": "leakage is not characterised yet; cell_leakage_power and the leakage_power states are not written",
     "constraint": "constraint tables are not characterised yet",
+    "unselected": "not among the arcs that the pad's envelope builds so far",
 }
 
 
@@ -405,6 +407,48 @@ def read(path, cell):
     }
 
 
+def selection(cell):
+    """The envelope's [[build]] entries (related_pin, pin, when), or None where it builds every arc."""
+    path = envelope.HERE / f"{cell}.toml"
+    if not path.is_file():
+        return None
+    with path.open("rb") as handle:
+        entries = tomllib.load(handle).get("build")
+    if entries is None:
+        return None
+    chosen = []
+    for entry in entries:
+        if set(entry) != {"related_pin", "pin", "when"}:
+            raise PlanError(f"{path.name}: a build entry needs related_pin, pin and when, not {sorted(entry)}")
+        chosen.append((entry["related_pin"], entry["pin"], " ".join(entry["when"].split())))
+    return chosen
+
+
+def select(arcs, chosen):
+    """Keep built only the arcs that CHOSEN names; each entry must match exactly one built arc."""
+    if chosen is None:
+        return arcs
+
+    def key(arc):
+        return (arc["related_pin"], arc["pin"], " ".join(unwrap(arc.get("when") or "").split()))
+
+    for wanted in chosen:
+        found = [arc for arc in arcs if key(arc) == wanted and arc["state"] == "built"]
+        if len(found) != 1:
+            raise PlanError(f"the build entry {wanted} matches {len(found)} arcs of a built type")
+    for arc in arcs:
+        if arc["state"] == "built" and key(arc) not in chosen:
+            arc["state"], arc["reason"] = "not built yet", REASONS["unselected"]
+    return arcs
+
+
+def unwrap(text):
+    text = text.strip()
+    while text.startswith("(") and text.endswith(")"):
+        text = text[1:-1].strip()
+    return text
+
+
 def plan(cell, corner_name, source=None):
     """Write build/plan/CELL.CORNER.json from the shipped Liberty of the corner's timing corner."""
     corner = corners.corner(corner_name)
@@ -415,6 +459,7 @@ def plan(cell, corner_name, source=None):
     if not path.is_file():
         raise FileNotFoundError(path)
     body = read(path, cell)
+    select(body["arcs"], selection(cell))
     result = {"cell": cell, "corner": corner.name, "base_corner": corner.base, **body}
 
     out.parent.mkdir(parents=True, exist_ok=True)

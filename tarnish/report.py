@@ -96,6 +96,24 @@ def age_section(cell, use_class):
     return lines
 
 
+def not_built(plan):
+    """One sentence on what the plan leaves out, each part of which stands in signoff/pending."""
+    arcs = [arc for arc in plan.get("arcs", []) if arc.get("state") != "built"]
+    constraints = plan.get("constraints", [])
+    groups = [entry["group"] for entry in plan.get("not_built", [])]
+    parts = []
+    if arcs:
+        parts.append(f"{len(arcs)} of the kit's {len(plan['arcs'])} timing arcs")
+    if constraints:
+        kinds = sorted({entry["timing_type"] for entry in constraints})
+        parts.append(f"{len(constraints)} constraints ({', '.join(kinds)})")
+    parts += [group.replace("_", " ") for group in groups]
+    if not parts:
+        return "Every arc, constraint and power group of the kit's library is built."
+    listed = parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
+    return f"Not built yet: {listed}. Each stands in signoff/pending."
+
+
 def write(cell, corner_name, command, use_class=""):
     corner = corners.corner(corner_name, use_class)
     tables = load(corners.tables(cell, corner_name))
@@ -120,9 +138,8 @@ def write(cell, corner_name, command, use_class=""):
                   "| Arc | Table | Median change (%) | Largest change (%) | Points |", "|---|---|---|---|---|"]
         lines += [f"| {r['arc']} | {r['table']} | {r['median_pct']:+.4f} | {r['largest_pct']:+.4f} | {r['points']} |"
                   for r in delay_shift(fresh, tables)]
-        lines += ["", "Against a fixed 0.01 ns step, the characteriser's adaptive step was within 0.03% on delays "
-                  "and 0.8% on transitions (doc/method.rst, Window and time step), so changes smaller than "
-                  "that are step error, not ageing.", ""]
+        lines += ["", "Changes smaller than the step error of the characteriser's policy for this pad "
+                  "(doc/method.rst, Window and time step, and reports/cost.md) are step error, not ageing.", ""]
 
     lines += ["## Grid", "", "| Arc | Points | Slews added (ns) | Loads added (pF) |", "|---|---|---|---|"]
     lines += added_points(tables)
@@ -133,9 +150,7 @@ def write(cell, corner_name, command, use_class=""):
     if left:
         lines += ["", "Pins without a stated capacitance:", ""]
         lines += [f"- {pin}: {reason}" for pin, reason in sorted(left.items())]
-    lines += ["", "## Not built", "",
-              "The non_seq_hold checks between ENABLE_H and ENABLE_VDDIO, internal power and leakage are not "
-              "characterised; they stand in signoff/pending."]
+    lines += ["", "## Not built", "", not_built(load(corners.plan(cell, corner_name)))]
     path = corners.report(cell, corner_name)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

@@ -90,6 +90,65 @@ def measure(cell, corner_name, arc_id, slew, loads, folder, fine_step=FINE_STEP_
     return rows
 
 
+def cost(cell, corner_name, arc_id, slew, load, folder, fine_step=FINE_STEP_S):
+    """CPU seconds of one point (both edges) under the policy and at a fine fixed step, and the step
+    error of each table, before any table is written. The side pins stay low and PAD's own
+    capacitance is measured first by the characteriser's pin capacitance deck."""
+    from .stress import run_measured
+
+    plan = kitlib.load(cell, corner_name)
+    arcs = {arc["id"]: arc for arc in ch.built_arcs(plan)}
+    if arc_id not in arcs:
+        raise StepError(f"{cell} at {corner_name} has no built arc {arc_id}")
+    arc = arcs[arc_id]
+    job = {"cell": cell, "corner": corner_name, "plan": plan, "arc": arc,
+           "netlist": str(corners.netlist(corner_name, cell).resolve()), "folder": str(Path(folder) / "pincap")}
+    pad = next((pin["name"] for pin in plan["pins"] if pin.get("is_pad")), None)
+    if pad and ch.pin_entry(plan, arc["pin"]).get("is_pad"):
+        pins, _, _ = ch.pin_capacitance(dict(job, pins=[pad]))
+        job["pad_capacitance"] = pins[pad]["capacitance"]
+    setting = ch.arc_setting(job)
+    ch.apply_side_state(setting, {pin: 0 for pin in setting["sides"]})
+
+    # the same point twice in one session, less once, is the point's own cost without the load
+    decks = {"policy": points(arc, setting, slew, [load]), "twice": points(arc, setting, slew, [load, load]),
+             "fine": points(arc, setting, slew, [load], fine_step)}
+    rendered = {name: ch.render_arc(setting, entries, f"{cell} {arc_id} cost, {name}")
+                for name, entries in decks.items()}
+    with ThreadPoolExecutor(max_workers=len(rendered)) as pool:
+        runs = dict(zip(rendered, pool.map(
+            lambda name: run_measured(rendered[name], Path(folder) / name, name), rendered)))
+
+    found = {name: ch.read_point(runs[name][0], "p0", setting, slew) for name in ("policy", "fine")}
+    repeat = ch.read_point(runs["twice"][0], "p1", setting, slew)
+    if any(abs(repeat[name] - found["policy"][name]) > 1e-6 * abs(found["policy"][name]) for name in ch.TABLES):
+        raise StepError(f"the repeated point differs from the first: {repeat} against {found['policy']}")
+    cpu = {name: runs[name][1] for name in runs}
+    point = cpu["twice"] - cpu["policy"]
+    return {
+        "pad_capacitance": job.get("pad_capacitance"), "policy": setting["policy"],
+        "cpu_load": cpu["policy"] - point, "cpu_point": point, "cpu_fine_point": cpu["fine"] - (cpu["policy"] - point),
+        "rows": [{"table": name, "policy": found["policy"][name], "fine": found["fine"][name],
+                  "error": step_error(found["policy"][name], found["fine"][name])} for name in ch.TABLES],
+    }
+
+
+def cost_markdown(result, cell, corner_name, arc_id, slew, load, fine_step, command):
+    policy = result["policy"]
+    lines = [f"Made by `{command}` at commit {commit()}. {cell} {arc_id} at {corner_name}, input slew {slew:g} ns, "
+             f"load {load:g} pF (PAD capacitance {result['pad_capacitance']:.4g} pF measured first), side pins low, "
+             f"reltol {policy['reltol']:g}, bypass {'on' if policy['bypass'] else 'off'}, fine step "
+             f"{fine_step * 1e12:g} ps.", "",
+             "| Figure | Value |", "|---|---|",
+             f"| CPU s, model and netlist load | {result['cpu_load']:.1f} |",
+             f"| CPU s per point, both edges, policy | {result['cpu_point']:.1f} |",
+             f"| CPU s per point, both edges, fine step | {result['cpu_fine_point']:.1f} |", "",
+             "| Table | Policy (ns) | Fine step (ns) | Step error (%) |", "|---|---|---|---|"]
+    lines += [f"| {r['table']} | {r['policy']:.6g} | {r['fine']:.6g} | {100 * r['error']:+.3f} |"
+              for r in result["rows"]]
+    return "\n".join(lines) + "\n"
+
+
 def markdown(rows, cell, corner_name, arc_id, slew, fine_step, command):
     lines = [f"# Step error of {arc_id} at {corner_name}", "",
              f"Made by `{command}` at commit {commit()}. {cell}, input slew {slew:g} ns. The fine run is the "
@@ -111,9 +170,25 @@ def main(argv=None):
     parser.add_argument("--load", type=float, action="append", required=True, help="load of the written grid (pF)")
     parser.add_argument("--fine-step", type=float, default=FINE_STEP_S, help="largest step of the fine run (s)")
     parser.add_argument("--report", help="write the Markdown table here as well")
+    parser.add_argument("--cost", action="store_true",
+                        help="CPU per point and step error before any table is written (one load)")
     args = parser.parse_args(argv)
 
     command = "python3 -m tarnish.steperror " + " ".join(argv if argv is not None else sys.argv[1:])
+    if args.cost:
+        if len(args.load) != 1:
+            parser.error("--cost takes one load")
+        try:
+            result = cost(args.cell, args.corner, args.arc, args.slew, args.load[0],
+                          corners.runs("steperror") / f"{args.corner}_cost", args.fine_step)
+        except (StepError, ch.CharacteriseError, FileNotFoundError, KeyError) as error:
+            print(f"steperror: {error}", file=sys.stderr)
+            return 1
+        text = cost_markdown(result, args.cell, args.corner, args.arc, args.slew, args.load[0], args.fine_step, command)
+        print(text)
+        if args.report:
+            Path(args.report).write_text(text)
+        return 0
     try:
         rows = measure(args.cell, args.corner, args.arc, args.slew, args.load,
                        corners.runs("steperror") / args.corner, args.fine_step)

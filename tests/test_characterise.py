@@ -100,6 +100,22 @@ def test_ramp_holds_the_table_slew_between_the_slew_thresholds(plan, setting):
     assert ch.ramp_time(0.6, ch.thresholds(plan), "fall") == pytest.approx(1.0)
 
 
+def test_derate_follows_liberty_table_slew_times_derate_is_the_threshold_time(plan):
+    header = dict(plan["header"], attributes=dict(plan["header"]["attributes"], slew_derate_from_library=0.5))
+    limits = ch.thresholds(dict(plan, header=header))
+    # a table slew of 0.6 ns is 0.3 ns between 20% and 80%, so the whole ramp is 0.5 ns
+    assert ch.ramp_time(0.6, limits, "rise") == pytest.approx(0.5)
+    setting = {"output_rails": (0.0, 3.3), "thresholds": limits, "time_scale": 1e-9}
+    log = "\n".join(f"p0_{key} = {value}" for key, value in (
+        ("cell_rise", 2e-9), ("rise_transition", 0.4e-9), ("rise_input", 0.3e-9), ("rise_start", 0.0),
+        ("rise_end", 3.3), ("cell_fall", 2e-9), ("fall_transition", 0.2e-9), ("fall_input", 0.3e-9),
+        ("fall_start", 3.3), ("fall_end", 0.0)))
+    values = ch.read_point(log, "p0", setting, slew=0.6)
+    assert values["rise_transition"] == pytest.approx(0.8) and values["fall_transition"] == pytest.approx(0.4)
+    with pytest.raises(ch.CharacteriseError, match="input slew"):
+        ch.read_point(log, "p0", setting, slew=0.3)
+
+
 def test_negative_unate_arc_drives_the_opposite_edge(plan, setting):
     arc = dict(plan["arcs"][0], timing_sense="negative_unate")
     run = ch.transient(arc, "rise", 1.0, KIT_POINT, setting, "p0")
@@ -459,6 +475,28 @@ def test_capacitance_pins(plan):
                                          "ENABLE_H", "FILT_IN_H", "PAD", "PULLUP_H"]
 
 
+def test_chosen_pins_keep_plan_order_and_refuse_strangers(plan):
+    assert ch.chosen_pins(plan) == ch.capacitance_pins(plan)
+    assert ch.chosen_pins(plan, ["PAD"]) == ["PAD"]
+    assert ch.chosen_pins(plan, ["PAD", "INP_SEL_H"]) == ["INP_SEL_H", "PAD"]
+    for bad in ([], ["XRES_H_N"], ["PAD", "NOPIN"]):
+        with pytest.raises(ch.CharacteriseError):
+            ch.chosen_pins(plan, bad)
+
+
+def test_three_state_pad_is_held_with_its_driver_off(plan, limits):
+    pad = next(pin for pin in plan["pins"] if pin["name"] == "PAD")
+    off = dict(plan, pins=[dict(pin, three_state="ENABLE_H") if pin is pad else pin for pin in plan["pins"]])
+    assert ch.capacitance_state(plan, limits, PORTS)["ENABLE_H"] == pytest.approx(3.3)
+    first = dict(plan["arcs"][0], when="( !ENABLE_H )")
+    low = dict(plan, arcs=[first] + plan["arcs"][1:])
+    assert ch.capacitance_state(low, limits, PORTS)["ENABLE_H"] == 0.0
+    assert ch.capacitance_state(dict(off, arcs=low["arcs"]), limits, PORTS)["ENABLE_H"] == pytest.approx(3.3)
+    negated = dict(off, pins=[dict(pin, three_state="!ENABLE_H") if pin["name"] == "PAD" else pin
+                              for pin in off["pins"]])
+    assert ch.capacitance_state(negated, limits, PORTS)["ENABLE_H"] == 0.0
+
+
 def test_pincap_deck_drives_open_pins_only_in_their_own_run(plan, limits, monkeypatch):
     monkeypatch.setattr(spice, "models_header", lambda process: ".lib models.lib tt\n")
     levels = ch.capacitance_state(plan, limits, PORTS)
@@ -536,3 +574,56 @@ def test_one_legal_side_state_is_applied_as_it_is(tmp_path):
     assert search is None
     state, _ = ch.side_search({"when": "ENABLE_H & ENABLE_VDDIO"}, {"sides": [], "limits": limits}, tmp_path)
     assert state == {}
+
+
+# decks split over sessions
+
+def test_chunks_keep_every_point_once_and_in_order():
+    points = list(range(20))
+    parts = ch.chunks(points, 3)
+    assert [len(part) for part in parts] == [7, 7, 6]
+    assert sum(parts, []) == points
+    assert ch.chunks(points, 1) == [points]
+    assert ch.chunks(points[:ch.MIN_CHUNK * 2 - 1], 4) == [points[:ch.MIN_CHUNK * 2 - 1]]
+    assert [len(part) for part in ch.chunks(points[:ch.MIN_CHUNK * 2], 4)] == [ch.MIN_CHUNK, ch.MIN_CHUNK]
+    assert ch.chunks(points[:3], 0) == [points[:3]]
+
+
+def test_split_decks_merge_every_part(monkeypatch, tmp_path):
+    seen = []
+
+    def fake(setting, points, folder, name, title):
+        seen.append((str(folder), [p["name"] for p in points]))
+        return {p["name"]: {"cell_rise": float(p["name"][1:])} for p in points}
+
+    monkeypatch.setattr(ch, "run_deck", fake)
+    points = [{"name": f"p{k}"} for k in range(13)]
+    found = ch.run_decks({}, points, tmp_path, "grid", "t", parts=2)
+    assert sorted(found) == sorted(p["name"] for p in points)
+    assert len(seen) == 2 and seen[0][0] != seen[1][0]
+    assert found["p12"] == {"cell_rise": 12.0}
+
+
+def test_policy_reads_the_envelope_over_the_defaults():
+    class Limits:
+        cell = "nokit_pad"
+
+        def __init__(self, data):
+            self.data = data
+
+    assert ch.policy(Limits({})) == {"reltol": ch.RELTOL, "bypass": False}
+    assert ch.policy(Limits({"characterise": {"reltol": 1e-3, "bypass": True}})) == {"reltol": 1e-3, "bypass": True}
+    assert ch.policy(Limits({"characterise": {"reltol": 0.01}}))["reltol"] == 0.01
+    for bad in ({"reltol": 0.0101}, {"reltol": 0}, {"reltol": True}, {"bypass": 1}, {"trtol": 7}):
+        with pytest.raises(ch.CharacteriseError):
+            ch.policy(Limits({"characterise": bad}))
+
+
+def test_bypass_reaches_the_deck_only_where_the_policy_sets_it(plan, setting):
+    points = [ch.point_entry(plan["arcs"][0], "p0", 1.0, 1.0, KIT_POINT, setting)]
+    plain = ch.render_arc(setting, points, "t")
+    assert "bypass=1" not in plain.split(".option")[1].splitlines()[0]
+    assert f"reltol={ch.number(ch.RELTOL)}" in plain
+    fast = ch.render_arc(dict(setting, policy={"reltol": 1e-3, "bypass": True}), points, "t")
+    option = [line for line in fast.splitlines() if line.startswith(".option")][0]
+    assert option.endswith("bypass=1") and "reltol=0.001" in option

@@ -295,3 +295,35 @@ def test_kit_comparison_that_cannot_run_leaves_no_verdict(stages, monkeypatch):
     assert not verdict(CELL, "tt").exists()
     assert not corners.library(CELL, "tt").exists()
     assert not corners.library(CELL, "tt_eol10y").exists()
+
+
+def test_aged_only_cell_stresses_each_class_once_and_ages_each_corner(tmp_path, monkeypatch):
+    from tarnish import aged, netlist, shift, stress
+
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    profile = {"name": "eol10y", "use_class": {"vddio3v3": {"corners": ["tt", "ss"]},
+                                               "vddio5v0": {"corners": ["ff"]}}}
+    calls = []
+    monkeypatch.setattr(netlist, "prepare", lambda cell, bases: calls.append(("prepare", tuple(bases))))
+    monkeypatch.setattr(stress, "run", lambda cell, use_class, *args: calls.append(("stress", use_class))
+                        or types.SimpleNamespace(cpu_geometry=1.0, cpu_stress=2.0, peak_bytes=2**20))
+    monkeypatch.setattr(shift, "run", lambda cell, use_class, *args: calls.append(("shift", use_class)))
+    monkeypatch.setattr(aged, "write_aged", lambda cell, fresh, old, shifts: calls.append(("aged", fresh, old,
+                                                                                           shifts.name)) or old)
+    cli.age_cell("pad", ["tt", "ss", "ff"], "profile.toml", profile, 2)
+    assert calls[0] == ("prepare", ("tt", "ss", "ff"))
+    assert sorted(c[1] for c in calls if c[0] == "stress") == ["vddio3v3", "vddio5v0"]
+    assert sorted(c[1] for c in calls if c[0] == "shift") == ["vddio3v3", "vddio5v0"]
+    assert sorted(c[1:] for c in calls if c[0] == "aged") == [
+        ("ff", "ff_eol10y", "pad.vddio5v0.shifts.csv"), ("ss", "ss_eol10y", "pad.vddio3v3.shifts.csv"),
+        ("tt", "tt_eol10y", "pad.vddio3v3.shifts.csv")]
+
+
+def test_cells_narrow_a_profile_and_refuse_a_stranger(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "profile.toml").write_text('name = "eol10y"\ncells = ["pad"]\ncorners = ["tt"]\n')
+    with pytest.raises(SystemExit):
+        cli.main(["run", "profile.toml", "--cells", "nokit_pad"])
+    assert "no cell nokit_pad" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        cli.main(["run", "--sample", "ci", "--cells", "pad"])

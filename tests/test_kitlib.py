@@ -147,3 +147,50 @@ def test_failed_plan_leaves_no_stale_plan(root, tmp_path, kit_text):
     with pytest.raises(kitlib.PlanError):
         kitlib.plan(CELL, "tt", source=path)
     assert not corners.plan(CELL, "tt").exists()
+
+
+# arcs that a pad's envelope builds
+
+GPIO = "sky130_fd_io__top_gpiov2"
+STRONG = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW"
+
+
+def test_gpiov2_plan_lists_every_arc_and_builds_the_chosen_one(root):
+    plan = kitlib.plan(GPIO, "tt")
+    built = [arc for arc in plan["arcs"] if arc["state"] == "built"]
+    assert [(arc["related_pin"], arc["pin"], kitlib.unwrap(arc["when"])) for arc in built] == [("OUT", "PAD", STRONG)]
+    assert built[0]["index_2"][-1] == 551.117
+    assert len(plan["arcs"]) == 48
+    others = [arc for arc in plan["arcs"] if arc["state"] != "built"]
+    assert all(arc["state"] == "not built yet" and arc["reason"] for arc in others)
+    assert len(plan["constraints"]) == 55
+
+
+def test_selection_keeps_every_built_arc_without_a_build_list():
+    arcs = [{"related_pin": "A", "pin": "Y", "when": "( B )", "state": "built"},
+            {"related_pin": "A", "pin": "Y", "when": "( !B )", "state": "built"}]
+    assert kitlib.select([dict(arc) for arc in arcs], None) == arcs
+    chosen = kitlib.select([dict(arc) for arc in arcs], [("A", "Y", "!B")])
+    assert [arc["state"] for arc in chosen] == ["not built yet", "built"]
+    chosen = kitlib.select([dict(arc) for arc in arcs], [("A", "Y", "B")])
+    assert [arc["state"] for arc in chosen] == ["built", "not built yet"]
+
+
+@pytest.mark.parametrize("wanted", [("A", "Y", "C"), ("Y", "A", "B"), ("A", "Y", "!B & B")])
+def test_build_entry_that_matches_no_arc_fails(wanted):
+    arcs = [{"related_pin": "A", "pin": "Y", "when": "( B )", "state": "built"}]
+    with pytest.raises(kitlib.PlanError):
+        kitlib.select(arcs, [wanted])
+
+
+def test_build_entry_on_an_arc_of_a_type_not_built_fails():
+    arcs = [{"related_pin": "A", "pin": "Y", "when": "B", "state": "not built yet"}]
+    with pytest.raises(kitlib.PlanError):
+        kitlib.select(arcs, [("A", "Y", "B")])
+
+
+def test_garbled_build_entry_fails(monkeypatch, tmp_path):
+    (tmp_path / "nokit_pad.toml").write_text('cell = "nokit_pad"\n[[build]]\nrelated_pin = "A"\npin = "Y"\n')
+    monkeypatch.setattr(kitlib.envelope, "HERE", tmp_path)
+    with pytest.raises(kitlib.PlanError):
+        kitlib.selection("nokit_pad")

@@ -90,3 +90,19 @@ def test_project_list_reads(tmp_path):
     from pathlib import Path
     path = Path(__file__).resolve().parent.parent / "signoff" / "pending"
     assert pending.main([str(path)]) == 0
+
+
+def test_every_gpiov2_arc_not_built_stands_by_name(tmp_path, monkeypatch):
+    from pathlib import Path
+    from tarnish import kitlib
+
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    plan = kitlib.plan("sky130_fd_io__top_gpiov2", "tt")
+    keys = {key for key, _ in pending.rows(Path(__file__).parent.parent / "signoff" / "pending")}
+    wanted = [arc["id"] for arc in plan["arcs"] if arc["state"] != "built"] + [c["id"] for c in plan["constraints"]]
+    assert len(wanted) == 47 + 55
+    missing = [ident for ident in wanted if f"tarnish:arc:sky130_fd_io__top_gpiov2/{ident}" not in keys]
+    assert not missing
+    built = [arc["id"] for arc in plan["arcs"] if arc["state"] == "built"]
+    assert not [ident for ident in built if f"tarnish:arc:sky130_fd_io__top_gpiov2/{ident}" in keys]
+    assert "tarnish:arc:sky130_fd_io__top_gpiov2/power" in keys

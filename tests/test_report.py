@@ -52,6 +52,22 @@ def test_fresh_report_says_when_the_corner_is_left_out(tmp_path, monkeypatch, ve
                             "mean_signed_pct": -31.0, "compared": 4, "outside": 0}]}
     (corners.build() / "kitcompare").mkdir(parents=True)
     (corners.build() / "kitcompare" / f"{cell}.tt.json").write_text(json.dumps(compared))
+    corners.plan(cell, "tt").parent.mkdir(parents=True)
+    corners.plan(cell, "tt").write_text(json.dumps({"arcs": [{"state": "built"}], "constraints": [],
+                                                    "not_built": []}))
     text = report.write(cell, "tt", "tarnish run").read_text()
     assert f"Verdict: {verdict}." in text
     assert ("This corner is left out of the written library." in text) is left_out
+
+
+def test_not_built_counts_what_the_plan_leaves_out():
+    plan = {"arcs": [{"state": "built"}, {"state": "not built yet"}, {"state": "not built yet"}],
+            "constraints": [{"timing_type": "non_seq_hold_rising"}, {"timing_type": "non_seq_setup_falling"},
+                            {"timing_type": "non_seq_hold_rising"}],
+            "not_built": [{"group": "internal_power"}, {"group": "leakage_power"}]}
+    assert report.not_built(plan) == ("Not built yet: 2 of the kit's 3 timing arcs, 3 constraints "
+                                      "(non_seq_hold_rising, non_seq_setup_falling), internal power and "
+                                      "leakage power. Each stands in signoff/pending.")
+    assert report.not_built({"arcs": [{"state": "built"}], "constraints": [], "not_built": []}).startswith("Every")
+    only = {"arcs": [{"state": "built"}], "constraints": [], "not_built": [{"group": "leakage_power"}]}
+    assert report.not_built(only) == "Not built yet: leakage power. Each stands in signoff/pending."

@@ -8,7 +8,9 @@
 * abstol is raised to 0.1 nA because at 1 pA the current through the held sources kept
 * failing to converge while no node moved. gmin is lowered to 1e-15 S because at the default
 * its leakage shortens the falling PAD to XRES_H_N delay by 3.3%; 1e-15 and 1e-18 agree.
-.option method={{ method }} trtol={{ trtol }} reltol={{ reltol }} abstol={{ abstol }} gmin={{ gmin }}
+* bypass skips the evaluation of a device whose terminal voltages have not moved since the last
+* iteration; a pad's envelope turns it on where its step-error run shows no loss.
+.option method={{ method }} trtol={{ trtol }} reltol={{ reltol }} abstol={{ abstol }} gmin={{ gmin }}{% if bypass %} bypass=1{% endif %}
 
 Xdut {{ ports | nodes | join(" ") }} {{ cell }}
 

@@ -12,10 +12,16 @@ The machine image must provide ngspice, OpenSTA (`sta`), Yosys, the sky130A kit 
 |---|---|
 | `pip install -e ".[test]" && tarnish run profiles/eol10y.toml` | installs the package and builds every cell and corner that the profile names, fresh and aged |
 | `pip install -e ".[test]" && python3 -m pytest -q` | installs the package and runs the tests |
-| `tarnish run --sample ci` | builds the fixed CI sample (xres4v2 at tt and tt_eol10y) |
-| `python3 -m tarnish.checks ci` | our own checks of the built sample: tie levels, kit median, wrapper playback, timed paths, SDF, OpenSTA and Yosys reads |
+| `tarnish run --sample ci` | builds the fixed CI sample: xres4v2 at tt and tt_eol10y, and gpiov2's stress runs and aged netlists (tt_eol10y, ff_eol10y) without its Liberty |
+| `tarnish run profiles/eol10y.toml --cells sky130_fd_io__top_gpiov2 --configs signoff/gpiov2.toml` | builds gpiov2 at tt and tt_eol10y (outside CI, about an hour on 8 cores) |
+| `signoff run signoff/gpiov2.toml` | signs off gpiov2's libraries (outside CI; reports/sky130_fd_io__top_gpiov2.signoff.md) |
+| `python3 -m tarnish.checks ci` | our own checks of the built sample: tie levels, kit median, wrapper playback, timed paths of both pads, SDF, OpenSTA and Yosys reads, and gpiov2's aged pull-up check |
 | `python3 -m tarnish.directcheck sky130_fd_io__top_xres4v2 build/signoff/sample/report.json` | pin capacitances by a second method, and what signoff notes as not simulated |
 | `python3 -m tarnish.steperror sky130_fd_io__top_xres4v2 tt PAD_to_XRES_H_N_0 --slew 12.5 --load 0.420067 --load 1.06942` | after the sample is built: its written tables against the characteriser's own deck at a 2.4 ps fixed step (reports/step_error.md) |
+| `python3 -m tarnish.steperror sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --slew 0.76 --load 15.5797 --cost` | before any table: CPU per point and step error of the policy against a 2.4 ps fixed step (reports/cost.md) |
+| `python3 -m tarnish.pullup --report reports/pullup.md` | after the sample is built: gpiov2's aged pull-up check at 551 pF and ff_eol10y, the aged netlist against the fresh one with every shift set by `alter` |
+| `python3 -m tarnish.paths --cell sky130_fd_io__top_gpiov2 tt tt_eol10y` | gpiov2's timed path, flop and buffer through OUT to PAD, OpenSTA against ngspice |
+| `python3 -m tarnish.speedrule sky130_fd_io__top_gpiov2 tt tt_eol10y --use-class vddio3v3 --report reports/speed_rule.md` | after gpiov2 is built: equation 13 for the PAD driver beside the aged tables' delay change (reported, not judged) |
 | `python3 -m tarnish.peak` | where the hot-carrier integrand of each device kind peaks against its reference bias (reports/integrand_peak.md) |
 | `bash .ci/run` | what CI runs: tests, the sample from scratch, our own checks, signoff, the pending list |
 
@@ -41,4 +47,4 @@ signoff/pending lists every figure not yet met and every cell, arc, corner and f
 | reports/ | short reports, each naming the command and commit that made it |
 | doc/ | the method and the design review table |
 | tests/ | tests, with inputs we wrote in tests/cases |
-| tests/faults | deliberate test bugs, applied to a copy by signoff's faults check; the folder comes with the gpiov2 fault and does not exist yet |
+| tests/faults | deliberate test bugs as patches, applied to a copy by signoff's faults check |
