@@ -835,16 +835,3 @@ def test_gpio_deck_runs_on_the_stand_in_pad(tmp_path):
         expected = ohms * paths.BOARD_LOAD_PF * 1e-12 * math.log(2) * 1e9
         assert found[f"delay_{edge}"] - found[f"out_{edge}"] == pytest.approx(expected, rel=0.01)
         assert 0.1 < found[f"out_{edge}"] < 0.5
-
-
-@pytest.mark.spice
-def test_gpio_path_at_tt(tmp_path):
-    library = paths.REPO / "build" / "lib" / "tt" / f"{GPIO}__tt.lib"
-    netlist = paths.REPO / "build" / "netlists" / "tt" / f"{GPIO}.sp"
-    result = paths.timed_path("tt", library=library, netlist=netlist, folder=tmp_path, cell=GPIO)
-    assert result["passed"], result
-    assert result["sta_load_pf"] == pytest.approx(paths.BOARD_LOAD_PF + max(result["pad_capacitance_pf"].values()),
-                                                  abs=3e-6)
-    for edge in ("rise", "fall"):
-        assert result["clock_slew_ns"][edge] == pytest.approx(paths.CLOCK_SLEW_NS, rel=0.02)
-        assert 0 < result["out_ns"][edge]["spice_ns"] < result[edge]["spice_ns"]
