@@ -399,3 +399,83 @@ Each mutant named here now fails a test, and each was run in a copy.
      - minor
      - Both raise LibertyError, and the old library is gone in either case.
      - test_liberty.py: test_garbled_plan_removes_the_old_library, test_opensta_time_out_fails
+
+Cases found while building gpiov2
+---------------------------------
+
+These came up while gpiov2's stress, output arc, checks and fault were built. Each was seen in
+a run of the project's own decks or in a test, and each fix has the test or run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The ff models give the long pfet_g5v0d10v5 bins a substrate current of about half their
+       drain current (0.35 uA at 0.66 uA, |Vgs| 1.73 V, |Vds| 4.85 V, W/L 0.42/8 um), against
+       3.3 pA at tt. In gpiov2's vddio5v0 stress on the ff models a bias transistor of the
+       pull-up predriver reached an Age of 6e12 and the shift stage stopped on it.
+     - serious
+     - Both use classes stress on the tt models, from which H comes as well; the timing corner's
+       process acts only through the characterisation.
+     - profiles/eol10y.toml; the shift stage's stop in the ff run
+       (``python3 -m tarnish.shift sky130_fd_io__top_gpiov2 vddio5v0``) and the tt run
+       (build/age/sky130_fd_io__top_gpiov2.vddio5v0.md, largest Age 0.078)
+   * - 2
+     - PAD's capacitance was measured in the state of the first built arc's ``when``, which
+       for gpiov2 turns the driver on (OE_N low), in both the characteriser and directcheck.
+     - serious
+     - Every pin of a pad pin's ``three_state`` is held so that the driver is off.
+     - test_characterise.py: test_three_state_pad_is_held_with_its_driver_off;
+       test_directcheck.py
+   * - 3
+     - slew_derate_from_library was applied the wrong way round in the input ramp and in the
+       written transitions. Every library so far states 1.0, so no table was wrong.
+     - minor
+     - Table slew times derate is the time between the slew thresholds, as in Liberty.
+     - test_characterise.py: test_derate_follows_liberty_table_slew_times_derate_is_the_threshold_time
+   * - 4
+     - Yosys mapped designs/padring.v, which holds xres4v2, with every written library, so a
+       committed gpiov2 library would have failed the own checks.
+     - serious
+     - Each pad library maps its own small design (padring.v, gpio_path.v).
+     - test_paths.py: test_map_design_takes_each_pad_its_own_design
+   * - 5
+     - The report's list of what is not built named xres4v2's constraints for every pad.
+     - minor
+     - The list is counted from the plan.
+     - test_report.py: test_not_built_counts_what_the_plan_leaves_out
+   * - 6
+     - With the plan's 2% bound the aged pull-up check passed the NMOS-on-PMOS fault, which
+       moves the delay by 0.59%, because under the profile's use the pull-up PMOS devices reach
+       Ages of 6e-5 at most, not the Age near 3 of ten years of DC stress.
+     - serious
+     - The bound is 0.1% or 2 ps, which the measured unfaulted agreement of 0.01 ps supports,
+       as the plan allows. The profile's stress is unchanged.
+     - reports/pullup.md; test_pullup.py: test_verdict_edges; signoff's faults check in .ci/run
+   * - 7
+     - gpiov2's timed path into 2.2 pF gave rise and fall delays 0.6% apart, too close for the
+       edge pairing to decide.
+     - minor
+     - The path's board load is a 1 pF receiver at the end of a stated 110 mm trace (14.2 pF),
+       where the edges differ by 9%.
+     - doc/method.rst, Own checks; ``python3 -m tarnish.paths --cell sky130_fd_io__top_gpiov2 tt tt_eol10y``
+   * - 8
+     - Tables driven at PAD waited for every pin's capacitance, about 500 CPU s on gpiov2,
+       before the first arc deck started.
+     - minor
+     - PAD is measured alone first, and the other pins run beside the arc decks.
+     - test_characterise.py: test_chosen_pins_keep_plan_order_and_refuse_strangers; the build
+       log of ``tarnish run ... --cells sky130_fd_io__top_gpiov2``
+   * - 9
+     - The plan stage cannot read the kit's ff library of gpiov2, which holds
+       ccsn_first_stage groups.
+     - minor
+     - Not fixed. The ff corners of gpiov2 are not built and stand in signoff/pending with
+       the reason.
+     - pending rows gpiov2:liberty:ff/present and gpiov2:liberty:ff_eol10y/present

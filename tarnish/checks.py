@@ -132,7 +132,7 @@ def ci():
         if not timed["passed"]:
             raise CheckError(f"gpiov2 timed path at {name}: {timed['worst_edge']} off by {timed['worst_error']:.2%}")
         results[f"gpio path {name}"] = {edge: timed[edge] for edge in ("rise", "fall")}
-    if not pullup.check():
+    if not pullup.check(unshifted=False):
         raise CheckError("the aged pull-up check of gpiov2 failed")
     results["pull-up"] = "pass"
     return results
