@@ -81,7 +81,9 @@ First review, serious findings
      - The envelope names straps and levels, which our decks and signoff's bias read; free pins
        are searched once per arc. The envelope's legal expression also keeps out the state in
        which xres4v2's input buffer holds (ENABLE_H high, ENABLE_VDDIO low).
-     - signoff's logic and arcs runs in .ci/run; test_envelope.py
+     - signoff's logic and arcs runs in .ci/run; test_envelope.py; gpiov2's signoff run searched
+       the 3 pins that the strong output arc leaves free (8 states) with the straps as bias
+       (reports/sky130_fd_io__top_gpiov2.signoff.md)
    * - 9
      - Age from 3.3 V use was applied at the 5.5 V ff corner.
      - serious
@@ -95,12 +97,16 @@ First review, serious findings
      - serious
      - The CI sample is xres4v2; windows and steps follow each point; the cost is measured on two
        cores.
-     - reports/cost.md (34.4 minutes for the whole of .ci/run on two cores)
+     - reports/cost.md: 50.0 minutes for the whole of .ci/run on two cores at commit 68700fe,
+       with gpiov2's stress, pull-up check, fault and timed path; over the 45-minute goal
+       (pending row tarnish:cost:ci_two_cores)
    * - 11
      - signoff alone spent over 100 CPU minutes on three gpiov2 arcs.
      - serious
      - gpiov2's Liberty is not rebuilt in CI; each pad has its own configuration.
-     - not built yet (gpiov2)
+     - reports/sky130_fd_io__top_gpiov2.signoff.md: ``signoff run signoff/gpiov2.toml`` on the
+       OUT to PAD arc at tt and tt_eol10y took 2 h 03 min of wall time and 7.1 CPU hours, and its
+       logic check did not finish within 120 minutes
    * - 12
      - Saving every transistor's quantities from t = 0 needed gigabytes.
      - serious

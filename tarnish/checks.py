@@ -5,6 +5,7 @@ import itertools
 import json
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
@@ -127,8 +128,11 @@ def ci():
         results[f"sdf {name}"] = paths.sdf_round_trip(timed["library"], corners.runs("paths") / name / "sdf")
 
     # gpiov2's libraries are committed, not rebuilt in CI; its netlists are the sample's own
-    for name in ("tt", "tt_eol10y"):
-        timed = paths.gpio_timed_path(name, library=corners.committed_library(GPIO, name))
+    names = ("tt", "tt_eol10y")
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
+        found = list(pool.map(lambda name: paths.gpio_timed_path(name, library=corners.committed_library(GPIO, name)),
+                              names))
+    for name, timed in zip(names, found):
         if not timed["passed"]:
             raise CheckError(f"gpiov2 timed path at {name}: {timed['worst_edge']} off by {timed['worst_error']:.2%}")
         results[f"gpio path {name}"] = {edge: timed[edge] for edge in ("rise", "fall")}

@@ -71,3 +71,20 @@ def test_not_built_counts_what_the_plan_leaves_out():
     assert report.not_built({"arcs": [{"state": "built"}], "constraints": [], "not_built": []}).startswith("Every")
     only = {"arcs": [{"state": "built"}], "constraints": [], "not_built": [{"group": "leakage_power"}]}
     assert report.not_built(only) == "Not built yet: leakage power. Each stands in signoff/pending."
+
+
+def test_commit_ignores_reports_written_earlier_in_the_run(tmp_path, monkeypatch):
+    import subprocess
+
+    monkeypatch.chdir(tmp_path)
+    git = ["git", "-c", "user.name=t", "-c", "user.email=t@localhost"]
+    subprocess.run(["git", "init", "-q"], check=True)
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "a.md").write_text("old\n")
+    (tmp_path / "code.py").write_text("x = 1\n")
+    subprocess.run(["git", "add", "."], check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "start"], check=True)
+    (tmp_path / "reports" / "a.md").write_text("new\n")
+    assert not report.commit().endswith("with uncommitted changes")
+    (tmp_path / "code.py").write_text("x = 2\n")
+    assert report.commit().endswith("with uncommitted changes")

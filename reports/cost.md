@@ -28,19 +28,19 @@ Against a fixed 0.01 ns step, the adaptive step kept delays within 0.03% and tra
 
 ## CI on two cores
 
-`git clone` of the commit below into a new folder, then `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so every process ran on two cores.
+`git clone` of the commit below into a new folder, then `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so every process of CI ran on two cores.
 
 | Step | Wall time |
 |---|---|
-| install (venv and Python packages) | 35 s |
-| unit tests (424) | 172 s |
-| CI sample from scratch (prepare, plans, stress, both corners, libraries) | 903 s (15.1 min) |
-| own checks | 87 s |
-| signoff | 197 s |
-| directcheck | 277 s |
-| total | 1,671 s (27.9 min) |
+| install (venv and Python packages) | 47 s |
+| unit tests (779) | 341 s |
+| CI sample from scratch (xres4v2 at both corners, then gpiov2's prepare, two stress runs side by side, shifts and aged netlists) | 1,665 s (27.8 min) |
+| own checks (with gpiov2's timed path at two corners and the aged pull-up check) | 335 s |
+| signoff (with the NMOS-on-PMOS fault, whose clean and faulted copies each run the pull-up check) | 284 s |
+| directcheck | 327 s |
+| total | 2,999 s (50.0 min) |
 
-Commit: a7d33b9. The budget is 45 minutes, and the run ended SIGNOFF OPEN with only the two 'tool:' rows of signoff/pending open. The earlier run of 4380b99 took 2,062 s, with 1,182 s for the sample. The sample's decks are the same in both. The cause of the difference was not measured, and CPU figures on this machine have moved by up to a third with its load. In the sample the fresh and aged corners are characterised side by side, one worker each, so the two cores stay busy until the last arc.
+Commit: 68700fe. The run ended SIGNOFF OPEN with only the two 'tool:' rows of xres4v2 open. It misses the 45-minute goal, and that stands in signoff/pending. While it ran, the gpiov2 directcheck ran on the machine's six other cores, and xres4v2's part of the sample took 21 minutes against 15.1 minutes on a quiet machine at commit a7d33b9, so some of the excess may be that load; this was not measured apart. After this run the own checks time gpiov2's two corners side by side, which has not been timed on two cores.
 
 ## Whole library
 

@@ -1,6 +1,6 @@
 # sky130_fd_io__top_xres4v2 at tt
 
-Made by `tarnish run --sample ci` at commit 4380b99. Fresh corner, plain schematic netlist.
+Made by `tarnish run --sample ci` at commit 68700fe. Fresh corner, plain schematic netlist.
 
 ## Against the kit
 
@@ -66,4 +66,4 @@ Pins without a stated capacitance:
 
 ## Not built
 
-The non_seq_hold checks between ENABLE_H and ENABLE_VDDIO, internal power and leakage are not characterised; they stand in signoff/pending.
+Not built yet: 2 constraints (non_seq_hold_falling, non_seq_hold_rising), internal power and leakage power. Each stands in signoff/pending.

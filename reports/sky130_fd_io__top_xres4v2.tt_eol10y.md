@@ -1,6 +1,6 @@
 # sky130_fd_io__top_xres4v2 at tt_eol10y
 
-Made by `tarnish run --sample ci` at commit 4380b99 with uncommitted changes. Aged corner: profile eol10y, use class vddio3v3.
+Made by `tarnish run --sample ci` at commit 68700fe with uncommitted changes. Aged corner: profile eol10y, use class vddio3v3.
 
 ## Against the kit
 
@@ -50,7 +50,7 @@ Use class vddio3v3, from the stress run of `python3 -m tarnish.stress sky130_fd_
 | PAD_to_XRES_H_N_3 | rise_transition | +0.0084 | +0.1981 | 49 |
 | PAD_to_XRES_H_N_3 | fall_transition | -0.0057 | -0.3603 | 49 |
 
-Against a fixed 0.01 ns step, the characteriser's adaptive step was within 0.03% on delays and 0.8% on transitions (doc/method.rst, Window and time step), so changes smaller than that are step error, not ageing.
+Changes smaller than the step error of the characteriser's policy for this pad (doc/method.rst, Window and time step, and reports/cost.md) are step error, not ageing.
 
 ## Grid
 
@@ -84,4 +84,4 @@ Pins without a stated capacitance:
 
 ## Not built
 
-The non_seq_hold checks between ENABLE_H and ENABLE_VDDIO, internal power and leakage are not characterised; they stand in signoff/pending.
+Not built yet: 2 constraints (non_seq_hold_falling, non_seq_hold_rising), internal power and leakage power. Each stands in signoff/pending.
