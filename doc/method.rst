@@ -34,6 +34,34 @@ Two repairs are made, and both are listed in build/netlists/CELL.prepare.md:
 The flat subcircuit keeps the pad's name and port order, so signoff, the stress deck and the
 characterisation decks instantiate the same netlist.
 
+Model files
+-----------
+
+ngspice copies every model card of a subcircuit into each instance of it, and each of the kit's
+FET subcircuits holds every bin of its kind (56 in nfet_g5v0d10v5). With the kit's whole
+``.lib`` section, a gpiov2 deck spends most of its load copying cards that no instance uses. At
+prepare, ``tarnish.models`` therefore cuts the section of each timing corner's process down to
+what the flat netlist names and writes build/models/CORNER/CELL.spice, which the aged corner of
+the same timing corner shares. The cut keeps every ``.param`` and ``.option`` of the section in
+its order, the subcircuits that the netlist reaches, the top-level model cards named in them or
+in the netlist, and of each FET subcircuit only the bins into which some instance falls.
+xres4v2 keeps 44 of the 216 bin cards of its ten subcircuits, and gpiov2 69 of 304 in eight.
+
+A bin is kept when the instance's L and either its W or its W/nf lie within 1 nm of the bin's
+limits, after the section's ``.option scale``. ngspice releases differ on whether a bin's upper
+edge belongs to it and on whether W or W/nf selects the bin, so the cut keeps every bin that any
+of these rules could pick and leaves the choice to ngspice. An instance that no bin of the kit
+holds stops prepare with its name. A FET subcircuit that another kit subcircuit instantiates
+keeps all its bins, because the geometry of that instance is the kit's own expression. The
+wrappers of an aged netlist are made from the cut text, so they carry the same bins.
+
+Every deck includes the cut file except three. directcheck keeps the kit's own section, so it
+checks the cut as well, and the integrand-peak and speed-rule studies, which are run by hand,
+keep it too. The timed paths cut a file of their own from the pad netlist and the two core cells,
+and the wrapper playback cuts one per kind from the geometries it plays back. The own checks run
+four decks with either include (xres4v2's first arc at tt and tt_eol10y, gpiov2's pull-up point
+at ff and ff_eol10y) and fail unless every printed figure agrees to the last digit.
+
 Operating envelope
 ------------------
 
@@ -501,6 +529,11 @@ does not, and each fails when it cannot run. CI runs all of them on the sample.
      - TIE_LO_ESD and TIE_HI_ESD at every legal input state, standing in for signoff's logic check
        on constant outputs
      - 10% of the swing
+   * - tarnish.checks, cut model files
+     - four decks run with the cut model file and with the kit's whole section: xres4v2's first
+       arc at its first grid point at tt and tt_eol10y, gpiov2's pull-up point at ff and
+       ff_eol10y
+     - every printed figure identical
 
 The timed path once compared badly on the fall edge (5.0%) while the tables were right: with
 the fall only 500 ns after the rise, the RC filter had not settled, and even 5 us later the fall

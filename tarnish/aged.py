@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import corners, kit, netlist, shift, spice
+from . import corners, models, netlist, shift, spice
 
 PREFIX = "tarnish_aged__"
 
@@ -91,9 +91,7 @@ def wrapper(kind, text):
     return "\n".join(out) + "\n"
 
 
-def wrappers(kinds, text=None):
-    if text is None:
-        text = kit.models_fet().read_text()
+def wrappers(kinds, text):
     return "".join(wrapper(k, text) for k in sorted(kinds))
 
 
@@ -199,8 +197,15 @@ def write_aged(cell, fresh_corner, aged_corner, shifts_csv, models_text=None):
     if start is None or body[start].split()[1].lower() != cell.lower():
         raise AgedError(f"{source} does not define {cell}")
 
+    # wrappers carry only the bins of the cut model file, because ngspice copies every bin of a
+    # subckt into every instance of it
+    if models_text is None:
+        cut = corners.models(cell, fresh_corner)
+        if not cut.is_file():
+            raise AgedError(f"no cut model file {cut}; run prepare for {cell} first")
+        models_text = cut.read_text()
     header = [f"* {cell} aged for {aged_corner}, from {source.name} at {fresh_corner} and {Path(shifts_csv).name}",
-              "* include after the kit's models .lib; the wrappers below are made from its model file at build time"]
+              "* include after the kit's models; the wrappers below are made from the cut model file at build time"]
     text = "\n".join(header) + "\n" + wrappers(kinds, models_text) + "\n".join(body[start:]) + "\n"
     path = corners.netlist(aged_corner, cell)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -239,12 +244,13 @@ def biases(kind):
     return list(dict.fromkeys(points))
 
 
-def playback_deck(kind, shapes, models_text, process):
-    """One deck for one kind: every geometry against every set of the table."""
+def playback_deck(kind, shapes, models_text, process, models_line):
+    """One deck for one kind: every geometry against every set of the table. MODELS_TEXT is the
+    cut model text that the wrapper is made from, and MODELS_LINE loads it."""
     sign = 1.0 if kind.polarity == "n" else -1.0
     inner = f"m{kind.name}".lower()
     temp = corners.BASE[process]["temp"] if process in corners.BASE else 25.0
-    lines = [f"* wrapper playback of {kind.name} at {process}", spice.models_header(process).strip(),
+    lines = [f"* wrapper playback of {kind.name} at {process}", models_line.strip(),
              wrapper(kind.name, models_text).rstrip(), f".temp {temp:g}", "vg g 0 0", "vd d 0 0"]
 
     cases = []
@@ -319,14 +325,23 @@ def read_playback(log, cases, shapes, points):
     return kit_delvto, parameters, currents
 
 
-def check_kind(kind, process, models_text, cells, folder, tolerance=TOLERANCE):
+def check_kind(kind, process, cells, folder, tolerance=TOLERANCE):
     shapes = geometries(kind.name, cells)
     if kind.monitor is None:
         raise AgedError(f"{kind.name}: the age table gives no monitor bias and geometry")
     shapes.add((kind.monitor["w_um"], kind.monitor["l_um"], 1))
     shapes = sorted(shapes)
     points = biases(kind)
-    deck, cases = playback_deck(kind, shapes, models_text, process)
+
+    # the kind's own cut, so the wrapper and the kit device share exactly the same bins
+    extra = [models.Instance(f"x{number}", kind.name.lower(), (("w", f"{w:g}"), ("l", f"{l:g}"), ("nf", f"{nf}")))
+             for number, (w, l, nf) in enumerate(shapes)]
+    path = Path(folder) / "models.spice"
+    try:
+        cut = models.write(path, process, [], extra)
+    except models.ModelsError as error:
+        raise AgedError(f"{kind.name} at {process}: {error}") from None
+    deck, cases = playback_deck(kind, shapes, cut.text, process, f".include {path.resolve()}")
     log = spice.run(deck, folder, "playback")
     kit_delvto, parameters, currents = read_playback(log, cases, shapes, points)
     worst, problems, change = judge_kind(kind, cases, points, kit_delvto, parameters, currents, tolerance)
@@ -373,7 +388,6 @@ def judge_kind(kind, cases, points, kit_delvto, parameters, currents, tolerance=
 def playback(table_path=None, cells=CELLS, processes=("tt", "ss"), workers=2, tolerance=TOLERANCE):
     """Play every wrapper kind back against the kit device; raise AgedError on any miss."""
     table = shift.load_table(table_path)
-    models_text = kit.models_fet().read_text()
     for cell in cells:
         path = corners.devices(cell)
         if not path.is_file():
@@ -386,7 +400,7 @@ def playback(table_path=None, cells=CELLS, processes=("tt", "ss"), workers=2, to
     def one(job):
         kind, process = job
         folder = corners.runs("playback") / f"{process}_{kind.name}"
-        return check_kind(kind, process, models_text, cells, folder, tolerance)
+        return check_kind(kind, process, cells, folder, tolerance)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(one, jobs))

@@ -31,9 +31,15 @@ POLICY = {"reltol": RELTOL, "bypass": False}
 
 # window and step policy, as multiples of the expected delay and transition
 DELAY_MARGIN = 1.5
-TAIL_TRANSITIONS = 20
+TAIL_TRANSITIONS = 5
 STEPS_PER_WINDOW = 100
 STEP_PER_TRANSITION = 0.1
+
+# The largest step is sized on a window whose tail is LARGEST_STEP_TAIL transitions, whatever the
+# tail that is run, and then scaled. With TAIL_TRANSITIONS at 20 and a scale of 1 it is a hundredth
+# of the window run.
+LARGEST_STEP_TAIL = 20
+LARGEST_STEP_SCALE = 4
 
 # refinement
 REFINE_RELATIVE = 0.04
@@ -43,6 +49,10 @@ REFINE_GROWTH = 2
 
 # an output is taken as switched when it starts and ends within this share of its swing
 LEVEL_SHARE = 0.1
+
+# A window cut short would measure a partial edge, so the output's last sample must be within
+# this share of the swing from its end rail.
+END_SHARE = 0.01
 
 # the related pin's own slew must match the table's index to this share
 INPUT_SLEW_SHARE = 0.01
@@ -354,17 +364,21 @@ def slowest(states, delays):
 
 # window and step
 
-def window(delay, transition, ramp):
+def window(delay, transition, ramp, tail=None, step_scale=None):
     """Ramp start, stop, largest step and print step (s) of one transient, from the expected
-    delay and output transition of the point and the input ramp."""
+    delay and output transition of the point and the input ramp. TAIL and STEP_SCALE stand in for
+    TAIL_TRANSITIONS and LARGEST_STEP_SCALE where a cost run plays an earlier policy back."""
+    tail = TAIL_TRANSITIONS if tail is None else tail
+    step_scale = LARGEST_STEP_SCALE if step_scale is None else step_scale
     delay = finite("expected delay", delay)
     transition = positive("expected transition", transition)
     ramp = positive("input ramp", ramp)
     start = transition
     crossing = start + ramp / 2 + DELAY_MARGIN * max(delay, 0.0)
-    stop = max(start + ramp, crossing) + TAIL_TRANSITIONS * transition
-    return {"t0": start, "t1": start + ramp, "tstop": stop,
-            "tmax": stop / STEPS_PER_WINDOW, "tstep": STEP_PER_TRANSITION * transition}
+    edge = max(start + ramp, crossing)
+    largest = step_scale * (edge + LARGEST_STEP_TAIL * transition) / STEPS_PER_WINDOW
+    return {"t0": start, "t1": start + ramp, "tstop": edge + tail * transition,
+            "tmax": largest, "tstep": STEP_PER_TRANSITION * transition}
 
 
 # decks
@@ -385,7 +399,7 @@ def transient(arc, edge, slew, expected, setting, tag):
     scale = setting["time_scale"]
     delay_name, slew_name = EDGES[edge]
     ramp = ramp_time(slew, limits, input_edge) * scale
-    span = window(expected[delay_name] * scale, expected[slew_name] * scale, ramp)
+    span = window(expected[delay_name] * scale, expected[slew_name] * scale, ramp, **setting.get("window", {}))
     v0, v1 = (low, high) if input_edge == "rise" else (high, low)
     lower = limits[f"slew_lower_threshold_pct_{edge}"]
     upper = limits[f"slew_upper_threshold_pct_{edge}"]
@@ -423,13 +437,14 @@ def render_arc(setting, points, title):
     first = points[0]["farads"] if points else "1e-15"
     tolerances = setting.get("policy", POLICY)
     return DECKS.get_template("arc.sp").render(
-        title=title, models=spice.models_header(setting["process"]).strip(), netlist=setting["netlist"],
+        title=title, models=spice.cut_models(setting["cell"], setting["corner"]).strip(), netlist=setting["netlist"],
         temp=number(setting["temp"]), method=METHOD, trtol=TRTOL, reltol=number(tolerances["reltol"]),
-        bypass=tolerances["bypass"], abstol=number(ABSTOL), gmin=number(GMIN), cell=setting["cell"], ports=setting["ports"],
+        bypass=tolerances["bypass"], abstol=number(ABSTOL), gmin=number(GMIN), cell=setting["cell"],
+        ports=setting["ports"],
         holds=[{"pin": p, "volts": number(v)} for p, v in setting["holds"].items()],
         sides=[{"pin": p, "volts": number(v)} for p, v in setting["side_volts"].items()],
         related=setting["related"], output=setting["output"], low=number(setting["input_rails"][0]),
-        high=number(setting["input_rails"][1]), first_load=first, points=points)
+        high=number(setting["input_rails"][1]), first_load=first, points=points, counts=setting.get("counts", False))
 
 
 def read_point(log, name, setting, slew=None):
@@ -448,6 +463,9 @@ def read_point(log, name, setting, slew=None):
         if abs(start - begin) > LEVEL_SHARE * swing or abs(end - finish) > LEVEL_SHARE * swing:
             raise CharacteriseError(f"point {name}: the output did not {edge} from rail to rail "
                                     f"({start:.3g} V to {end:.3g} V)")
+        if abs(end - finish) > END_SHARE * swing:
+            raise CharacteriseError(f"point {name}: the output did not settle at its rail after the {edge} "
+                                    f"({end:.4g} V at the end of the window, rail {finish:.4g} V)")
         scale = setting["time_scale"]
         derate = setting["thresholds"]["derate"]
         if slew is not None:
@@ -554,7 +572,8 @@ def arc_setting(job):
     holds, sides, _ = roles(ports, plan, limits, arc)
     output = pin_entry(plan, arc["pin"])
     setting = {
-        "arc_id": arc["id"], "cell": job["cell"], "netlist": str(job["netlist"]), "process": corner.process,
+        "arc_id": arc["id"], "cell": job["cell"], "corner": corner.name, "netlist": str(job["netlist"]),
+        "process": corner.process,
         "temp": corner.temp, "ports": ports, "holds": holds, "sides": sides,
         "side_volts": {pin: rails(plan, limits, pin)[0] for pin in sides},
         "related": arc["related_pin"], "output": arc["pin"],
@@ -710,7 +729,7 @@ def render_pincap(job, corner, ports, supplies, levels, measured):
     for entry in measured:
         driven.setdefault(entry["pin"], float(entry["rest"]))
     return DECKS.get_template("pincap.sp").render(
-        title=f"{job['cell']} {corner.name} pin capacitance", models=spice.models_header(corner.process).strip(),
+        title=f"{job['cell']} {corner.name} pin capacitance", models=spice.cut_models(job["cell"], corner.name).strip(),
         netlist=str(job["netlist"]), temp=number(corner.temp), method=METHOD, trtol=TRTOL, reltol=RELTOL,
         cell=job["cell"], ports=ports,
         supplies=[{"pin": p, "volts": number(v)} for p, v in supplies.items() if p in ports],

@@ -80,7 +80,7 @@ def tie_deck(cell, corner, env, netlist):
         logic = dict(zip(inputs, levels))
         if env.allowed(logic):
             states.append({"index": len(states), **{p: env.high(p) * v for p, v in logic.items()}})
-    deck = render("ties.sp", cell=cell, corner=corner.name, models=spice.models_header(corner.process),
+    deck = render("ties.sp", cell=cell, corner=corner.name, models=spice.cut_models(cell, corner.name),
                   netlist=Path(netlist).resolve(), temp=corner.temp, fixed=fixed, inputs=inputs, states=states,
                   outputs=sorted(targets), ports=ports)
     return deck, targets, states
@@ -96,6 +96,64 @@ def ties(corner_name, cell=CELL):
     log = spice.run(deck, corners.runs("checks") / f"ties_{corner.name}", "ties")
     worst = judge_ties(spice.values(log), targets, max(env.supplies().values()), states)
     return {"corner": corner.name, "states": len(states), "outputs": sorted(targets), "worst_miss_v": worst}
+
+
+# cut model file against the kit's own section
+
+def same_figures(cut_log, kit_log, label):
+    """Every figure printed with the cut include, to every printed digit, and no other."""
+    cut, whole = spice.values(cut_log), spice.values(kit_log)
+    if not cut:
+        raise CheckError(f"{label}: the deck printed no figure")
+    if cut != whole:
+        differ = sorted(name for name in set(cut) | set(whole) if cut.get(name) != whole.get(name))
+        raise CheckError(f"{label}: the cut model file and the kit's section print different figures "
+                         f"({', '.join(differ[:4])}: {cut.get(differ[0])} against {whole.get(differ[0])})")
+    return len(cut)
+
+
+def xres_point_deck(corner):
+    """One point of xres4v2's first built arc, both edges, at the grid's first slew and load."""
+    from . import characterise as ch
+    from . import kitlib
+
+    plan = kitlib.load(CELL, corner.name)
+    arc = ch.built_arcs(plan)[0]
+    job = {"cell": CELL, "corner": corner.name, "plan": plan, "arc": arc,
+           "netlist": str(corners.netlist(corner.name, CELL).resolve()), "pad_capacitance": None}
+    setting = ch.arc_setting(job)
+    point = (arc["index_1"][0], arc["index_2"][0])
+    entry = ch.point_entry(arc, "p0", *point, ch.expected_from_kit(arc, point), setting)
+    return ch.render_arc(setting, [entry], f"{CELL} {arc['id']} at {corner.name}, cut model file against the kit's")
+
+
+def gpio_pullup_deck(corner):
+    """gpiov2's pull-up point (OUT to PAD rise at 551 pF) on the corner's netlist, with no alter."""
+    from . import pullup
+
+    netlist = corners.netlist(corner.name, GPIO)
+    setting = pullup.gpiov2_setting(kit.kit_lib(GPIO, corner.base),
+                                    pullup.pad_capacitance(corners.committed_library(GPIO, "tt")), netlist)
+    title = f"{GPIO} pull-up point at {corner.name}, cut model file against the kit's"
+    return pullup.render(setting, netlist, [], title)
+
+
+def cut_identity(cases=(("xres", "tt"), ("xres", "tt_eol10y"), ("gpio", "ff"), ("gpio", "ff_eol10y")), workers=2):
+    """Each case's deck run with the cut model file and with the kit's section, figures compared."""
+    jobs = []
+    for kind, name in cases:
+        corner = corners.corner(name)
+        cell, deck = (CELL, xres_point_deck(corner)) if kind == "xres" else (GPIO, gpio_pullup_deck(corner))
+        folder = corners.runs("checks") / f"cut_{kind}_{name}"
+        jobs.append((f"{cell} at {name}", deck, spice.whole_kit(deck, cell, corner), folder))
+
+    def one(job):
+        label, cut, whole, folder = job
+        return same_figures(spice.run(cut, folder / "cut", "cut"), spice.run(whole, folder / "kit", "kit"), label)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        counts = list(pool.map(one, jobs))
+    return {label: count for (label, *_), count in zip(jobs, counts)}
 
 
 def kit_median(cell, corner_name):
@@ -115,6 +173,7 @@ def ci():
     for name in ("tt", "tt_eol10y"):
         results[f"ties {name}"] = ties(name)
     results["kit median tt"] = kit_median(CELL, "tt")["pooled_median_pct"]
+    results["cut model files"] = cut_identity()
     results["playback"] = len(aged.playback(cells=aged.CELLS, workers=2))
     libraries = paths.written_libraries()
     paths.read_all(libraries)

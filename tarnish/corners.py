@@ -55,6 +55,11 @@ def netlist(corner_, cell):
     return build() / "netlists" / corner_ / f"{cell}.sp"
 
 
+def models(cell, corner_):
+    """The kit's model section cut to the pad's netlist; an aged corner shares its timing corner's."""
+    return build() / "models" / corner(corner_).base / f"{cell}.spice"
+
+
 def devices(cell):
     return build() / "netlists" / f"{cell}.devices.csv"
 

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corners, kit
+from . import corners, kit, models
 
 FET_KINDS = {
     "sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__nfet_01v8_lvt": "n",
@@ -355,13 +355,20 @@ def prepare(cell, fresh_corners):
     flat = flatten(cell)
     ports = flat.top.ports
     lines = [device_line(d) for d in flat.devices]
+    cuts = {}
     for name in fresh_corners:
         write_netlist(corners.netlist(name, cell), cell, flat, ports, lines)
+        cuts[name] = models.write_cell(cell, name)
     write_devices(corners.devices(cell), flat.devices)
     report = [f"# Prepare of {cell}", "",
               f"{len(flat.devices)} FETs and {len(flat.others)} other elements, flat.", "",
               "## Changes to the kit netlist", ""]
     report += [f"- {c}" for c in flat.changes] or ["- none"]
+    report += ["", "## Model files", "",
+               "Each deck but directcheck's includes the kit's model section cut to the subckts that this "
+               "netlist names and to the bins into which its FETs fall.", "",
+               "| Corner | Subckts | Bin cards kept | Bin cards in the kit's subckts |", "|---|---|---|---|"]
+    report += [f"| {name} | {len(c.subckts)} | {c.bins_kept} | {c.bins_total} |" for name, c in cuts.items()]
     path = corners.prepare_report(cell)
     path.write_text("\n".join(report) + "\n")
     return flat

@@ -13,7 +13,7 @@ from pathlib import Path
 import jinja2
 from liberty.parser import parse_liberty
 
-from . import corners, envelope, kit, spice
+from . import corners, envelope, kit, models, spice
 from .netlist import subckt_ports
 
 CELL = "sky130_fd_io__top_xres4v2"
@@ -408,7 +408,27 @@ def pad_ports(pad, netlist, case, wired):
     return sources, nodes
 
 
-def path_deck(corner, netlist, case, thresholds, slew=SLEW_NS, load=LOAD_PF):
+def path_models(corner, netlist, folder, cells=()):
+    """The kit's models cut to the pad netlist of a path and the core CELLS of a cell library, as a deck line."""
+    try:
+        texts, roots = [models.read_netlist(netlist)], None
+    except models.ModelsError as error:
+        raise PathError(str(error)) from None
+    if cells:
+        hd = kit.hd_spice()
+        if not hd.is_file():
+            raise PathError(f"missing {hd}")
+        texts.append(hd.read_text())
+        roots = {1: set(cells)}
+    path = Path(folder) / "models.spice"
+    try:
+        models.write(path, corner.process, texts, roots=roots)
+    except models.ModelsError as error:
+        raise PathError(f"model file of the path: {error}") from None
+    return f".include {path.resolve()}"
+
+
+def path_deck(corner, netlist, case, thresholds, models_line, slew=SLEW_NS, load=LOAD_PF):
     pad = envelope.load(CELL, corner)
     unknown = set(case) - set(pad.mode_pins())
     if unknown:
@@ -424,7 +444,7 @@ def path_deck(corner, netlist, case, thresholds, slew=SLEW_NS, load=LOAD_PF):
     stop = first + EDGE_GAP_NS
 
     lines = [f"* PAD to XRES_H_N timed path of {CELL} at {corner.name}",
-             spice.models_header(corner.process).rstrip(),
+             models_line,
              f".include {Path(netlist).resolve()}",
              f".temp {corner.temp}",
              # with these options the adaptive step kept both delays within 0.04% of a fixed 10 ps step
@@ -480,7 +500,7 @@ def spice_path(corner, netlist, case, thresholds, folder, slew=SLEW_NS, load=LOA
     pad = envelope.load(CELL, corner)
     if not Path(netlist).is_file():
         raise PathError(f"missing netlist {netlist}")
-    deck = path_deck(corner, netlist, case, thresholds, slew, load)
+    deck = path_deck(corner, netlist, case, thresholds, path_models(corner, netlist, folder), slew, load)
     log = spice.run(deck, folder, "xres_path")
     found = printed(log, ["pad_slew_rise", "pad_slew_fall", "delay_rise", "delay_fall",
                           "out_before_rise", "out_before_fall"])
@@ -787,7 +807,7 @@ def core_instance(name, cell, wiring, path):
     return f"{name} {' '.join(wiring[port] for port in ports)} {cell}"
 
 
-def gpio_deck(corner, netlist, case, thresholds, load=BOARD_LOAD_PF, slew=CLOCK_SLEW_NS):
+def gpio_deck(corner, netlist, case, thresholds, models_line, load=BOARD_LOAD_PF, slew=CLOCK_SLEW_NS):
     pad = envelope.load(GPIO_CELL, corner)
     unknown = set(case) - set(pad.mode_pins())
     if unknown:
@@ -827,7 +847,7 @@ def gpio_deck(corner, netlist, case, thresholds, load=BOARD_LOAD_PF, slew=CLOCK_
         measures[f"out_before_{edge}"] = f"find v({pad_node}) at={start!r}n"
 
     return DECKS.get_template("gpio_path.sp").render(
-        cell=GPIO_CELL, flop=FLOP, corner=corner.name, models=spice.models_header(corner.process).rstrip(),
+        cell=GPIO_CELL, flop=FLOP, corner=corner.name, models=models_line.rstrip(),
         hd_spice=hd, netlist=Path(netlist).resolve(), temp=corner.temp, sources=sources, nodes=nodes,
         clock=" ".join(clock), data=data, load=load, measures=measures,
         flop_line=core_instance("Xlaunch", FLOP, {**core, "CLK": "clk", "D": "data", "Q": "q"}, hd),
@@ -840,7 +860,7 @@ def gpio_spice(corner, netlist, case, thresholds, folder, load=BOARD_LOAD_PF, sl
     pad = envelope.load(GPIO_CELL, corner)
     if not Path(netlist).is_file():
         raise PathError(f"missing netlist {netlist}")
-    deck = gpio_deck(corner, netlist, case, thresholds, load, slew)
+    deck = gpio_deck(corner, netlist, case, thresholds, path_models(corner, netlist, folder, (FLOP, BUFFER)), load, slew)
     log = spice.run(deck, folder, "gpio_path")
     names = [f"{kind}_{edge}" for kind in ("clock_slew", "delay", "out") for edge in ("rise", "fall")]
     found = printed(log, names + ["out_before_rise", "out_before_fall"])

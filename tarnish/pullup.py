@@ -377,7 +377,7 @@ def gpiov2_setting(kit_path, pad_farads, netlist):
         for pin in sides:
             holds[pin] = characterise.rails(plan, limits, pin)[0]
         setting = {
-            "cell": CELL, "process": corner.process, "temp": corner.temp, "ports": ports, "holds": holds,
+            "cell": CELL, "corner": corner.name, "process": corner.process, "temp": corner.temp, "ports": ports, "holds": holds,
             "related": RELATED, "output": OUTPUT, "slew": SLEW, "sense": arc["timing_sense"],
             "input_rails": characterise.rails(plan, limits, RELATED),
             "output_rails": characterise.rails(plan, limits, OUTPUT),
@@ -394,7 +394,7 @@ def gpiov2_setting(kit_path, pad_farads, netlist):
 def render(setting, netlist, alters, title):
     number = characterise.number
     return characterise.DECKS.get_template("pullup.sp").render(
-        title=title, models=spice.models_header(setting["process"]).strip(), netlist=str(Path(netlist).resolve()),
+        title=title, models=spice.cut_models(setting["cell"], setting["corner"]).strip(), netlist=str(Path(netlist).resolve()),
         temp=number(setting["temp"]), method=characterise.METHOD, trtol=characterise.TRTOL,
         reltol=characterise.RELTOL, abstol=number(characterise.ABSTOL), gmin=number(characterise.GMIN),
         cell=setting["cell"], ports=setting["ports"],
@@ -418,6 +418,9 @@ def read_run(log, setting, alters):
     start, end = found[names["start"]][0], found[names["end"]][0]
     if abs(start - low) > characterise.LEVEL_SHARE * swing or abs(end - high) > characterise.LEVEL_SHARE * swing:
         raise PullupError(f"{setting['output']} did not rise from rail to rail ({start:.4g} V to {end:.4g} V)")
+    if abs(end - high) > characterise.END_SHARE * swing:
+        raise PullupError(f"{setting['output']} did not settle at its rail ({end:.4g} V at the end of the window, "
+                          f"rail {high:g} V)")
     limits = setting["thresholds"]
     slew = found[names["input_slew"]][0] * limits["derate"] / setting["time_scale"]
     if not abs(slew - setting["slew"]) <= characterise.INPUT_SLEW_SHARE * setting["slew"]:

@@ -7,7 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import corners, kit
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -60,6 +60,23 @@ def nodes(ports):
 
 def models_header(process):
     return f".lib {kit.models_lib()} {process}\n"
+
+
+def cut_models(cell, corner):
+    """The deck line that loads the kit's models cut to CELL's netlist at CORNER (written by prepare)."""
+    path = corners.models(cell, corner)
+    if not path.is_file():
+        raise SpiceError(f"no cut model file {path}; run prepare for {cell} first")
+    return f".include {path.resolve()}\n"
+
+
+def whole_kit(deck, cell, corner):
+    """DECK with its cut model include replaced by the kit's whole .lib section of the corner's process."""
+    line = cut_models(cell, corner.name).strip()
+    lines = deck.splitlines()
+    if lines.count(line) != 1:
+        raise SpiceError(f"the deck loads {corners.models(cell, corner.name)} {lines.count(line)} times, not once")
+    return "\n".join(models_header(corner.process).strip() if item == line else item for item in lines) + "\n"
 
 
 def errors(log):

@@ -450,7 +450,7 @@ def geometry_deck(cell, fets, table):
             params=" ".join(f"{k}={v}" for k, v in params.items()),
             path=f"m.x{reference.label}.{inner_device(reference.kind)}",
             vd=sign * kind.vds, vg=sign * kind.vgs))
-    return render("geometry.sp", cell=cell, models=spice.models_header(REFERENCE_PROCESS).strip(),
+    return render("geometry.sp", cell=cell, models=spice.cut_models(cell, REFERENCE_PROCESS).strip(),
                   temperature=REFERENCE_TEMP_C, geometries=geometries)
 
 
@@ -623,7 +623,7 @@ def stress_deck(cell, netlist_path, ports, env, use, pad, items, circuit=None):
     window = timing(pad)
     if circuit is None:
         circuit = [f"Xpad {' '.join(spice.nodes(ports))} {cell}"]
-    return render("stress.sp", cell=cell, use_class=use.name, models=spice.models_header(use.process).strip(),
+    return render("stress.sp", cell=cell, use_class=use.name, models=spice.cut_models(cell, use.process).strip(),
                   netlist=str(netlist_path) if netlist_path else "", temperature=use.temperature,
                   sources=sources, drives=drives, loads=loads, circuit=circuit,
                   devices=[e.context() for e in items], idle=idle_context(pad, env),

@@ -180,7 +180,7 @@ def test_playback_log_missing_a_current():
     table = shift.load_table(COMMITTED)
     kind = table["sky130_fd_pr__nfet_g5v0d10v5"]
     shapes = [(0.7, 0.6, 1)]
-    deck, cases = aged.playback_deck(kind, shapes, MODELS, "tt")
+    deck, cases = aged.playback_deck(kind, shapes, MODELS, "tt", ".include models.spice")
     assert deck.count("tarnish_aged__sky130_fd_pr__nfet_g5v0d10v5 w=") == len(kind.ages)
     points = aged.biases(kind)
     log = [f"kd{i} = 0.0" for i in range(len(cases))]
@@ -205,7 +205,7 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 def playback_case():
     kind = shift.load_table(COMMITTED)[NFET]
     shapes = [(kind.monitor["w_um"], kind.monitor["l_um"], 1)]
-    _, cases = aged.playback_deck(kind, shapes, MODELS, "tt")
+    _, cases = aged.playback_deck(kind, shapes, MODELS, "tt", ".include models.spice")
     return kind, shapes, cases, aged.biases(kind)
 
 
@@ -303,10 +303,10 @@ def test_playback_every_kind_at_tt(root):
 def test_playback_catches_a_wrapper_that_replaces_delvto(root, monkeypatch):
     kind = shift.load_table(COMMITTED)["sky130_fd_pr__pfet_g5v0d10v5"]
     models = kit.models_fet().read_text()
-    good = aged.check_kind(kind, "ss", models, (), root / "good")
+    good = aged.check_kind(kind, "ss", (), root / "good")
     assert good["problems"] == []
     monkeypatch.setattr(aged, "wrapper", replacing_wrapper(aged.wrapper))
-    bad = aged.check_kind(kind, "ss", models, (), root / "bad")
+    bad = aged.check_kind(kind, "ss", (), root / "bad")
     assert any("wrapper delvto" in p for p in bad["problems"])
     assert any("altered kit" in p and "%)" in p for p in bad["problems"])
 

@@ -8,7 +8,7 @@ import pytest
 import test_characterise
 
 from tarnish import characterise as ch
-from tarnish import checks, corners, directcheck, envelope, kit, netlist, paths, spice
+from tarnish import checks, corners, directcheck, envelope, kit, models, netlist, paths, spice
 
 CASES = Path(__file__).parent / "cases"
 CELL = "bracket_cell"
@@ -70,12 +70,13 @@ def flat(tmp_path, monkeypatch):
     path = corners.netlist("tt", CELL)
     netlist.write_netlist(path, CELL, cell, cell.top.ports, [netlist.device_line(d) for d in cell.devices])
     assert netlist.subckt_ports(path, CELL) == list(KIT_NAMES) + ["VDDIO", "VSSIO"]
+    models.write_cell(CELL, "tt")
     return path.resolve()
 
 
 @pytest.fixture
 def no_kit(monkeypatch):
-    monkeypatch.setattr(spice, "models_header", lambda process: f".lib models.lib {process}\n")
+    monkeypatch.setattr(spice, "cut_models", lambda cell, corner: f".include models_{corner}.spice\n")
 
 
 def arc_job(flat, folder):
@@ -203,7 +204,7 @@ def test_direct_check_holds_bus_pins_of_the_when(flat):
 
 def test_path_deck(tmp_path, monkeypatch):
     path_envelope(monkeypatch)
-    deck = paths.path_deck(corners.corner("tt"), path_netlist(tmp_path), PATH_CASE, PATH_THRESHOLDS)
+    deck = paths.path_deck(corners.corner("tt"), path_netlist(tmp_path), PATH_CASE, PATH_THRESHOLDS, ".include m.spice")
     lines = deck.splitlines()
     instance = next(line for line in lines if line.startswith("Xpad "))
     assert stray(deck) == []
@@ -221,7 +222,7 @@ def test_ports_meeting_ignoring_case_fail(tmp_path, no_kit, monkeypatch):
     with pytest.raises(spice.SpiceError):
         ch.render_pincap({"cell": CELL, "netlist": "x.sp"}, corner, ports, {}, {}, [])
     plan = bracket_plan()
-    setting = {"process": "tt", "netlist": "x.sp", "temp": 25.0, "cell": CELL, "ports": ports, "holds": {},
+    setting = {"process": "tt", "corner": "tt", "netlist": "x.sp", "temp": 25.0, "cell": CELL, "ports": ports, "holds": {},
                "side_volts": {}, "related": "DM[2]", "output": "VDDIO", "input_rails": (0.0, 1.8)}
     with pytest.raises(spice.SpiceError):
         ch.render_arc(setting, [], "clash")
@@ -236,7 +237,7 @@ def test_ports_meeting_ignoring_case_fail(tmp_path, no_kit, monkeypatch):
     clash = path_netlist(tmp_path)
     clash.write_text(clash.read_text().replace(" pad<1>\n", " pad<1> dm_2\n", 1))
     with pytest.raises(spice.SpiceError):
-        paths.path_deck(corner, clash, PATH_CASE, PATH_THRESHOLDS)
+        paths.path_deck(corner, clash, PATH_CASE, PATH_THRESHOLDS, ".include m.spice")
 
 
 # every deck runs in ngspice and prints its values

@@ -55,10 +55,10 @@ def limits():
 
 @pytest.fixture
 def setting(plan, limits, monkeypatch):
-    monkeypatch.setattr(spice, "models_header", lambda process: f".lib models.lib {process}\n")
+    monkeypatch.setattr(spice, "cut_models", lambda cell, corner: f".include models_{corner}.spice\n")
     holds, sides, _ = ch.roles(PORTS, plan, limits, plan["arcs"][0])
-    return {"arc_id": "PAD_to_XRES_H_N_0", "cell": CELL, "netlist": "build/netlists/tt/x.sp", "process": "tt",
-            "temp": 25.0, "ports": PORTS, "holds": holds, "sides": sides, "side_volts": {p: 0.0 for p in sides},
+    return {"arc_id": "PAD_to_XRES_H_N_0", "cell": CELL, "corner": "tt", "netlist": "build/netlists/tt/x.sp",
+            "process": "tt", "temp": 25.0, "ports": PORTS, "holds": holds, "sides": sides, "side_volts": {p: 0.0 for p in sides},
             "related": "PAD", "output": "XRES_H_N", "input_rails": (0.0, 3.3), "output_rails": (0.0, 3.3),
             "thresholds": ch.thresholds(plan), "time_scale": 1e-9, "cap_scale": 1e-12,
             "limits": limits, "plan": plan}
@@ -76,8 +76,9 @@ def test_arc_deck_loads_once_and_runs_one_transient_per_edge_and_point(plan, set
     deck = ch.render_arc(setting, points, "xres4v2 PAD_to_XRES_H_N_0 grid")
     lines = deck.splitlines()
     assert lines[0] == "* xres4v2 PAD_to_XRES_H_N_0 grid"
-    assert sum(line.startswith(".include") for line in lines) == 1
-    assert sum(line.startswith(".lib") for line in lines) == 1
+    assert lines[1] == ".include models_tt.spice"
+    assert sum(line.startswith(".include") for line in lines) == 2
+    assert not any(line.startswith(".lib") for line in lines)
     assert sum(line.startswith("tran ") for line in lines) == 4
     assert "alter Cload = 1.65e-13" in lines
     assert any(line.startswith("Vrelated PAD 0 pwl(") for line in lines)
@@ -140,7 +141,7 @@ def test_window_follows_delay_and_transition():
     long = ch.window(180e-9, 0.1e-9, 0.02e-9)
     assert long["tstop"] > 150e-9 * ch.DELAY_MARGIN
     assert short["tstop"] < 5e-9
-    assert long["tmax"] == pytest.approx(long["tstop"] / ch.STEPS_PER_WINDOW)
+    assert long["tmax"] > long["tstop"] / ch.STEPS_PER_WINDOW
     heavy = ch.window(180e-9, 3.5e-9, 0.02e-9)
     assert heavy["tstop"] - long["tstop"] == pytest.approx(ch.TAIL_TRANSITIONS * 3.4e-9 + 3.4e-9)
     assert heavy["tstep"] > long["tstep"]
@@ -150,6 +151,46 @@ def test_window_covers_the_ramp_when_the_delay_is_negative():
     span = ch.window(-185e-9, 1e-9, 2500e-9)
     assert span["tstop"] > span["t1"]
     assert span["t1"] - span["t0"] == pytest.approx(2500e-9)
+
+
+def test_window_of_one_point_by_hand():
+    # crossing at 1 + 2 / 2 + 1.5 * 10 = 17 ns, after the ramp's end at 3 ns
+    span = ch.window(10e-9, 1e-9, 2e-9)
+    assert span["t0"] == pytest.approx(1e-9)
+    assert span["t1"] == pytest.approx(3e-9)
+    assert span["tstop"] == pytest.approx(22e-9)
+    assert span["tmax"] == pytest.approx(1.48e-9)
+    assert span["tstep"] == pytest.approx(0.1e-9)
+
+
+def test_window_of_twenty_transitions_at_a_step_scale_of_one_is_a_hundredth(monkeypatch):
+    monkeypatch.setattr(ch, "TAIL_TRANSITIONS", 20)
+    monkeypatch.setattr(ch, "LARGEST_STEP_SCALE", 1)
+    span = ch.window(10e-9, 1e-9, 2e-9)
+    assert span["tstop"] == pytest.approx(37e-9)
+    assert span["tmax"] == pytest.approx(0.37e-9)
+
+
+def test_window_of_a_negative_delay_by_hand():
+    # the ramp's end at 1 + 2500 = 2501 ns comes after the crossing at 1 + 1250 ns
+    span = ch.window(-185e-9, 1e-9, 2500e-9)
+    assert span["t0"] == pytest.approx(1e-9)
+    assert span["t1"] == pytest.approx(2501e-9)
+    assert span["tstop"] == pytest.approx(2506e-9)
+    assert span["tmax"] == pytest.approx(4 * 2521e-9 / 100)
+    assert span["tstep"] == pytest.approx(0.1e-9)
+
+
+@pytest.mark.parametrize("transition, ramp, good", [
+    (1e-15, 2e-9, True), (0.0, 2e-9, False), (-1e-15, 2e-9, False),
+    (1e-9, 1e-15, True), (1e-9, 0.0, False), (1e-9, -1e-15, False),
+])
+def test_window_transition_and_ramp_just_past_zero(transition, ramp, good):
+    if good:
+        assert ch.window(10e-9, transition, ramp)["tstop"] > 0
+    else:
+        with pytest.raises(ch.CharacteriseError, match="not positive"):
+            ch.window(10e-9, transition, ramp)
 
 
 @pytest.mark.parametrize("delay, transition", [(math.nan, 1e-10), (1e-9, 0.0), (1e-9, -1e-10), (math.inf, 1e-10)])
@@ -213,6 +254,22 @@ def test_non_finite_values_are_refused(value):
 def test_output_that_does_not_switch_stops_the_table(setting):
     with pytest.raises(ch.CharacteriseError, match="rail to rail"):
         ch.read_point(log_of("p0", rise=(163e-9, 0.11e-9, 0.0, 1.2)), "p0", setting)
+
+
+# 1% of the 3.3 V swing is 33 mV
+@pytest.mark.parametrize("edge, end, good", [
+    ("rise", 3.3 - 0.0329, True), ("rise", 3.3 - 0.0331, False), ("rise", 3.3 + 0.0331, False),
+    ("fall", 0.0329, True), ("fall", 0.0331, False), ("fall", -0.0331, False),
+])
+def test_output_must_end_within_one_percent_of_its_rail(setting, edge, end, good):
+    runs = {"rise": (163e-9, 0.11e-9, 0.0, 3.3), "fall": (151e-9, 0.097e-9, 3.3, 0.0)}
+    runs[edge] = runs[edge][:3] + (end,)
+    log = log_of("p0", **runs)
+    if good:
+        assert ch.read_point(log, "p0", setting)[ch.EDGES[edge][0]] > 0
+    else:
+        with pytest.raises(ch.CharacteriseError, match=f"did not settle at its rail after the {edge} \\({end:.4g} V"):
+            ch.read_point(log, "p0", setting)
 
 
 @pytest.mark.parametrize("at_pin, good", [(4.17 * 1.0099, True), (4.17 * 1.0101, False), (4.17 * 0.9899, False)])
@@ -498,7 +555,7 @@ def test_three_state_pad_is_held_with_its_driver_off(plan, limits):
 
 
 def test_pincap_deck_drives_open_pins_only_in_their_own_run(plan, limits, monkeypatch):
-    monkeypatch.setattr(spice, "models_header", lambda process: ".lib models.lib tt\n")
+    monkeypatch.setattr(spice, "cut_models", lambda cell, corner: ".include models_tt.spice\n")
     levels = ch.capacitance_state(plan, limits, PORTS)
     assert levels["INP_SEL_H"] == 0.0 and levels["ENABLE_H"] == pytest.approx(3.3) and levels["PAD"] == 0.0
     run = {"tag": "pullup_h_rise", "v0": "0", "v1": "3.3", "t0": "1e-10", "t1": "2e-9", "tstop": "4e-9",
@@ -533,7 +590,7 @@ def test_one_point_of_pad_to_xres_h_n(tmp_path, monkeypatch):
     plan = sample_plan()
     ports = ch.subckt_ports(corners.netlist("tt", CELL), CELL)
     holds, sides, _ = ch.roles(ports, plan, limits, plan["arcs"][0])
-    setting = {"arc_id": "PAD_to_XRES_H_N_0", "cell": CELL, "netlist": str(corners.netlist("tt", CELL)),
+    setting = {"arc_id": "PAD_to_XRES_H_N_0", "cell": CELL, "corner": "tt", "netlist": str(corners.netlist("tt", CELL)),
                "process": "tt", "temp": 25.0, "ports": ports, "holds": holds, "sides": sides,
                "side_volts": {p: 0.0 for p in sides}, "related": "PAD", "output": "XRES_H_N",
                "input_rails": (0.0, 3.3), "output_rails": (0.0, 3.3), "thresholds": ch.thresholds(plan),

@@ -335,7 +335,7 @@ CASE = {"INP_SEL_H": 0, "ENABLE_H": 1, "ENABLE_VDDIO": 1, "EN_VDDIO_SIG_H": 0}
 
 
 def test_deck(tmp_path):
-    deck = paths.path_deck(corners.corner("tt"), fake_netlist(tmp_path), CASE, THRESHOLDS)
+    deck = paths.path_deck(corners.corner("tt"), fake_netlist(tmp_path), CASE, THRESHOLDS, ".include m.spice")
     assert "Cload XRES_H_N 0 0.1p" in deck
     assert "VENABLE_H ENABLE_H 0 3.3" in deck
     assert "VENABLE_VDDIO ENABLE_VDDIO 0 1.8" in deck
@@ -354,12 +354,14 @@ def test_deck(tmp_path):
 
 def test_deck_port_without_role_fails(tmp_path):
     with pytest.raises(paths.PathError, match="no role"):
-        paths.path_deck(corners.corner("tt"), fake_netlist(tmp_path, " MYSTERY"), CASE, THRESHOLDS)
+        paths.path_deck(corners.corner("tt"), fake_netlist(tmp_path, " MYSTERY"), CASE, THRESHOLDS,
+                        ".include m.spice")
 
 
 def test_deck_when_on_a_strap_fails(tmp_path):
     with pytest.raises(paths.PathError, match="not mode pins"):
-        paths.path_deck(corners.corner("tt"), fake_netlist(tmp_path), {"DISABLE_PULLUP_H": 0}, THRESHOLDS)
+        paths.path_deck(corners.corner("tt"), fake_netlist(tmp_path), {"DISABLE_PULLUP_H": 0}, THRESHOLDS,
+                        ".include m.spice")
 
 
 def test_timed_path_missing_library_fails(tmp_path, monkeypatch):
@@ -754,8 +756,9 @@ def gpio_netlist(folder, old="", new=""):
 
 def test_gpio_deck():
     thresholds = gpio_facts()["thresholds"]
-    deck = paths.gpio_deck(corners.corner("tt"), GPIO_PAD, gpio_case(), thresholds)
+    deck = paths.gpio_deck(corners.corner("tt"), GPIO_PAD, gpio_case(), thresholds, ".include models.spice")
     lines = deck.splitlines()
+    assert lines[1] == ".include models.spice"
     for line in ("Cload PAD 0 14.2p", "VDM_2 DM_2 0 1.8", "VDM_1 DM_1 0 1.8", "VDM_0 DM_0 0 0.0", "VOE_N OE_N 0 0.0",
                  "VSLOW SLOW 0 0.0", "VINP_DIS INP_DIS 0 0.0", "VHLD_H_N HLD_H_N 0 3.3", "VVDDIO VDDIO 0 3.3",
                  "Xlaunch clk data 0 0 VCCD VCCD q sky130_fd_sc_hd__dfxtp_1",
@@ -777,18 +780,19 @@ def test_gpio_deck():
 def test_gpio_deck_port_without_role_fails(tmp_path):
     netlist = gpio_netlist(tmp_path, "VTRIP_SEL\n", "VTRIP_SEL MYSTERY\n")
     with pytest.raises(paths.PathError, match="MYSTERY has no role"):
-        paths.gpio_deck(corners.corner("tt"), netlist, gpio_case(), gpio_facts()["thresholds"])
+        paths.gpio_deck(corners.corner("tt"), netlist, gpio_case(), gpio_facts()["thresholds"], ".include m.spice")
 
 
 def test_gpio_deck_without_out_fails(tmp_path):
     netlist = gpio_netlist(tmp_path, " OE_N OUT PAD ", " OE_N PAD ")
     with pytest.raises(paths.PathError, match="no port OUT"):
-        paths.gpio_deck(corners.corner("tt"), netlist, gpio_case(), gpio_facts()["thresholds"])
+        paths.gpio_deck(corners.corner("tt"), netlist, gpio_case(), gpio_facts()["thresholds"], ".include m.spice")
 
 
 def test_gpio_deck_when_on_a_strap_fails():
     with pytest.raises(paths.PathError, match="not mode pins"):
-        paths.gpio_deck(corners.corner("tt"), GPIO_PAD, {**gpio_case(), "HLD_H_N": 1}, gpio_facts()["thresholds"])
+        paths.gpio_deck(corners.corner("tt"), GPIO_PAD, {**gpio_case(), "HLD_H_N": 1}, gpio_facts()["thresholds"],
+                        ".include m.spice")
 
 
 def test_gpio_path_missing_library_fails(tmp_path, monkeypatch):

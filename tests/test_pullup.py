@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tarnish import aged, characterise, kit, pullup, shift
+from tarnish import aged, characterise, kit, models, pullup, shift, spice
 
 CASES = Path(__file__).parent / "cases"
 HAND = CASES / "pullup_age_table.toml"
@@ -184,7 +184,7 @@ def inverter_setting(farads=1e-12):
                   "output_threshold_pct_rise": 0.5, "output_threshold_pct_fall": 0.5,
                   "slew_lower_threshold_pct_rise": 0.2, "slew_upper_threshold_pct_rise": 0.8,
                   "slew_lower_threshold_pct_fall": 0.2, "slew_upper_threshold_pct_fall": 0.8, "derate": 1.0}
-    setting = {"cell": "pullup_inverter", "process": "ff", "temp": -40.0, "ports": ["IN", "OUT", "VDD", "VSS"],
+    setting = {"cell": "pullup_inverter", "corner": "ff_eol10y", "process": "ff", "temp": -40.0, "ports": ["IN", "OUT", "VDD", "VSS"],
                "holds": {"VDD": 5.0, "VSS": 0.0}, "related": "IN", "output": "OUT", "slew": 0.5,
                "sense": "negative_unate", "input_rails": (0.0, 5.0), "output_rails": (0.0, 5.0),
                "thresholds": thresholds, "time_scale": 1e-9, "farads": farads}
@@ -198,7 +198,12 @@ DEVICES = [{"name": "Xmn", "kind": NMOS, "delvto": 0.0125, "mulu0": 0.95},
            {"name": "Xmp", "kind": PMOS, "delvto": 0.0061, "mulu0": 1.07}]
 
 
-def test_alter_block_reads_the_kit_delvto_and_adds():
+@pytest.fixture
+def cut(monkeypatch):
+    monkeypatch.setattr(spice, "cut_models", lambda cell, corner: f".include {cell}_{corner}.spice\n")
+
+
+def test_alter_block_reads_the_kit_delvto_and_adds(cut):
     alters = pullup.alter_entries(DEVICES)
     deck = pullup.render(inverter_setting(), CASES / "pullup_inverter.sp", alters, "alter block").splitlines()
     for device, inner in (("xmn", "msky130_fd_pr__nfet_g5v0d10v5"), ("xmp", "msky130_fd_pr__pfet_g5v0d10v5")):
@@ -213,8 +218,9 @@ def test_alter_block_reads_the_kit_delvto_and_adds():
     assert sum(line.startswith("alter @m.") for line in deck) == 4
 
 
-def test_deck_without_shifts_has_no_alter():
+def test_deck_without_shifts_has_no_alter(cut):
     deck = pullup.render(inverter_setting(), CASES / "pullup_inverter.sp", [], "plain")
+    assert deck.splitlines()[1] == ".include pullup_inverter_ff_eol10y.spice"
     assert "alter" not in deck and "let kd" not in deck
 
 
@@ -255,6 +261,10 @@ def test_log_that_misses_the_rail_or_the_slew_fails():
         pullup.read_run(run_log(setting, start=0.6), setting, [])
     with pytest.raises(pullup.PullupError, match="input slew"):
         pullup.read_run(run_log(setting, slew=0.51e-9), setting, [])
+    # the end level just inside and just past 1% of the 5 V swing
+    assert pullup.read_run(run_log(setting, end=4.951), setting, []) == 2.5e-9
+    with pytest.raises(pullup.PullupError, match="settle at its rail"):
+        pullup.read_run(run_log(setting, end=4.949), setting, [])
     with pytest.raises(pullup.PullupError, match="positive"):
         pullup.read_run(run_log(setting, delay=-1e-10), setting, [])
 
@@ -329,7 +339,7 @@ def test_gpiov2_setting_by_hand(tmp_path):
     ramp = 0.76 / 0.6
     assert float(run["t0"]) == pytest.approx(27.346983e-9, rel=1e-5)
     assert float(run["t1"]) - float(run["t0"]) == pytest.approx(ramp * 1e-9, rel=1e-4)
-    stop = 27.346983 + ramp / 2 + 1.5 * 25.740484 + 20 * 27.346983
+    stop = 27.346983 + ramp / 2 + 1.5 * 25.740484 + 5 * 27.346983
     assert float(run["tstop"]) == pytest.approx(stop * 1e-9, rel=1e-5)
     assert (run["input_edge"], run["output_edge"]) == ("rise", "rise")
     assert float(run["input_mid"]) == pytest.approx(0.975) and float(run["output_mid"]) == pytest.approx(2.75)
@@ -371,6 +381,7 @@ def test_wrapper_and_alter_give_the_same_rise(root):
     fresh = root / "build/netlists/ff/pullup_inverter.sp"
     fresh.parent.mkdir(parents=True)
     fresh.write_text((CASES / "pullup_inverter.sp").read_text())
+    models.write_cell("pullup_inverter", "ff")
     ages = CASES / "pullup_inverter_ages.csv"
     shifts = root / "shifts.csv"
     shift.write_shifts(ages, shifts, COMMITTED)

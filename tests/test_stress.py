@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tarnish import corners, envelope, netlist, spice, stress
+from tarnish import corners, envelope, models, netlist, spice, stress
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -24,6 +24,7 @@ def prepare_cell(cell):
     lines = [netlist.device_line(d) for d in flat.devices]
     netlist.write_netlist(corners.netlist("tt", cell), cell, flat, flat.top.ports, lines)
     netlist.write_devices(corners.devices(cell), flat.devices)
+    models.write_cell(cell, "tt")
     return flat
 
 

@@ -40,6 +40,9 @@ alter Cload = {{ point.farads }}
 {% for run in point.runs %}
 alter @Vrelated[pwl] = [ 0 {{ run.v0 }} {{ run.t0 }} {{ run.v0 }} {{ run.t1 }} {{ run.v1 }} ]
 tran {{ run.tstep }} {{ run.tstop }} 0 {{ run.tmax }}
+{% if counts %}
+rusage tranpoints traniter
+{% endif %}
 meas tran {{ run.delay }} trig v({{ related | node }}) val={{ run.input_mid }} {{ run.input_edge }}=1 targ v({{ output | node }}) val={{ run.output_mid }} {{ run.output_edge }}=1
 meas tran {{ run.transition }} trig v({{ output | node }}) val={{ run.slew_from }} {{ run.output_edge }}=1 targ v({{ output | node }}) val={{ run.slew_to }} {{ run.output_edge }}=1
 meas tran {{ run.input_slew }} trig v({{ related | node }}) val={{ run.input_from }} {{ run.input_edge }}=1 targ v({{ related | node }}) val={{ run.input_to }} {{ run.input_edge }}=1

@@ -17,8 +17,11 @@ The machine image must provide ngspice, OpenSTA (`sta`), Yosys, the sky130A kit 
 | `signoff run signoff/gpiov2.toml` | signs off gpiov2's libraries (outside CI; reports/sky130_fd_io__top_gpiov2.signoff.md) |
 | `python3 -m tarnish.checks ci` | our own checks of the built sample: tie levels, kit median, wrapper playback, timed paths of both pads, SDF, OpenSTA and Yosys reads, and gpiov2's aged pull-up check |
 | `python3 -m tarnish.directcheck sky130_fd_io__top_xres4v2 build/signoff/sample/report.json` | pin capacitances by a second method, and what signoff notes as not simulated |
-| `python3 -m tarnish.steperror sky130_fd_io__top_xres4v2 tt PAD_to_XRES_H_N_0 --slew 12.5 --load 0.420067 --load 1.06942` | after the sample is built: its written tables against the characteriser's own deck at a 2.4 ps fixed step (reports/step_error.md) |
-| `python3 -m tarnish.steperror sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --slew 0.76 --load 15.5797 --cost` | before any table: CPU per point and step error of the policy against a 2.4 ps fixed step (reports/cost.md) |
+| `python3 -m tarnish.steperror sky130_fd_io__top_xres4v2 tt PAD_to_XRES_H_N_0 --slew 12.5 --load 0.420067 --load 1.06942` | after the sample is built: its written tables against the characteriser's own deck at a 2.4 ps fixed step, reltol 1e-4 and no device bypass (reports/step_error.md) |
+| `python3 -m tarnish.steperror sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --slew 0.76 --load 15.5797 --cost` | before any table: CPU per point and step error of the policy against the same fine-step reference (reports/cost.md) |
+| `python3 -m tarnish.steperror sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --slew 0.76 --load 15.5797 --references` | the fine-step reference at reltol 1e-4 without bypass against the same run with a looser reltol or with bypass (reports/cost.md) |
+| `taskset -c 7 python3 -m tarnish.cost paired sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --point 0.76,15.5797` | the policy of 47811e2 (the kit's whole model section, 20-transition window) and today's, alternated on one core: CPU of the load and of a point, time points, iterations and memory (reports/cost.md) |
+| `python3 -m tarnish.cost efficiency sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --point 0.76,15.5797 ...` | the same points spread over 1, 2, 4 and 8 workers, wall and CPU time (reports/cost.md) |
 | `python3 -m tarnish.pullup --report reports/pullup.md` | after the sample is built: gpiov2's aged pull-up check at 551 pF and ff_eol10y, the aged netlist against the fresh one with every shift set by `alter` |
 | `python3 -m tarnish.paths --cell sky130_fd_io__top_gpiov2 tt tt_eol10y` | gpiov2's timed path, flop and buffer through OUT to PAD, OpenSTA against ngspice |
 | `python3 -m tarnish.speedrule sky130_fd_io__top_gpiov2 tt tt_eol10y --use-class vddio3v3 --report reports/speed_rule.md` | after gpiov2 is built: equation 13 for the PAD driver beside the aged tables' delay change (reported, not judged) |
