@@ -309,12 +309,18 @@ Window and time step
 Each point's transient is sized from the values expected at that point. For a kit grid point
 these are the kit's own table values; for a point added by refinement they come from the
 grid measured so far, interpolated bilinearly. With an expected delay d, an expected output
-transition s and an input ramp r, the ramp starts at s, the window ends at
-max(s + r, s + r/2 + 1.5 d) + 20 s, and the largest step is one hundredth of the window.
-The integration is Gear with ``trtol=1 reltol=1e-4``, so the local truncation error control puts
-fine steps on the output edge and long ones on the slow RC filter ramp of xres4v2. Against a
-fixed 0.01 ns step this policy is within 1% on every table at the three points we compared
-(light, middle and heavy corner of the grid), at about 2 CPU s per point instead of about 90.
+transition s and an input ramp r, the ramp starts at s and the output is expected to have
+crossed by e = max(s + r, s + r/2 + 1.5 d). The window ends at e + 5 s, and the largest step is
+(e + 20 s) / 25. The integration is Gear with ``trtol=1 reltol=1e-4``, so the local truncation
+error control puts fine steps on the output edge and long ones on the slow RC filter ramp of
+xres4v2.
+
+Up to 47811e2 the window ran to e + 20 s with a largest step of a hundredth of it. A quarter to
+a third of a gpiov2 point's time points then lay after PAD had settled. Alternated with the old
+policy on one core, the new one gave 17% fewer time points at 0.76 ns and 15.58 pF, 17% at
+0.01 ns and 1.127 pF and 25% at 1.5 ns and 551 pF, and no figure moved by more than 0.12%
+(``python3 -m tarnish.cost paired``, reports/cost.md). Against the fine-step reference below,
+the new policy stays within 0.13% on every table at the first two points.
 
 The step error is one-sided, with transitions long and delays short. At PAD to XRES_H_N in the
 ENABLE_H-high state, with a 12.5 ns input slew, the written tables against the same deck at a
@@ -350,17 +356,29 @@ ever smaller steps without end on a few runs of several arcs, so it is not used.
 gpiov2 is seven times the size of xres4v2, and at ``reltol=1e-4`` one OUT to PAD point took
 about 36 CPU s on 1,789 time points. Its envelope therefore sets ``reltol=1e-3`` and ngspice's
 device bypass, which skips a transistor whose terminal voltages have not moved since the last
-iteration. At 0.76 ns and 15.58 pF this stays within 0.85% of a 2.4 ps fixed step on every table
-(fall_transition is the worst) at about half the time points (reports/cost.md, from
-``python3 -m tarnish.steperror ... --cost``). It still misses the 8 CPU s goal per point, and
-the miss stands in signoff/pending. xres4v2 keeps ``reltol=1e-4`` without bypass. An arc with
-fewer than the worker count of arcs beside it has each deck split over several ngspice sessions
-of at least six points each, side by side, so gpiov2's one arc uses three workers per corner.
+iteration. Against the fine-step reference this policy stays within 0.13% on every table at
+0.76 ns and 15.58 pF and within 0.11% at 0.01 ns and 1.127 pF (reports/cost.md, from
+``python3 -m tarnish.steperror ... --cost``). xres4v2 keeps ``reltol=1e-4`` without bypass. An arc
+with fewer than the worker count of arcs beside it has each deck split over several ngspice
+sessions of at least six points each, side by side, so gpiov2's one arc uses three workers per
+corner.
+
+The fine-step reference of ``tarnish.steperror`` is the characteriser's own deck with the largest
+step held at 2.4 ps, always at ``reltol=1e-4`` without bypass, whatever the pad's policy. Up to
+47811e2 it kept the pad's reltol and bypass, and at 0.76 ns and 15.58 pF that reference read
++0.17%, +0.19%, +0.38% and +0.77% (cell_rise, rise_transition, cell_fall, fall_transition)
+against the sound one. Tried apart, bypass at ``reltol=1e-4`` moved no figure by more than
+0.02% and ``reltol=1e-3`` without bypass none by more than 0.01%, so the bias needs both
+(``python3 -m tarnish.steperror ... --references``, reports/cost.md). The likely cause is that
+bypass keeps a device's old currents while its terminals move by less than the tolerance, which
+a 2.4 ps step at ``reltol=1e-3`` makes common. That was not traced further. The step errors in
+reports/cost.md and reports/step_error.md were measured again against the sound reference.
 
 The window carries margin because the plain netlist is about 12% faster than the kit's
-tables and an aged netlist is slower than the fresh one. A point whose output has not
-settled to within 10% of the far rail at the window's end, or did not start within 10% of
-the near rail, stops the table.
+tables and an aged netlist is slower than the fresh one. A point whose output did not start
+within 10% of the swing from the near rail, or has not settled to within 1% of it at the far rail
+when the window ends, stops the table, so a window cut short fails instead of measuring part of
+an edge. The aged pull-up check holds its run to the same 1%.
 
 Side pins
 ~~~~~~~~~

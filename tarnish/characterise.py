@@ -60,7 +60,7 @@ INPUT_SLEW_SHARE = 0.01
 MAX_SIDE_STATES = 64
 
 # a deck split over several sessions loads the models and netlist once per part, so each part
-# carries at least this many points (a gpiov2 deck takes about 40 s to load)
+# carries at least this many points (with the cut model file a gpiov2 load costs about half a point)
 MIN_CHUNK = 6
 
 # pin capacitance: the static current may carry at most this share of the edge's charge,
