@@ -485,3 +485,94 @@ a run of the project's own decks or in a test, and each fix has the test or run 
      - Not fixed. The ff corners of gpiov2 are not built and stand in signoff/pending with
        the reason.
      - pending rows gpiov2:liberty:ff/present and gpiov2:liberty:ff_eol10y/present
+
+Review of gpiov2's cost
+-----------------------
+
+This review measured one gpiov2 OUT to PAD point of 47811e2 alone on a core (0.76 ns, 15.58 pF,
+side pins low) and ran CI on two cores. The first five rows are its findings. Rows 6 to 10 came
+up while they were fixed. The paired runs alternate the policy of 47811e2 and today's on one
+core (``python3 -m tarnish.cost paired``), and every figure of them is in reports/cost.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Most of a gpiov2 deck's load (23.1 CPU s and 739 MB on a quiet core) was ngspice copying
+       every bin card of the kit's FET subcircuits into every instance.
+     - serious
+     - prepare cuts the kit's section to the subcircuits and bins that the netlist uses, and
+       every deck but directcheck's includes the cut. Aged wrappers are made from the cut text.
+       The load fell to 0.17 to 0.23 of the base and the peak memory from 739 to 306 MB.
+     - test_models.py; the own checks' cut_identity (four decks, identical figures); the paired
+       runs
+   * - 2
+     - The window ran 20 expected transitions past the crossing, so a quarter to a third of
+       the time points lay after PAD had settled.
+     - minor
+     - The window ends 5 transitions past the crossing and the largest step is 4 times the
+       old one. The output must end within 1% of its rail, so a short window fails. Time points
+       fell by 17 to 25% and no figure moved by more than 0.12%.
+     - test_characterise.py: test_window_of_one_point_by_hand,
+       test_output_must_end_within_one_percent_of_its_rail; test_pullup.py:
+       test_log_that_misses_the_rail_or_the_slew_fails; the paired runs and
+       ``python3 -m tarnish.steperror ... --cost`` at three points
+   * - 3
+     - steperror's fine-step reference kept the pad's reltol 1e-3 and bypass, and read +0.17 to
+       +0.77% at 0.76 ns and 15.58 pF against reltol 1e-4 without bypass.
+     - serious
+     - The reference always runs at reltol 1e-4 without bypass. Tried apart, neither reltol
+       1e-3 nor bypass alone moved a figure by more than 0.02%.
+     - test_steperror.py: test_fine_deck_holds_the_reference_tolerances,
+       test_cost_splits_cpu_and_runs_the_fine_deck_at_the_reference_tolerances;
+       ``python3 -m tarnish.steperror ... --references``
+   * - 4
+     - Absolute CPU figures were taken under heavy load (34.6 s a point, 50 min for CI).
+     - minor
+     - Costs are stated as ratios to a base alternated on the same core, with time points and
+       Newton iterations, and any absolute figure names the load beside it.
+     - test_cost.py; reports/cost.md
+   * - 5
+     - KLU gave the same figures as ngspice's default solver at the same cost.
+     - minor
+     - Not taken up. KLU was not run again here.
+     - none
+   * - 6
+     - The first cut kept only the models that kit subcircuits name, and gpiov2's deck stopped
+       on its metal resistors, which the netlist names directly (sky130_fd_pr__res_generic_m4).
+     - serious
+     - Every word of the netlist may name a top-level model.
+     - test_models.py: test_instance_inside_one_bin_keeps_that_bin_and_every_param
+   * - 7
+     - The timed-path decks took the pad's prepared cut, which knows nothing of another netlist
+       or of the core cells.
+     - minor
+     - Each path cuts its own file from the netlist it includes, its own includes expanded, and
+       from the two core cells.
+     - test_bracket_ports.py: test_path_deck_runs; test_models.py:
+       test_netlist_includes_are_expanded
+   * - 8
+     - Spaces around ``=`` on an instance line hid its subcircuit from the cut, and a ``.lib``
+       section that loads itself recursed without end.
+     - minor
+     - Instance words are read with ``=`` closed up, and a section loaded twice in one chain is
+       refused.
+     - test_models.py: test_spaces_around_the_equals_sign_still_name_the_subckt,
+       test_section_that_loads_itself_is_refused
+   * - 9
+     - A cut that ignored the section's ``.option scale`` passed every test of the small library.
+     - minor
+     - A test with a scale of 1.
+     - test_models.py: test_lengths_follow_the_section_scale
+   * - 10
+     - ``tarnish.steperror --cost`` and ``tarnish.cost`` wrote PAD's capacitance deck to one run
+       folder per corner, so two points run side by side wrote over each other's deck.
+     - minor
+     - The run folder names the point.
+     - none; seen when three points were started together
