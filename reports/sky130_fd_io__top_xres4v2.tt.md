@@ -1,6 +1,6 @@
 # sky130_fd_io__top_xres4v2 at tt
 
-Made by `tarnish run --sample ci` at commit 68700fe. Fresh corner, plain schematic netlist.
+Made by `tarnish run --sample ci` at commit 4182e6c. Fresh corner, plain schematic netlist.
 
 ## Against the kit
 
@@ -8,27 +8,27 @@ Kit comparison of sky130_fd_io__top_xres4v2 at tt against sky130_fd_io__top_xres
 
 | Arc | Table | Median abs error (%) | Max abs error (%) | Mean signed error (%) | Compared | Outside kit grid |
 |---|---|---|---|---|---|---|
-| PAD_to_XRES_H_N_0 | cell_rise | 15.65 | 18.58 | -15.58 | 49 | 0 |
-| PAD_to_XRES_H_N_0 | rise_transition | 17.06 | 27.91 | -16.87 | 49 | 0 |
-| PAD_to_XRES_H_N_0 | cell_fall | 11.43 | 11.62 | -11.21 | 49 | 0 |
-| PAD_to_XRES_H_N_0 | fall_transition | 13.13 | 28.85 | -13.34 | 49 | 0 |
-| PAD_to_XRES_H_N_1 | cell_rise | 15.61 | 18.83 | -15.50 | 49 | 0 |
-| PAD_to_XRES_H_N_1 | rise_transition | 17.06 | 28.82 | -16.89 | 49 | 0 |
-| PAD_to_XRES_H_N_1 | cell_fall | 10.62 | 13.04 | -10.63 | 49 | 0 |
-| PAD_to_XRES_H_N_1 | fall_transition | 13.52 | 29.01 | -13.39 | 49 | 0 |
-| FILT_IN_H_to_XRES_H_N_0 | cell_rise | 12.45 | 12.54 | -12.46 | 49 | 0 |
-| FILT_IN_H_to_XRES_H_N_0 | rise_transition | 17.22 | 28.93 | -17.16 | 49 | 0 |
-| FILT_IN_H_to_XRES_H_N_0 | cell_fall | 12.96 | 13.06 | -12.94 | 49 | 0 |
-| FILT_IN_H_to_XRES_H_N_0 | fall_transition | 13.82 | 28.79 | -13.48 | 49 | 0 |
-| PAD_to_XRES_H_N_2 | cell_rise | 12.18 | 12.32 | -12.18 | 49 | 0 |
-| PAD_to_XRES_H_N_2 | rise_transition | 17.31 | 28.92 | -17.02 | 49 | 0 |
-| PAD_to_XRES_H_N_2 | cell_fall | 12.40 | 12.73 | -12.43 | 49 | 0 |
-| PAD_to_XRES_H_N_2 | fall_transition | 13.87 | 28.83 | -13.56 | 49 | 0 |
-| PAD_to_XRES_H_N_3 | cell_rise | 12.20 | 12.33 | -12.20 | 49 | 0 |
-| PAD_to_XRES_H_N_3 | rise_transition | 17.13 | 28.83 | -17.06 | 49 | 0 |
-| PAD_to_XRES_H_N_3 | cell_fall | 12.41 | 12.76 | -12.44 | 49 | 0 |
-| PAD_to_XRES_H_N_3 | fall_transition | 13.73 | 28.95 | -13.51 | 49 | 0 |
-| pooled | delays and slews | 12.49 | | | 980 | 0 |
+| PAD_to_XRES_H_N_0 | cell_rise | 15.66 | 18.59 | -15.59 | 49 | 0 |
+| PAD_to_XRES_H_N_0 | rise_transition | 17.06 | 27.93 | -16.88 | 49 | 0 |
+| PAD_to_XRES_H_N_0 | cell_fall | 11.44 | 11.63 | -11.21 | 49 | 0 |
+| PAD_to_XRES_H_N_0 | fall_transition | 13.13 | 28.96 | -13.36 | 49 | 0 |
+| PAD_to_XRES_H_N_1 | cell_rise | 15.62 | 18.84 | -15.51 | 49 | 0 |
+| PAD_to_XRES_H_N_1 | rise_transition | 17.16 | 28.84 | -16.90 | 49 | 0 |
+| PAD_to_XRES_H_N_1 | cell_fall | 10.63 | 13.05 | -10.64 | 49 | 0 |
+| PAD_to_XRES_H_N_1 | fall_transition | 13.55 | 29.02 | -13.42 | 49 | 0 |
+| FILT_IN_H_to_XRES_H_N_0 | cell_rise | 12.46 | 12.55 | -12.47 | 49 | 0 |
+| FILT_IN_H_to_XRES_H_N_0 | rise_transition | 17.12 | 28.96 | -17.15 | 49 | 0 |
+| FILT_IN_H_to_XRES_H_N_0 | cell_fall | 12.97 | 13.07 | -12.95 | 49 | 0 |
+| FILT_IN_H_to_XRES_H_N_0 | fall_transition | 13.81 | 28.78 | -13.49 | 49 | 0 |
+| PAD_to_XRES_H_N_2 | cell_rise | 12.19 | 12.33 | -12.19 | 49 | 0 |
+| PAD_to_XRES_H_N_2 | rise_transition | 17.31 | 29.06 | -17.03 | 49 | 0 |
+| PAD_to_XRES_H_N_2 | cell_fall | 12.41 | 12.74 | -12.44 | 49 | 0 |
+| PAD_to_XRES_H_N_2 | fall_transition | 13.86 | 28.77 | -13.55 | 49 | 0 |
+| PAD_to_XRES_H_N_3 | cell_rise | 12.21 | 12.34 | -12.21 | 49 | 0 |
+| PAD_to_XRES_H_N_3 | rise_transition | 17.10 | 28.93 | -17.07 | 49 | 0 |
+| PAD_to_XRES_H_N_3 | cell_fall | 12.42 | 12.77 | -12.45 | 49 | 0 |
+| PAD_to_XRES_H_N_3 | fall_transition | 13.77 | 28.93 | -13.50 | 49 | 0 |
+| pooled | delays and slews | 12.50 | | | 980 | 0 |
 
 Limit on the pooled median: 25%. Points outside the kit grid are not compared.
 

@@ -1,6 +1,6 @@
 # sky130_fd_io__top_xres4v2 at tt_eol10y
 
-Made by `tarnish run --sample ci` at commit 68700fe with uncommitted changes. Aged corner: profile eol10y, use class vddio3v3.
+Made by `tarnish run --sample ci` at commit 4182e6c. Aged corner: profile eol10y, use class vddio3v3.
 
 ## Against the kit
 
@@ -29,26 +29,26 @@ Use class vddio3v3, from the stress run of `python3 -m tarnish.stress sky130_fd_
 
 | Arc | Table | Median change (%) | Largest change (%) | Points |
 |---|---|---|---|---|
-| PAD_to_XRES_H_N_0 | cell_rise | -0.0021 | -0.0045 | 49 |
-| PAD_to_XRES_H_N_0 | cell_fall | +0.0003 | +0.0015 | 49 |
-| PAD_to_XRES_H_N_0 | rise_transition | -0.0005 | -0.1920 | 49 |
-| PAD_to_XRES_H_N_0 | fall_transition | -0.0020 | -0.3773 | 49 |
-| PAD_to_XRES_H_N_1 | cell_rise | -0.0020 | -0.0040 | 49 |
-| PAD_to_XRES_H_N_1 | cell_fall | +0.0002 | +0.0015 | 49 |
-| PAD_to_XRES_H_N_1 | rise_transition | +0.0006 | -0.2419 | 49 |
-| PAD_to_XRES_H_N_1 | fall_transition | -0.0012 | +0.3998 | 49 |
-| FILT_IN_H_to_XRES_H_N_0 | cell_rise | -0.0031 | -0.0049 | 49 |
-| FILT_IN_H_to_XRES_H_N_0 | cell_fall | +0.0005 | +0.0012 | 49 |
-| FILT_IN_H_to_XRES_H_N_0 | rise_transition | -0.0011 | +0.2354 | 49 |
-| FILT_IN_H_to_XRES_H_N_0 | fall_transition | +0.0010 | +0.3330 | 49 |
-| PAD_to_XRES_H_N_2 | cell_rise | -0.0019 | -0.0039 | 49 |
-| PAD_to_XRES_H_N_2 | cell_fall | +0.0005 | +0.0021 | 49 |
-| PAD_to_XRES_H_N_2 | rise_transition | -0.0054 | +0.2856 | 49 |
-| PAD_to_XRES_H_N_2 | fall_transition | -0.0007 | +0.3992 | 49 |
-| PAD_to_XRES_H_N_3 | cell_rise | -0.0020 | -0.0037 | 49 |
-| PAD_to_XRES_H_N_3 | cell_fall | +0.0004 | +0.0016 | 49 |
-| PAD_to_XRES_H_N_3 | rise_transition | +0.0084 | +0.1981 | 49 |
-| PAD_to_XRES_H_N_3 | fall_transition | -0.0057 | -0.3603 | 49 |
+| PAD_to_XRES_H_N_0 | cell_rise | -0.0020 | -0.0030 | 49 |
+| PAD_to_XRES_H_N_0 | cell_fall | +0.0003 | +0.0017 | 49 |
+| PAD_to_XRES_H_N_0 | rise_transition | +0.0019 | +0.2507 | 49 |
+| PAD_to_XRES_H_N_0 | fall_transition | +0.0018 | -0.3904 | 49 |
+| PAD_to_XRES_H_N_1 | cell_rise | -0.0020 | -0.0035 | 49 |
+| PAD_to_XRES_H_N_1 | cell_fall | +0.0002 | +0.0013 | 49 |
+| PAD_to_XRES_H_N_1 | rise_transition | -0.0037 | -0.2181 | 49 |
+| PAD_to_XRES_H_N_1 | fall_transition | +0.0014 | +0.4826 | 49 |
+| FILT_IN_H_to_XRES_H_N_0 | cell_rise | -0.0031 | -0.0039 | 49 |
+| FILT_IN_H_to_XRES_H_N_0 | cell_fall | +0.0006 | +0.0020 | 49 |
+| FILT_IN_H_to_XRES_H_N_0 | rise_transition | -0.0001 | +0.2781 | 49 |
+| FILT_IN_H_to_XRES_H_N_0 | fall_transition | -0.0030 | -0.3868 | 49 |
+| PAD_to_XRES_H_N_2 | cell_rise | -0.0019 | -0.0034 | 49 |
+| PAD_to_XRES_H_N_2 | cell_fall | +0.0005 | +0.0013 | 49 |
+| PAD_to_XRES_H_N_2 | rise_transition | -0.0043 | +0.1917 | 49 |
+| PAD_to_XRES_H_N_2 | fall_transition | +0.0009 | +0.3473 | 49 |
+| PAD_to_XRES_H_N_3 | cell_rise | -0.0020 | -0.0033 | 49 |
+| PAD_to_XRES_H_N_3 | cell_fall | +0.0005 | +0.0019 | 49 |
+| PAD_to_XRES_H_N_3 | rise_transition | -0.0041 | +0.2262 | 49 |
+| PAD_to_XRES_H_N_3 | fall_transition | +0.0011 | +0.3053 | 49 |
 
 Changes smaller than the step error of the characteriser's policy for this pad (doc/method.rst, Window and time step, and reports/cost.md) are step error, not ageing.
 
