@@ -488,16 +488,21 @@ def failing_point(log):
     return None
 
 
-def chunks(points, parts):
-    """PARTS runs of at least MIN_CHUNK points each (fewer where there are fewer points), in order."""
-    parts = max(1, min(int(parts), len(points) // MIN_CHUNK or 1))
+def even_runs(points, parts):
+    """PARTS runs of the points in order, as even as the count allows."""
     size, extra = divmod(len(points), parts)
     found, start = [], 0
     for index in range(parts):
         end = start + size + (1 if index < extra else 0)
         found.append(points[start:end])
         start = end
-    return [chunk for chunk in found if chunk]
+    return found
+
+
+def chunks(points, parts):
+    """PARTS runs of at least MIN_CHUNK points each (fewer where there are fewer points), in order."""
+    parts = max(1, min(int(parts), len(points) // MIN_CHUNK or 1))
+    return [chunk for chunk in even_runs(points, parts) if chunk]
 
 
 def run_decks(setting, points, folder, name, title, parts=1):

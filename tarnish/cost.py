@@ -123,13 +123,7 @@ def parts(points, workers):
     """WORKERS runs of the points in order, as even as the count allows."""
     if workers < 1 or workers > len(points):
         raise CostError(f"{len(points)} points cannot go to {workers} workers")
-    size, extra = divmod(len(points), workers)
-    found, start = [], 0
-    for index in range(workers):
-        end = start + size + (1 if index < extra else 0)
-        found.append(points[start:end])
-        start = end
-    return found
+    return ch.even_runs(points, workers)
 
 
 def efficiency(cell, corner_name, arc_id, points, worker_counts, folder):
@@ -205,9 +199,7 @@ def main(argv=None):
             KeyError) as error:
         print(f"cost: {error}", file=sys.stderr)
         return 1
-    print(text)
-    if args.report:
-        Path(args.report).write_text(text)
+    steperror.emit(text, args.report)
     return 0
 
 

@@ -219,6 +219,12 @@ def markdown(rows, cell, corner_name, arc_id, slew, fine_step, command):
     return "\n".join(lines) + "\n"
 
 
+def emit(text, report=None):
+    print(text)
+    if report:
+        Path(report).write_text(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tarnish.steperror",
                                      description="Written table values against a fine fixed step")
@@ -248,9 +254,7 @@ def main(argv=None):
             return 1
         text = references_markdown(result, args.cell, args.corner, args.arc, args.slew, args.load[0], args.fine_step,
                                    command)
-        print(text)
-        if args.report:
-            Path(args.report).write_text(text)
+        emit(text, args.report)
         return 0
     if args.cost:
         if len(args.load) != 1:
@@ -262,9 +266,7 @@ def main(argv=None):
             print(f"steperror: {error}", file=sys.stderr)
             return 1
         text = cost_markdown(result, args.cell, args.corner, args.arc, args.slew, args.load[0], args.fine_step, command)
-        print(text)
-        if args.report:
-            Path(args.report).write_text(text)
+        emit(text, args.report)
         return 0
     try:
         rows = measure(args.cell, args.corner, args.arc, args.slew, args.load,
@@ -273,9 +275,7 @@ def main(argv=None):
         print(f"steperror: {error}", file=sys.stderr)
         return 1
     text = markdown(rows, args.cell, args.corner, args.arc, args.slew, args.fine_step, command)
-    print(text)
-    if args.report:
-        Path(args.report).write_text(text)
+    emit(text, args.report)
     return 0
 
 

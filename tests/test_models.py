@@ -3,8 +3,9 @@ import shutil
 from pathlib import Path
 
 import pytest
+import test_characterise
 
-from tarnish import checks, corners, kit, kitlib, models, netlist, spice
+from tarnish import checks, corners, kitlib, models, netlist, spice
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = CASES / "models_lib.spice"
@@ -162,16 +163,9 @@ def test_same_figures_to_the_last_digit():
 
 # the real kit in ngspice
 
-def kit_ready():
-    try:
-        return shutil.which("ngspice") and kit.models_lib().is_file() and kit.io_spice().is_file()
-    except RuntimeError:
-        return False
-
-
 @pytest.mark.spice
 def test_instance_outside_the_cut_bins_stops_ngspice(tmp_path):
-    if not kit_ready():
+    if not test_characterise.kit_ready():
         pytest.fail("ngspice or the kit is missing")
     result = models.cut("tt", ["Xa d g 0 0 sky130_fd_pr__nfet_01v8 w=0.74 l=0.15\n"])
     assert result.bins_kept < result.bins_total
@@ -193,7 +187,7 @@ def test_instance_outside_the_cut_bins_stops_ngspice(tmp_path):
 
 @pytest.mark.spice
 def test_xres_point_prints_the_same_figures_with_the_cut_and_the_kit(tmp_path, monkeypatch):
-    if not kit_ready():
+    if not test_characterise.kit_ready():
         pytest.fail("ngspice or the kit is missing")
     monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
     netlist.prepare(CELL, ["tt"])
