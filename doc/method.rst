@@ -320,17 +320,17 @@ a third of a gpiov2 point's time points then lay after PAD had settled. Alternat
 policy on one core, the new one gave 17% fewer time points at 0.76 ns and 15.58 pF, 17% at
 0.01 ns and 1.127 pF and 25% at 1.5 ns and 551 pF, and no figure moved by more than 0.12%
 (``python3 -m tarnish.cost paired``, reports/cost.md). Against the fine-step reference below,
-the new policy stays within 0.13% on every table at the first two points.
+the new policy stays within 0.19% on every table at all three points.
 
 The step error is one-sided, with transitions long and delays short. At PAD to XRES_H_N in the
-ENABLE_H-high state, with a 12.5 ns input slew, the written tables against the same deck at a
-fixed 2.4 ps step are:
+ENABLE_H-high state, with a 12.5 ns input slew, the written tables of 4182e6c against the same
+deck at a fixed 2.4 ps step are:
 
 =========  ===============  ===============  =========  =========
 Load (pF)  rise_transition  fall_transition  cell_rise  cell_fall
 =========  ===============  ===============  =========  =========
-0.420      +0.46%           +0.51%           -0.022%    -0.034%
-1.069      +0.43%           +0.34%           -0.021%    -0.036%
+0.420      +0.57%           +0.47%           -0.031%    -0.041%
+1.069      +0.35%           +0.25%           -0.029%    -0.042%
 =========  ===============  ===============  =========  =========
 
 The table comes from ``python3 -m tarnish.steperror`` (reports/step_error.md). The cause is the
@@ -357,7 +357,8 @@ gpiov2 is seven times the size of xres4v2, and at ``reltol=1e-4`` one OUT to PAD
 about 36 CPU s on 1,789 time points. Its envelope therefore sets ``reltol=1e-3`` and ngspice's
 device bypass, which skips a transistor whose terminal voltages have not moved since the last
 iteration. Against the fine-step reference this policy stays within 0.13% on every table at
-0.76 ns and 15.58 pF and within 0.11% at 0.01 ns and 1.127 pF (reports/cost.md, from
+0.76 ns and 15.58 pF, within 0.11% at 0.01 ns and 1.127 pF and within 0.19% at 1.5 ns and 551 pF
+(reports/cost.md, from
 ``python3 -m tarnish.steperror ... --cost``). xres4v2 keeps ``reltol=1e-4`` without bypass. An arc
 with fewer than the worker count of arcs beside it has each deck split over several ngspice
 sessions of at least six points each, side by side, so gpiov2's one arc uses three workers per

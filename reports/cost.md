@@ -1,47 +1,96 @@
 # Cost
 
-ngspice dominates the cost of a build. Every figure below is CPU seconds of ngspice child processes with one thread each, on this 8-core machine, unless it says wall time. The machine was shared with other jobs during some of these runs, and CPU figures moved by up to a third with the load.
+ngspice dominates the cost of a build. The machines are shared, and the same gpiov2 deck has taken anywhere from 31 to 56 CPU s from one run to the next while other jobs ran. So a cost here is a ratio to a base run made in the same sitting on the same core and alternated with it, or a count of time points and Newton iterations, which the load does not change. Every absolute figure names the load under which it was taken. The base is the policy of 47811e2: the kit's whole `.lib` section, a window that ends 20 expected transitions after the crossing, and a largest step of a hundredth of that window. The policy is today's: the cut model file, a window that ends 5 transitions after the crossing, and a largest step four times the old one. `tarnish.cost` renders both from the same code, so they differ in nothing else.
 
-## Deck kinds
+## One gpiov2 point, paired
 
-| Deck | Work per deck | CPU s | Run that made it |
-|---|---|---|---|
-| model and netlist load (any xres4v2 deck) | once per ngspice session | 6 to 8 | `python3 -m tarnish.characterise sky130_fd_io__top_xres4v2 tt` |
-| arc point, both edges, adaptive step | one slew and load | 1.5 to 5.5, 2.1 on average over a grid | same |
-| arc point, both edges, fixed 0.01 ns step | one slew and load | 89 to 129 | same, step policy against the fixed step |
-| arc deck (side states, 49 grid points, 24 midpoint tests) | one arc | 145 to 205 on a quiet machine, 180 to 330 loaded | same, and `tarnish run --sample ci` |
-| pin capacitance | 8 pins, both edges | 14 to 25 | same |
-| geometry deck | every distinct geometry of xres4v2 | 6 | `python3 -m tarnish.stress sky130_fd_io__top_xres4v2 vddio3v3` |
-| stress deck | 2 cycles, last one stored | 26 to 70 | same, and `tarnish run --sample ci` |
-| own checks (ties, playback, timed paths, SDF, OpenSTA and Yosys reads) | the sample | 166 | `python3 -m tarnish.checks ci` |
-| directcheck | 8 pin capacitances at 2 corners, both edges | 650 | `python3 -m tarnish.directcheck sky130_fd_io__top_xres4v2 build/signoff/sample/report.json` |
-| signoff on the sample | every check, 2 corners | 412 (112 s wall on 8 cores) | `signoff run signoff/sample.toml` |
+`python3 -m tarnish.cost paired sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --point SLEW,LOAD --rounds 3`, one process per point, each pinned to its own core with `taskset`. Each round runs each policy on a deck with the point once and a deck with it twice, so the point's CPU is the difference and the session load the rest. The order of base and policy alternates from round to round, and each ratio is the median over the three rounds of that round's own ratio. The side pins are low and PAD's capacitance (0.6092 pF) is measured first. Time points and iterations cover both edges of one point and do not depend on the load.
 
-| gpiov2 model and netlist load | once per ngspice session | 49 | `python3 -m tarnish.steperror sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --slew 0.76 --load 15.5797 --cost` |
-| gpiov2 OUT to PAD point, both edges, reltol 1e-3 and bypass | 0.76 ns, 15.58 pF | 34.6 | same |
-| gpiov2 OUT to PAD point, both edges, fixed 2.4 ps step | 0.76 ns, 15.58 pF | 1,130 | same |
-| gpiov2 OUT to PAD arc (8 side states, 7 by 11 grid after refinement, 24 and 16 midpoint tests) | one arc, three sessions side by side per stage | 2,856 at tt, 2,886 at tt_eol10y (about 1,700 s wall each) | `tarnish run profiles/eol10y.toml --cells sky130_fd_io__top_gpiov2 --configs signoff/gpiov2.toml` |
-| gpiov2 pin capacitance | 22 pins, both edges | 494 | same |
-| gpiov2 stress deck | 2 cycles of 100 ns, last one stored | 259 to 282 | same, and `python3 -m tarnish.stress sky130_fd_io__top_gpiov2 vddio5v0` |
+Sitting 1, at commit e0349d0. Six to eight ngspice processes ran on the other cores: the two other paired points, three step-error runs and a two-core build of the CI sample.
 
-Against a fixed 0.01 ns step, the adaptive step kept delays within 0.03% and transitions within 0.8% at the three points compared (0.01 ns and 0.01 pF, 12.5 ns and 0.165 pF, 25 ns and 2.72 pF). The goal of 8 CPU seconds per point within 1% is set for gpiov2's OUT to PAD arc, and xres4v2 meets it at about 2 s a point. gpiov2 misses it. Its policy (Gear, reltol 1e-3, device bypass, the same windows) stays within 0.85% of a 2.4 ps fixed step on every table at 0.76 ns and 15.58 pF (cell_rise -0.20%, rise_transition -0.12%, cell_fall -0.25%, fall_transition -0.85%), at 34.6 CPU s a point against 1,130 s for the fixed step. That run shared the machine with the gpiov2 signoff run and about a dozen other ngspice processes, and CPU seconds per time point on this machine roughly double under such load. At reltol 1e-4 without bypass the same point took twice the time points (1,789 against 866 over both edges) for errors below 0.03%. Each time point of gpiov2 costs 15 to 45 ms of CPU, because every iteration evaluates its 1,800 transistors, and a point needs about 800 of them at this tolerance. The miss stands in signoff/pending.
+| Slew (ns) | Load (pF) | Load CPU, policy/base | Point CPU, policy/base | Time points, base / policy | Iterations, base / policy | Point CPU s, base / policy | Load CPU s, base / policy | Peak MB, base / policy | Largest figure change (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.76 | 15.5797 | 0.17 | 0.93 | 863 / 712 | 2873 / 2551 | 24.9 / 21.9 | 39.5 / 9.6 | 740 / 306 | 0.010 |
+| 0.01 | 1.12721 | 0.21 | 0.96 | 780 / 647 | 2598 / 2303 | 18.5 / 17.8 | 48.5 / 12.9 | 739 / 306 | 0.007 |
+| 1.5 | 551 | 0.16 | 0.66 | 990 / 746 | 3689 / 2881 | 26.5 / 22.9 | 45.9 / 7.5 | 739 / 306 | 0.119 |
+
+Sitting 2, at commit 4182e6c, the cost point alone on core 7. One other ngspice process (a fine-step run) ran on another core.
+
+| Slew (ns) | Load (pF) | Load CPU, policy/base | Point CPU, policy/base | Time points, base / policy | Iterations, base / policy | Point CPU s, base / policy | Load CPU s, base / policy | Peak MB, base / policy | Largest figure change (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.76 | 15.5797 | 0.23 | 0.68 | 863 / 712 | 2873 / 2551 | 19.4 / 16.1 | 45.4 / 9.6 | 739 / 306 | 0.010 |
+
+The cut model file takes the session load to about a fifth of the base and the peak memory of a gpiov2 deck from 739 MB to 306 MB. The shorter window takes 17 to 25% of the time points and 11 to 22% of the iterations off a point. The point's CPU ratio scatters from round to round (0.66 to 0.96 as medians), more than the counts do, so the counts are the better guide. The base point took 19.4 CPU s here with one other process running, where the review found 7.8 CPU s for the same point alone on a quiet core of its machine, so absolute figures from this machine cannot be set beside that goal without the load. At 16.1 CPU s the policy misses the goal of 4 CPU s a point, and the session load of 9.6 CPU s misses the goal of 5 s while its 306 MB meets the goal of 400 MB. Both misses stand in signoff/pending.
+
+xres4v2 at its step-error point (`python3 -m tarnish.cost paired sky130_fd_io__top_xres4v2 tt PAD_to_XRES_H_N_0 --point 12.5,0.420067 --rounds 3`, commit 4182e6c, while a CI run used every core) went from 954 to 907 time points and from 3014 to 2903 iterations, its load CPU to 0.09 of the base (15.4 s to 1.2 s) and its memory from 136 MB to 63 MB. Its point CPU ratio read 1.08 under that load, against the 5% fewer time points.
+
+## Step error of the policy
+
+`python3 -m tarnish.steperror sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --slew SLEW --load LOAD --cost`. The policy's deck against the same deck with its largest step held at 2.4 ps, reltol 1e-4 and no device bypass. The first two rows are from commit 4182e6c, whose tree then held an uncommitted change to the design review only. The 1.5 ns row is from a run started before e0349d0 was committed and finished at a656f53. The code of 4182e6c renders its policy and fine decks byte for byte.
+
+| Slew (ns) | Load (pF) | cell_rise (%) | rise_transition (%) | cell_fall (%) | fall_transition (%) |
+|---|---|---|---|---|---|
+| 0.76 | 15.5797 | -0.013 | +0.063 | +0.129 | -0.072 |
+| 0.01 | 1.12721 | +0.074 | -0.087 | +0.109 | -0.094 |
+| 1.5 | 551.117 | -0.112 | +0.184 | -0.076 | +0.001 |
+
+Every figure lies within the 1% goal of the policy. The fine run at 551 pF took 3,890 CPU s for the point.
+
+## The fine-step reference
+
+`python3 -m tarnish.steperror sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --slew 0.76 --load 15.5797 --references`, run from the working tree after e0349d0, before the option was committed. The code of a656f53 renders its four decks byte for byte. The same fine-step deck (largest step 2.4 ps) at four tolerances, each against the run at reltol 1e-4 without bypass.
+
+| Fine run | cell_rise | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|
+| reltol 1e-4, bypass off | 3.74387 | 1.66273 | 4.29064 | 2.25869 |
+| reltol 1e-3, bypass on | 3.75042 (+0.17%) | 1.66591 (+0.19%) | 4.30675 (+0.38%) | 2.27611 (+0.77%) |
+| reltol 1e-4, bypass on | 3.74392 (+0.00%) | 1.66247 (-0.02%) | 4.29051 (-0.00%) | 2.25886 (+0.01%) |
+| reltol 1e-3, bypass off | 3.7439 (+0.00%) | 1.66273 (-0.00%) | 4.29055 (-0.00%) | 2.25867 (-0.00%) |
+
+The reference of 47811e2 is the second row. Its error needs both the loose reltol and bypass. The -0.85% that reports/cost.md of 47811e2 gave for the policy's fall_transition was mostly that reference's own +0.77%. The base and today's policy differ by at most 0.12% at the three points (sitting 1), so the base's own error against the sound reference was of the same size as today's. It was not run against it directly.
+
+## Parallel efficiency
+
+`python3 -m tarnish.cost efficiency sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8` with 16 points (slews 0.01, 0.51, 1.0 and 1.5 ns by loads 1.12721, 3.46242, 15.5797 and 90.3044 pF) and `--workers 1 --workers 2 --workers 4 --workers 8`, at commit a656f53 (the uncommitted changes were this report and the method). No other job ran on the machine. Each worker count splits the same points evenly into that many ngspice sessions, one thread each, all started together. Efficiency is the one-worker wall time over the worker count times the wall time.
+
+| Workers | Wall s | CPU s | CPU s per point | Efficiency |
+|---|---|---|---|---|
+| 1 | 238.5 | 237.4 | 14.84 | 100% |
+| 2 | 174.4 | 343.9 | 21.49 | 68% |
+| 4 | 90.9 | 358.0 | 22.38 | 66% |
+| 8 | 59.5 | 446.0 | 27.87 | 50% |
+
+The architecture's goal is 75% on 8 workers, and 50% misses it. The workers were busy for 94% of the wall time on 8 workers, so little is lost to idle workers or to the uneven split. The loss is in each process's own speed: the same points cost 14.8 CPU s each on one worker and 27.9 s on eight, so ngspice processes side by side slow each other down. This is the same effect that makes absolute figures taken under load unreliable. The miss stands in signoff/pending.
 
 ## CI on two cores
 
-`git clone` of the commit below into a new folder, then `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so every process of CI ran on two cores.
+`git clone` of commit 73d0a0e beside a copy of the shared folder, then `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so every process of CI ran on two cores. For part of the run two ngspice processes of a step-error run (reports/step_error.md) used two other cores. It ended SIGNOFF OPEN on the two xres4v2 tie rows, as before, and met the goal of 45 minutes.
 
 | Step | Wall time |
 |---|---|
-| install (venv and Python packages) | 47 s |
-| unit tests (779) | 341 s |
-| CI sample from scratch (xres4v2 at both corners, then gpiov2's prepare, two stress runs side by side, shifts and aged netlists) | 1,665 s (27.8 min) |
-| own checks (with gpiov2's timed path at two corners and the aged pull-up check) | 335 s |
-| signoff (with the NMOS-on-PMOS fault, whose clean and faulted copies each run the pull-up check) | 284 s |
-| directcheck | 327 s |
-| total | 2,999 s (50.0 min) |
+| install (venv and Python packages) | 51 s |
+| unit tests (852) | 188 s |
+| CI sample from scratch (xres4v2 at both corners, then gpiov2's prepare, two stress runs side by side, shifts and aged netlists) | 1,328 s |
+| own checks (with the four cut model file decks, gpiov2's timed path at two corners and the aged pull-up check) | 308 s |
+| signoff (with the NMOS-on-PMOS fault) | 320 s |
+| directcheck | 386 s |
+| total | 2,581 s (43.0 min) |
 
-Commit: 68700fe. The run ended SIGNOFF OPEN with only the two 'tool:' rows of xres4v2 open. It misses the 45-minute goal, and that stands in signoff/pending. While it ran, the gpiov2 directcheck ran on the machine's six other cores, and xres4v2's part of the sample took 21 minutes against 15.1 minutes on a quiet machine at commit a7d33b9, so some of the excess may be that load; this was not measured apart. After this run the own checks time gpiov2's two corners side by side, which has not been timed on two cores.
+The review's two-core run of 47811e2 took 1,828 s while other jobs used the other six cores, and the run of 68700fe in the earlier version of this report took 2,999 s. The three were not made in one sitting, so they cannot be set against each other.
+
+## CI on eight cores
+
+`git clone` of commit 4182e6c beside a copy of the shared folder, then `HOME=$(mktemp -d) CI=true bash .ci/run` on all eight cores, while one other ngspice process (the fine-step run at 551 pF) ran. It ended SIGNOFF OPEN on the two xres4v2 tie rows, as before, in 1,668 s.
+
+| Step | Wall time |
+|---|---|
+| install (venv and Python packages) | 52 s |
+| unit tests (852) | 217 s |
+| CI sample from scratch | 758 s |
+| own checks | 283 s |
+| signoff | 216 s |
+| directcheck | 142 s |
 
 ## Whole library
 
-Not measured yet. An estimate from the figures above: gpiov2's OUT to PAD arc took about 2,900 CPU s per corner for 4 tables. The kit's library has 48 timing arcs on gpiov2 with 136 delay and slew tables in all, so one gpiov2 corner is near 100,000 CPU s (28 CPU hours) and six corners about 170 CPU hours. gpio_ovtv2 holds 1.4 times and sio_macro 3 times gpiov2's transistors, and a time point costs about that much more, which gives some 240 and 500 CPU hours (sio_macro has 22 corners of tables in the kit, but we build 6). With xres4v2's few CPU hours, the whole library comes to roughly 900 CPU hours, or about five days on 8 cores. The goal is set from the first measured pad: a gpiov2 corner within 30 CPU hours. The row in signoff/pending stays until the figure is measured.
+Not measured yet. An estimate from the figures above: gpiov2's OUT to PAD arc at tt ran about 125 points in about 12 ngspice sessions (8 side states, the 7 by 11 grid, 40 midpoint tests and their refinement). At 16.1 CPU s a point and 9.6 CPU s a session (sitting 2, one process alone) that is about 2,100 CPU s, and at 27.9 CPU s a point (eight workers side by side, as a whole-library build runs) about 3,600 CPU s. The kit's library has 48 timing arcs on gpiov2, so one gpiov2 corner is near 100,000 to 170,000 CPU s (28 to 48 CPU hours) at this machine's speed, against the goal of 10 CPU hours, and six corners 170 to 290 CPU hours. gpio_ovtv2 holds 1.4 times and sio_macro 3 times gpiov2's transistors, and a time point costs about that much more. With xres4v2's few CPU hours the whole library comes to roughly 900 to 1,500 CPU hours, or five to eight days on 8 cores. The row in signoff/pending stays until the figure is measured.
