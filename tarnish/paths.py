@@ -860,7 +860,8 @@ def gpio_spice(corner, netlist, case, thresholds, folder, load=BOARD_LOAD_PF, sl
     pad = envelope.load(GPIO_CELL, corner)
     if not Path(netlist).is_file():
         raise PathError(f"missing netlist {netlist}")
-    deck = gpio_deck(corner, netlist, case, thresholds, path_models(corner, netlist, folder, (FLOP, BUFFER)), load, slew)
+    models_line = path_models(corner, netlist, folder, (FLOP, BUFFER))
+    deck = gpio_deck(corner, netlist, case, thresholds, models_line, load, slew)
     log = spice.run(deck, folder, "gpio_path")
     names = [f"{kind}_{edge}" for kind in ("clock_slew", "delay", "out") for edge in ("rise", "fall")]
     found = printed(log, names + ["out_before_rise", "out_before_fall"])

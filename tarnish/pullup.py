@@ -377,7 +377,8 @@ def gpiov2_setting(kit_path, pad_farads, netlist):
         for pin in sides:
             holds[pin] = characterise.rails(plan, limits, pin)[0]
         setting = {
-            "cell": CELL, "corner": corner.name, "process": corner.process, "temp": corner.temp, "ports": ports, "holds": holds,
+            "cell": CELL, "corner": corner.name, "process": corner.process, "temp": corner.temp, "ports": ports,
+            "holds": holds,
             "related": RELATED, "output": OUTPUT, "slew": SLEW, "sense": arc["timing_sense"],
             "input_rails": characterise.rails(plan, limits, RELATED),
             "output_rails": characterise.rails(plan, limits, OUTPUT),
@@ -394,7 +395,8 @@ def gpiov2_setting(kit_path, pad_farads, netlist):
 def render(setting, netlist, alters, title):
     number = characterise.number
     return characterise.DECKS.get_template("pullup.sp").render(
-        title=title, models=spice.cut_models(setting["cell"], setting["corner"]).strip(), netlist=str(Path(netlist).resolve()),
+        title=title, models=spice.cut_models(setting["cell"], setting["corner"]).strip(),
+        netlist=str(Path(netlist).resolve()),
         temp=number(setting["temp"]), method=characterise.METHOD, trtol=characterise.TRTOL,
         reltol=characterise.RELTOL, abstol=number(characterise.ABSTOL), gmin=number(characterise.GMIN),
         cell=setting["cell"], ports=setting["ports"],

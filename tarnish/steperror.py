@@ -194,7 +194,8 @@ def cost_markdown(result, cell, corner_name, arc_id, slew, load, fine_step, comm
     policy = result["policy"]
     lines = [f"Made by `{command}` at commit {commit()}. {cell} {arc_id} at {corner_name}, input slew {slew:g} ns, "
              f"load {load:g} pF (PAD capacitance {result['pad_capacitance']:.4g} pF measured first), side pins low, "
-             f"reltol {policy['reltol']:g}, bypass {'on' if policy['bypass'] else 'off'}. The fine run holds its largest "
+             f"reltol {policy['reltol']:g}, bypass {'on' if policy['bypass'] else 'off'}. "
+             f"The fine run holds its largest "
              f"step to {fine_step * 1e12:g} ps at reltol {REFERENCE['reltol']:g} with bypass "
              f"{'on' if REFERENCE['bypass'] else 'off'}.", "",
              "| Figure | Value |", "|---|---|",

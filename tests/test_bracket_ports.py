@@ -222,7 +222,8 @@ def test_ports_meeting_ignoring_case_fail(tmp_path, no_kit, monkeypatch):
     with pytest.raises(spice.SpiceError):
         ch.render_pincap({"cell": CELL, "netlist": "x.sp"}, corner, ports, {}, {}, [])
     plan = bracket_plan()
-    setting = {"process": "tt", "corner": "tt", "netlist": "x.sp", "temp": 25.0, "cell": CELL, "ports": ports, "holds": {},
+    setting = {"process": "tt", "corner": "tt", "netlist": "x.sp", "temp": 25.0, "cell": CELL, "ports": ports,
+               "holds": {},
                "side_volts": {}, "related": "DM[2]", "output": "VDDIO", "input_rails": (0.0, 1.8)}
     with pytest.raises(spice.SpiceError):
         ch.render_arc(setting, [], "clash")

@@ -58,7 +58,8 @@ def setting(plan, limits, monkeypatch):
     monkeypatch.setattr(spice, "cut_models", lambda cell, corner: f".include models_{corner}.spice\n")
     holds, sides, _ = ch.roles(PORTS, plan, limits, plan["arcs"][0])
     return {"arc_id": "PAD_to_XRES_H_N_0", "cell": CELL, "corner": "tt", "netlist": "build/netlists/tt/x.sp",
-            "process": "tt", "temp": 25.0, "ports": PORTS, "holds": holds, "sides": sides, "side_volts": {p: 0.0 for p in sides},
+            "process": "tt", "temp": 25.0, "ports": PORTS, "holds": holds, "sides": sides,
+            "side_volts": {p: 0.0 for p in sides},
             "related": "PAD", "output": "XRES_H_N", "input_rails": (0.0, 3.3), "output_rails": (0.0, 3.3),
             "thresholds": ch.thresholds(plan), "time_scale": 1e-9, "cap_scale": 1e-12,
             "limits": limits, "plan": plan}

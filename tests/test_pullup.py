@@ -184,7 +184,8 @@ def inverter_setting(farads=1e-12):
                   "output_threshold_pct_rise": 0.5, "output_threshold_pct_fall": 0.5,
                   "slew_lower_threshold_pct_rise": 0.2, "slew_upper_threshold_pct_rise": 0.8,
                   "slew_lower_threshold_pct_fall": 0.2, "slew_upper_threshold_pct_fall": 0.8, "derate": 1.0}
-    setting = {"cell": "pullup_inverter", "corner": "ff_eol10y", "process": "ff", "temp": -40.0, "ports": ["IN", "OUT", "VDD", "VSS"],
+    setting = {"cell": "pullup_inverter", "corner": "ff_eol10y", "process": "ff", "temp": -40.0,
+               "ports": ["IN", "OUT", "VDD", "VSS"],
                "holds": {"VDD": 5.0, "VSS": 0.0}, "related": "IN", "output": "OUT", "slew": 0.5,
                "sense": "negative_unate", "input_rails": (0.0, 5.0), "output_rails": (0.0, 5.0),
                "thresholds": thresholds, "time_scale": 1e-9, "farads": farads}
