@@ -189,6 +189,15 @@ def read_netlist(path, seen=()):
     return "\n".join(out) + "\n"
 
 
+def instance_words(item):
+    """Words of an X line with '=' closed up, and the index of its subckt name."""
+    words = SPACED.sub("=", item.text).split()
+    position = next((i for i, word in enumerate(words) if "=" in word), len(words))
+    if position < 2:
+        raise ModelsError(f"cannot read the instance line {item.lines[0][:80]!r}")
+    return words, position - 1
+
+
 @dataclass(frozen=True)
 class Instance:
     name: str
@@ -199,25 +208,20 @@ class Instance:
 def instances(text, names=None):
     """X lines of a netlist text: name, subckt and parameters. With NAMES, only lines inside the
     subckts so named and the top level are read, which keeps a cell library to the cells a deck uses."""
-    lines = statements(text.splitlines())
-    found, inside, keep = [], None, True
-    for item in lines:
-        words = SPACED.sub("=", item.text).split()
-        keyword = words[0].lower()
+    found, keep = [], True
+    for item in statements(text.splitlines()):
+        keyword = item.keyword
         if keyword == ".subckt":
-            inside = words[1].lower()
-            keep = names is None or inside in names
+            keep = names is None or item.text.split()[1].lower() in names
             continue
         if keyword == ".ends":
-            inside, keep = None, True
+            keep = True
             continue
         if not keep or keyword[:1] != "x":
             continue
-        position = next((i for i, word in enumerate(words) if "=" in word), len(words))
-        if position < 2:
-            raise ModelsError(f"cannot read the instance line {item.lines[0][:80]!r}")
-        found.append(Instance(words[0], words[position - 1].lower(),
-                              tuple(assignments(" ".join(words[position:])).items())))
+        words, subckt = instance_words(item)
+        found.append(Instance(words[0], words[subckt].lower(),
+                              tuple(assignments(" ".join(words[subckt + 1:])).items())))
     return found
 
 
@@ -226,16 +230,15 @@ def used_subckts(text, roots):
     bodies = {}
     current = None
     for item in statements(text.splitlines()):
-        words = SPACED.sub("=", item.text).split()
-        keyword = words[0].lower()
+        keyword = item.keyword
         if keyword == ".subckt":
-            current = words[1].lower()
+            current = item.text.split()[1].lower()
             bodies[current] = []
         elif keyword == ".ends":
             current = None
         elif current is not None and keyword[:1] == "x":
-            position = next((i for i, word in enumerate(words) if "=" in word), len(words))
-            bodies[current].append(words[position - 1].lower())
+            words, subckt = instance_words(item)
+            bodies[current].append(words[subckt].lower())
     found, todo = set(), [root.lower() for root in roots]
     while todo:
         name = todo.pop()
