@@ -576,3 +576,103 @@ core (``python3 -m tarnish.cost paired``), and every figure of them is in report
      - minor
      - The run folder names the point.
      - none; seen when three points were started together
+
+Review of the layout capacitance design
+---------------------------------------
+
+A reviewer read the plan for the extracted view against the code, the kit's magic and netgen
+files and signoff, and ran one single-device deck. Rows 1 to 5 are its findings. Rows 6 to 10
+came up while the extracted view was built for xres4v2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Both views of xres4v2 tt would write the same netlist, table and library paths, so one
+       gate would judge the other view's tables with no error.
+     - serious
+     - The view is part of every path that ``tarnish.corners`` gives (netlist, tables, library,
+       kit comparison). signoff's configurations name only the extracted view's paths, and the
+       library header names the view.
+     - test_views.py: test_two_views_of_one_corner_share_no_file,
+       test_configured_paths_lie_under_the_cell_s_own_view,
+       test_committed_libraries_name_the_view_that_signoff_reads; test_kitcompare.py:
+       test_tables_of_another_view_fail
+   * - 2
+     - netgen would compare the layout's esd_nfet_g5v0d10v5 with the repaired netlist's
+       nfet_g5v0d10v5 and fail on every pad with a narrow ESD device.
+     - serious
+     - The compare runs on the flat schematic before its repairs, and the repairs are applied to
+       the annotated lines.
+     - test_netlist.py: test_compare_side_keeps_the_kit_kind_and_no_tie, test_xres4v2_prepare
+       (netgen's unique match of the real pad)
+   * - 3
+     - ngspice multiplies ad, as, pd and ps by m, so a line of m = 2 given the pair's total area
+       carries twice the junction capacitance.
+     - serious
+     - Each line carries its width share divided by its m. Prepare stops when ad times m per net
+       and kind misses the layout's.
+     - test_extract.py: test_line_of_m_two_holds_the_charge_of_two_lines (ngspice),
+       test_nmos_line_of_m_two_carries_half_the_fingers_areas,
+       test_sums_catch_a_lost_area_and_a_lost_capacitor
+   * - 4
+     - PAD's max_capacitance copied from the kit (551.117 pF) lies below the extracted view's
+       last index (552.03 pF), so signoff skips the last column and OpenSTA flags the kit's own
+       largest board load.
+     - serious
+     - Not built in this step. Only gpiov2 has a table driven at PAD, and gpiov2 stays in the
+       plain view until it moves. signoff/pending names gpiov2's extracted view as not built.
+     - none yet
+   * - 5
+     - CI on two cores would pass 45 minutes: a third xres4v2 corner, extra probes, two
+       extractions and compares, and aged decks whose wrappers copy every bin.
+     - serious
+     - One extraction per pad and run, the plain comparison on the kit's grid without
+       refinement, and wrappers from the cut model text. The extracted-to-plain cost of an
+       xres4v2 point was measured before the sample was fixed. The probes per interval were
+       not cut.
+     - reports/cost.md: the paired views run and the two-core CI time
+   * - 6
+     - netgen merges series resistors before it matches, so ``matching node`` names no inner
+       net of a chain. On xres4v2 28 of 108 layout nets had no name, and their capacitors had
+       nowhere to go.
+     - serious
+     - A layout chain takes the names of the schematic chain between the same two nets with the
+       same kinds, widths and lengths in order. A net left without a name stops prepare.
+     - test_extract.py: test_inner_net_of_a_series_chain_takes_the_schematic_name,
+       test_longer_chain_named_in_order_from_either_end,
+       test_series_chain_in_another_order_stays_unnamed
+   * - 7
+     - netgen 1.5 reports property errors on xres4v2 but names no device.
+     - minor
+     - Prepare takes each device kind out of both sides in turn, and accepts the errors only when
+       one kind's removal clears them and each of its devices has a schematic twin of equal W
+       and L on the same nets. On xres4v2 that kind is res_generic_nd (72 devices).
+     - test_extract.py: test_twins_find_a_resistor_of_another_length; the prepare report of
+       the CI sample
+   * - 8
+     - Capacitors to a port that reaches no device (VCCD, VSWITCH and other supplies of
+       xres4v2) are not floating in a deck that drives the port, and dropping them would lose
+       coupling to a driven rail.
+     - minor
+     - Only capacitors on nets that reach neither a device nor a driven port are dropped. The
+       open ports are the envelope's. On xres4v2 that drops 104.5 fF, on the AMUXBUS pins.
+     - test_extract.py: test_capacitor_to_an_open_port_is_dropped
+   * - 9
+     - After the metal jumpers are shorted, 156 of xres4v2's coupling capacitors join a net to
+       itself.
+     - minor
+     - Such a capacitor is dropped and counted in the prepare report.
+     - test_extract.py: test_capacitors_between_schematic_nets
+   * - 10
+     - magic ends the line of a capacitor on a floating node with ``$ **FLOATING``, which the
+       first reader took for two more fields.
+     - minor
+     - The reader cuts a line at ``$``. A line of another length stops prepare.
+     - test_extract.py: test_garbled_layout_stops

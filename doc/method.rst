@@ -29,10 +29,65 @@ Two repairs are made, and both are listed in build/netlists/CELL.prepare.md:
   through the kit's tie resistor (sky130_fd_io__tk_tie_r_out_esd), as the pad's top level ties
   TIE_LO_ESD. With the nets floating, ngspice stops with "Timestep too small" when PAD is driven
   from an ideal source. The tie follows the net names and the top level's own use of the same
-  resistor. The layout was not read for this.
+  resistor. netgen matches the layout uniquely with the schematic before this repair (see
+  Extracted view), so the layout ties these nets no more than the schematic does, and the tie
+  stays a listed repair.
 
 The flat subcircuit keeps the pad's name and port order, so signoff, the stress deck and the
 characterisation decks instantiate the same netlist.
+
+Extracted view
+--------------
+
+The kit's schematic gives no ``ad``, ``as``, ``pd`` or ``ps`` on any FET, and the kit's model
+wrappers default all four to zero, so the schematic alone has no junction capacitance and no
+wiring capacitance. Run that way, xres4v2's PAD to XRES_H_N rise at 4.17 ns and 0.165 pF comes
+out 13.6% faster than the kit's table. So the netlist that we stress and characterise is the flat
+schematic back-annotated from the kit's layout, the extracted view. The schematic alone stays as
+the plain view, which the CI sample compares with the kit at 25%.
+
+Prepare builds the extracted view in four steps, with our own Tcl in tarnish/decks:
+
+1. magic extracts the pad from the kit's mag views with the kit's magicrc (extract.tcl): flat,
+   with area, perimeter and coupling capacitance and without resistance, every capacitor kept
+   (``cthresh 0``). xres4v2 takes about 60 CPU s.
+2. netgen compares the extraction with our flat schematic before its repairs (compare.tcl),
+   with the kit's setup file. Before its repairs the schematic still holds the kit's own device
+   kinds, and magic extracts the narrow ESD devices as esd_nfet_g5v0d10v5 too. The metal jumpers
+   are shorted on both sides first, because the kit's setup names the layout's metal resistor
+   pins end_a and end_b and the schematic's 1 and 2. The compare must match uniquely, or prepare
+   stops with netgen's first mismatch line. After the match, netgen's ``matching node`` gives the
+   schematic name of every layout net.
+3. netgen merges series resistors before it matches, so the inner nets of a resistor chain get
+   no name from it. A layout chain takes the names of the schematic chain between the same two
+   named nets with the same kinds, widths and lengths in order, read from either end. A net left
+   without a name stops prepare.
+4. Each schematic FET takes ``ad``, ``as``, ``pd`` and ``ps`` from the layout fingers of its
+   kind on the same gate, drain and source nets. The fingers' areas and perimeters at each net
+   are summed and shared among the schematic lines of the group by w times m, and each line
+   carries its share divided by its m, because ngspice multiplies all four by m. Each layout
+   capacitor is written between the schematic names of its two nets, parallel ones merged.
+
+A capacitor is dropped when one of its nets reaches neither a device nor a port that our decks
+drive, because ngspice needs a DC path on every node. On xres4v2 that is 104.5 fF on the open
+AMUXBUS pins. A capacitor across two nets that a shorted jumper joins is dropped as well. Prepare
+then checks two sums and stops if either misses: per net and kind, ad times m plus as times m over
+the lines equals the layout's drain and source area there, and per net the capacitance kept
+equals the layout's. Device names, kinds, W, L, nf and m stay the schematic's, so the stress,
+shift and aged-netlist stages run unchanged on either view. The listed repairs are applied after
+the annotation.
+
+netgen 1.5 reports property errors on xres4v2 but names no device. Prepare takes each device
+kind out of both sides in turn. With the 72 res_generic_nd resistors taken out, the netlists
+match with no property errors, and each of those resistors has a schematic twin of equal W and L
+on the same nets, so the errors come from netgen's merging of that kind. The prepare report says
+so. Property errors that no single kind explains stop prepare.
+
+The view is part of every path that ``tarnish.corners`` gives (netlist, tables, library, kit
+comparison), so two views of one corner never share a file. Written libraries come from the
+extracted view, and their header names it. gpiov2, gpio_ovtv2 and sio_macro stay in the plain
+view for now: gpiov2 moves in a later step, and the other two pads do not match their schematics
+(the architecture lists why).
 
 Model files
 -----------
@@ -257,9 +312,9 @@ Aged netlist
 
 The aged netlist is the flat fresh netlist with every shifted device re-pointed to a wrapper of
 its kit device. The wrapper is the kit's own subcircuit of that kind, copied at build time from
-the kit's model file with all its bins, with two added parameters: dvth, added to the kit's own
+the cut model file with the bins that the cut keeps, with two added parameters: dvth, added to the kit's own
 delvto expression, and mulu0 on the M line. The wrappers are written inline in
-build/netlists/tt_eol10y/CELL.sp, so the file stands alone after the models' ``.lib``, and they
+build/netlists/VIEW/tt_eol10y/CELL.sp, so the file stands alone after the models' ``.lib``, and they
 are never committed.
 
 ``python3 -m tarnish.aged playback`` plays every wrapper back against the kit device with the

@@ -184,11 +184,13 @@ def age_text(text, shifts, cell):
     return body, kinds
 
 
-def write_aged(cell, fresh_corner, aged_corner, shifts_csv, models_text=None):
+def write_aged(cell, fresh_corner, aged_corner, shifts_csv, models_text=None, view_=None):
+    """The aged netlist of a view from the fresh netlist of the same view."""
     before, after = corners.corner(fresh_corner), corners.corner(aged_corner)
     if before.aged or not after.aged or before.base != after.base:
         raise AgedError(f"cannot age {fresh_corner} into {aged_corner}")
-    source = corners.netlist(fresh_corner, cell)
+    view_ = corners.view(cell, view_)
+    source = corners.netlist(fresh_corner, cell, view_)
     if not source.is_file():
         raise AgedError(f"no fresh netlist {source}")
 
@@ -205,9 +207,10 @@ def write_aged(cell, fresh_corner, aged_corner, shifts_csv, models_text=None):
             raise AgedError(f"no cut model file {cut}; run prepare for {cell} first")
         models_text = cut.read_text()
     header = [f"* {cell} aged for {aged_corner}, from {source.name} at {fresh_corner} and {Path(shifts_csv).name}",
+              f"* view {view_}",
               "* include after the kit's models; the wrappers below are made from the cut model file at build time"]
     text = "\n".join(header) + "\n" + wrappers(kinds, models_text) + "\n".join(body[start:]) + "\n"
-    path = corners.netlist(aged_corner, cell)
+    path = corners.netlist(aged_corner, cell, view_)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
@@ -423,11 +426,12 @@ def main(argv=None):
     write.add_argument("fresh_corner")
     write.add_argument("aged_corner")
     write.add_argument("shifts")
+    write.add_argument("--view", choices=corners.VIEWS, default=None, help="netlist view (default: the cell's own)")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "write":
-            print(write_aged(args.cell, args.fresh_corner, args.aged_corner, args.shifts))
+            print(write_aged(args.cell, args.fresh_corner, args.aged_corner, args.shifts, view_=args.view))
             return 0
         results = playback(args.table, tuple(args.cells or CELLS), tuple(args.processes or ("tt", "ss")), args.workers)
     except (AgedError, shift.TableError, shift.ShiftError, spice.SpiceError) as error:

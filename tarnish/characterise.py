@@ -179,13 +179,14 @@ def table_from(results, xs, ys, name):
         raise CharacteriseError(f"{name}: no result at {missing}") from None
 
 
-def refine(index_1, index_2, simulate, floor, expect=None):
+def refine(index_1, index_2, simulate, floor, expect=None, passes=REFINE_PASSES):
     """Simulate the grid and refine it where bilinear interpolation misses a midpoint.
 
     SIMULATE takes [((slew, load), expected)] and returns {(slew, load): {table: value}}, one
     ngspice session per call. EXPECT(point, xs, ys, results) sizes a point from the grid measured
-    so far. Midpoints are tested on the first and last line of the other axis. Returns both axes,
-    every result, the points added per axis and the number of calls.
+    so far. Midpoints are tested on the first and last line of the other axis, in at most PASSES
+    passes; with none, only the grid is simulated. Returns both axes, every result, the points
+    added per axis and the number of calls.
     """
     axes = [sorted(index_1), sorted(index_2)]
     limits = [REFINE_GROWTH * len(axis) for axis in axes]
@@ -211,9 +212,9 @@ def refine(index_1, index_2, simulate, floor, expect=None):
             results[p] = found[p]
 
     intervals = [list(zip(axis, axis[1:])) for axis in axes]
-    for stage in range(REFINE_PASSES + 1):
+    for stage in range(passes + 1):
         tests = []
-        if stage < REFINE_PASSES:
+        if stage < passes:
             for axis in (0, 1):
                 for low, high in intervals[axis]:
                     tests += [at(axis, (low + high) / 2, line) for line in lines[axis]]
@@ -627,7 +628,8 @@ def characterise_arc(job):
     state, search = side_search(arc, setting, folder)
     apply_side_state(setting, state)
 
-    decks = iter(["grid", "refine1", "refine2"])
+    passes = job.get("passes", REFINE_PASSES)
+    decks = iter(["grid"] + [f"refine{number}" for number in range(1, passes + 1)])
 
     def simulate(batch):
         name = next(decks)
@@ -643,7 +645,7 @@ def characterise_arc(job):
     floor = REFINE_FLOOR_S / setting["time_scale"]
     index_1, index_2, results, added, _ = refine(
         arc["index_1"], arc["index_2"], simulate, floor,
-        expect=lambda point, xs, ys, found: expected_for(arc, point, xs, ys, found))
+        expect=lambda point, xs, ys, found: expected_for(arc, point, xs, ys, found), passes=passes)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
@@ -833,20 +835,25 @@ def built_arcs(plan):
     return [arc for arc in plan["arcs"] if arc.get("state") == "built"]
 
 
-def characterise(cell, corner_name, workers):
+def characterise(cell, corner_name, workers, view_=None, refine=True):
+    """Tables of CELL at one corner from the netlist of a view. Without REFINE the tables keep the
+    kit's own grid."""
     corner = corners.corner(corner_name)
+    view_ = corners.view(cell, view_)
     plan = kitlib.load(cell, corner.name)
-    path = corners.netlist(corner.name, cell)
+    path = corners.netlist(corner.name, cell, view_)
     if not path.is_file():
-        raise FileNotFoundError(f"no netlist for {cell} at {corner.name} ({path})")
+        raise FileNotFoundError(f"no {view_} netlist for {cell} at {corner.name} ({path})")
     arcs = built_arcs(plan)
     if not arcs:
         raise CharacteriseError(f"the plan of {cell} at {corner.name} builds no arc")
-    out = corners.tables(cell, corner.name)
+    out = corners.tables(cell, corner.name, view_)
     out.unlink(missing_ok=True)
-    runs = corners.runs("characterise") / corner.name
-    print(f"characterise {cell} {corner.name}: run folder {runs}", file=sys.stderr, flush=True)
+    runs = corners.runs("characterise") / view_ / corner.name
+    label = f"characterise {cell} {corner.name} ({view_} view{'' if refine else ', kit grid'})"
+    print(f"{label}: run folder {runs}", file=sys.stderr, flush=True)
 
+    passes = REFINE_PASSES if refine else 0
     base = {"cell": cell, "corner": corner.name, "plan": plan, "netlist": str(path.resolve())}
     wall = time.time()
     entries, pins, left_out, cpu_pins = {}, {}, {}, 0.0
@@ -866,7 +873,8 @@ def characterise(cell, corner_name, workers):
         # with fewer arcs than workers, each arc's decks are split over the spare workers
         parts = max(1, int(workers) // len(arcs))
         futures = {pool.submit(characterise_arc, {**base, "arc": arc, "folder": str(runs / arc["id"]),
-                                                  "pad_capacitance": pad_capacitance, "parts": parts}): arc["id"]
+                                                  "pad_capacitance": pad_capacitance, "parts": parts,
+                                                  "passes": passes}): arc["id"]
                    for arc in arcs}
         done = 0
         try:
@@ -887,7 +895,7 @@ def characterise(cell, corner_name, workers):
             pins, left_out, cpu_pins = {**pins, **found}, {**left_out, **missed}, cpu_pins + cpu
 
     result = {
-        "cell": cell, "corner": corner.name,
+        "cell": cell, "corner": corner.name, "view": view_, "refined": bool(refine),
         "netlist": str(path.relative_to(corners.root())) if path.is_relative_to(corners.root()) else str(path),
         "plan": str(corners.plan(cell, corner.name).relative_to(corners.root())),
         "arcs": [entries[arc["id"]] for arc in arcs],
@@ -897,7 +905,7 @@ def characterise(cell, corner_name, workers):
     }
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")
-    print(f"characterise {cell} {corner.name}: {out}, {result['cpu_s']['arcs'] + cpu_pins:.0f} CPU s, "
+    print(f"{label}: {out}, {result['cpu_s']['arcs'] + cpu_pins:.0f} CPU s, "
           f"{result['wall_s']:.0f} s", file=sys.stderr, flush=True)
     return result
 
@@ -908,9 +916,11 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("corner")
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--view", choices=corners.VIEWS, default=None, help="netlist view (default: the cell's own)")
+    parser.add_argument("--kit-grid", action="store_true", help="the kit's own grid, without refinement")
     args = parser.parse_args(argv)
     try:
-        characterise(args.cell, args.corner, args.workers)
+        characterise(args.cell, args.corner, args.workers, args.view, refine=not args.kit_grid)
     except (CharacteriseError, NetlistError, spice.SpiceError, FileNotFoundError, KeyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -156,13 +156,16 @@ def cut_identity(cases=(("xres", "tt"), ("xres", "tt_eol10y"), ("gpio", "ff"), (
     return {label: count for (label, *_), count in zip(jobs, counts)}
 
 
-def kit_median(cell, corner_name):
-    path = kitcompare.output(cell, corner_name)
+def kit_median(cell, corner_name, view_=None):
+    view_ = corners.view(cell, view_)
+    path = kitcompare.output(cell, corner_name, view_)
     if not path.is_file():
         raise CheckError(f"no kit comparison {path}")
     report = json.loads(path.read_text())
+    if report.get("view") != view_:
+        raise CheckError(f"{path} records the {report.get('view')} view")
     if report.get("verdict") != "pass":
-        raise CheckError(f"kit comparison at {corner_name}: {report.get('verdict')}")
+        raise CheckError(f"kit comparison at {corner_name}, {view_} view: {report.get('verdict')}")
     return report
 
 
@@ -173,6 +176,7 @@ def ci():
     for name in ("tt", "tt_eol10y"):
         results[f"ties {name}"] = ties(name)
     results["kit median tt"] = kit_median(CELL, "tt")["pooled_median_pct"]
+    results["kit median tt plain"] = kit_median(CELL, "tt", "plain")["pooled_median_pct"]
     results["cut model files"] = cut_identity()
     results["playback"] = len(aged.playback(cells=aged.CELLS, workers=2))
     libraries = paths.written_libraries()

@@ -13,9 +13,11 @@ from pathlib import Path
 from . import corners, pending
 
 SAMPLES = {
-    # The fixed CI sample: xres4v2 at tt fresh and aged, and gpiov2 aged only, for its pull-up check at
-    # ff_eol10y and its timed path at tt_eol10y. gpiov2's Liberty is built outside CI.
+    # The fixed CI sample: xres4v2 at tt fresh and aged in its own view, its fresh tt corner once more in the
+    # plain view on the kit's grid for the plain comparison with the kit, and gpiov2 aged only, for its
+    # pull-up check at ff_eol10y and its timed path at tt_eol10y. gpiov2's Liberty is built outside CI.
     "ci": {"profile": "profiles/eol10y.toml", "cells": ["sky130_fd_io__top_xres4v2"], "corners": ["tt"],
+           "plain_compare": {"sky130_fd_io__top_xres4v2": ["tt"]},
            "aged_only": {"sky130_fd_io__top_gpiov2": ["tt", "ff"]}},
 }
 
@@ -49,42 +51,66 @@ def library_name(cell, corner, profile_name="", use_class=""):
     return f"{name}__{use_class}" if corner.aged else name
 
 
-def write_library(cell, corner_name, notes, use_class=""):
+def write_library(cell, corner_name, notes, use_class="", view_=None):
     from . import envelope, kitlib, liberty
     corner = corners.corner(corner_name, use_class)
     plan = kitlib.load(cell, corner_name)
-    tables = json.loads(corners.tables(cell, corner_name).read_text())
+    tables = json.loads(corners.tables(cell, corner_name, view_).read_text())
     env = envelope.load(cell, corner)
     functions = dict(env.data.get("functions", {}))
     return liberty.write(cell, corner_name, plan, tables, functions,
                          library_name(cell, corner, use_class=corner.use_class),
-                         corners.library(cell, corner_name), notes)
+                         corners.library(cell, corner_name, view_), notes)
 
 
 def clear_outputs(cell, names):
-    """Remove the libraries and kit comparisons that an earlier run wrote for these corners.
-    Returns the removed paths."""
+    """Remove the libraries and kit comparisons that an earlier run wrote for these corners, in every
+    view. Returns the removed paths."""
     from . import kitcompare
 
     removed = []
     for name in names:
-        for path in (corners.library(cell, name), kitcompare.output(cell, name)):
-            if path.exists():
-                path.unlink()
-                removed.append(path)
+        for view_ in corners.VIEWS:
+            for path in (corners.library(cell, name, view_), kitcompare.output(cell, name, view_)):
+                if path.exists():
+                    path.unlink()
+                    removed.append(path)
     return removed
 
 
-def run_cell(cell, bases, profile_path, profile, workers, command):
-    from . import aged, characterise, kitcompare, kitlib, netlist, shift, stress
+def compare_kit(cell, name, view_):
+    """Compare a fresh corner of one view with the kit and write the verdict. Returns the comparison
+    and its failure, or None."""
+    from . import kitcompare, kitlib
+
+    tables = json.loads(corners.tables(cell, name, view_).read_text())
+    compared = kitcompare.compare(kitlib.load(cell, name), tables, view_)
+    failure = kitcompare.judge(compared)
+    path = kitcompare.output(cell, name, view_)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(compared, indent=1) + "\n")
+    return compared, failure
+
+
+def run_cell(cell, bases, profile_path, profile, workers, command, view_=None, plain_bases=()):
+    """Every stage of one cell in one netlist view. Each of PLAIN_BASES is also compared with the kit in
+    the plain view, on the kit's grid and with no library."""
+    from . import aged, characterise, kitlib, netlist, shift, stress
     from . import report as reports
 
+    view_ = corners.view(cell, view_)
     names = []
     for base in bases:
         use_class = class_of(profile, base)
         fresh = corners.corner_name(base)
         old = corners.corner_name(base, profile["name"])
         names += [(fresh, ""), (old, use_class)]
+
+    stray = [base for base in plain_bases if base not in bases]
+    if stray:
+        raise RunError(f"{cell}: a plain comparison at {', '.join(stray)}, which the run does not build")
+    # a run in the plain view makes the plain comparison already
+    plain = [corners.corner_name(base) for base in plain_bases] if view_ != "plain" else []
 
     # A corner that fails below, or is left out for its kit comparison, must leave no library or
     # verdict of an earlier run behind, because signoff and our own checks read whatever build holds.
@@ -107,37 +133,40 @@ def run_cell(cell, bases, profile_path, profile, workers, command):
     for name, use_class in names:
         corner = corners.corner(name, use_class)
         if corner.aged:
-            aged.write_aged(cell, corner.base, name, corners.shifts(cell, use_class))
+            aged.write_aged(cell, corner.base, name, corners.shifts(cell, use_class), view_=view_)
 
     # corners side by side, so that the last arcs of one corner do not leave a core idle
-    share = max(1, workers // len(names))
-    say(f"{cell}: characterise {', '.join(name for name, _ in names)}, {share} workers each")
-    with ThreadPoolExecutor(max_workers=len(names)) as pool:
-        list(pool.map(lambda entry: characterise.characterise(cell, entry[0], share), names))
+    jobs = [(name, view_, True) for name, _ in names] + [(name, "plain", False) for name in plain]
+    share = max(1, workers // len(jobs))
+    listed = ", ".join(f"{name} ({job_view}{'' if refined else ', kit grid'})" for name, job_view, refined in jobs)
+    say(f"{cell}: characterise {listed}, {share} workers each")
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        list(pool.map(lambda job: characterise.characterise(cell, job[0], share, job[1], refine=job[2]), jobs))
+
+    # the plain comparisons first, so that the report of each corner shows them beside its own
+    for name in plain:
+        compared, failure = compare_kit(cell, name, "plain")
+        if failure:
+            failures.append(f"{cell} {name} plain view: {failure}")
+        say(f"{cell}: kit median at {name}, plain view on the kit's grid, {compared['pooled_median_pct']:.2f}% "
+            f"against {compared['limit_pct']:g}% ({compared['verdict']})")
 
     for name, use_class in names:
         corner = corners.corner(name, use_class)
         notes = [f"corner {name}" + (f", profile {profile['name']}, use class {use_class}" if use_class else ", fresh")]
         if not corner.aged:
-            compared = kitcompare.compare(kitlib.load(cell, name), json.loads(corners.tables(cell, name).read_text()))
-            path = kitcompare.output(cell, name)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            try:
-                kitcompare.check(compared)
-                compared["verdict"] = "pass"
-            except kitcompare.CompareFailure as failure:
-                compared["verdict"] = f"fail: {failure}"
+            compared, failure = compare_kit(cell, name, view_)
+            if failure:
                 failures.append(f"{cell} {name}: {failure}")
-            compared["limit_pct"] = kitcompare.LIMIT_PCT
-            path.write_text(json.dumps(compared, indent=1) + "\n")
-            say(f"{cell}: kit median at {name} {compared['pooled_median_pct']:.2f}% ({compared['verdict']})")
-            if compared["verdict"] != "pass":
+            say(f"{cell}: kit median at {name}, {view_} view, {compared['pooled_median_pct']:.2f}% "
+                f"against {compared['limit_pct']:g}% ({compared['verdict']})")
+            if failure:
                 say(f"{cell}: {name} is left out of the written library")
-                say(f"{cell}: report {reports.write(cell, name, command, use_class)}")
+                say(f"{cell}: report {reports.write(cell, name, command, use_class, view_)}")
                 continue
-        write_library(cell, name, notes, use_class)
-        say(f"{cell}: wrote {corners.library(cell, name)}")
-        say(f"{cell}: report {reports.write(cell, name, command, use_class)}")
+        write_library(cell, name, notes, use_class, view_)
+        say(f"{cell}: wrote {corners.library(cell, name, view_)}")
+        say(f"{cell}: report {reports.write(cell, name, command, use_class, view_)}")
     return failures
 
 
@@ -274,17 +303,20 @@ def main(argv=None):
     run.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     run.add_argument("--configs", nargs="*", default=None)
     run.add_argument("--cells", nargs="+", default=None, help="only these of the profile's cells")
+    run.add_argument("--view", choices=corners.VIEWS, default=None,
+                     help="netlist view of every cell (default: each cell's own)")
     args = parser.parse_args(argv)
 
     if bool(args.profile) == bool(args.sample):
         parser.error("give a profile or --sample, not both")
-    aged_only = {}
+    aged_only, plain_compare = {}, {}
     if args.sample:
         if args.cells:
             parser.error("--cells narrows a profile, not a sample")
         sample = SAMPLES[args.sample]
         profile_path, cells, bases = sample["profile"], sample["cells"], sample["corners"]
         aged_only = sample.get("aged_only", {})
+        plain_compare = sample.get("plain_compare", {})
         configs = args.configs if args.configs is not None else ["signoff/sample.toml"]
         profile = read_profile(profile_path)
     else:
@@ -298,18 +330,25 @@ def main(argv=None):
             cells = [cell for cell in cells if cell in args.cells]
         configs = args.configs if args.configs is not None else sorted(str(p) for p in Path().glob(SIGNOFF_CONFIGS)
                                                                       if not p.name.endswith(".limits.toml"))
+    if args.view == "extracted":
+        unmatched = [cell for cell in cells if cell not in corners.EXTRACTED_CELLS]
+        if unmatched:
+            parser.error(f"no extracted view of {', '.join(unmatched)}")
     command = "tarnish run " + (f"--sample {args.sample}" if args.sample else profile_path)
     if args.cells:
         command += " --cells " + " ".join(args.cells)
+    if args.view:
+        command += f" --view {args.view}"
     say(f"run folder {corners.runs('').resolve()}")
     failures = []
     try:
         for cell in cells:
-            failures += run_cell(cell, bases, profile_path, profile, args.workers, command)
+            failures += run_cell(cell, bases, profile_path, profile, args.workers, command, args.view,
+                                 plain_compare.get(cell, ()))
         for cell, aged_bases in aged_only.items():
             age_cell(cell, aged_bases, profile_path, profile, args.workers)
         # the libraries of the cells this run built; another cell's earlier build is not this run's to sign
-        written = sorted(str(p) for cell in cells for p in corners.build().glob(f"lib/*/{cell}__*.lib"))
+        written = sorted(str(p) for cell in cells for p in corners.build().glob(f"lib/*/*/{cell}__*.lib"))
         resolve(configs, written, PENDING)
     except Exception as error:
         say(f"FAILED: {type(error).__name__}: {error}")

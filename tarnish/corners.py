@@ -29,6 +29,22 @@ BASE = {
 }
 
 
+# netlist views: the schematic back-annotated from the kit's layout, and the schematic alone
+VIEWS = ("extracted", "plain")
+
+# pads whose layout matches their schematic; the others stay in the plain view
+EXTRACTED_CELLS = {"sky130_fd_io__top_xres4v2"}
+
+
+def view(cell, chosen=None):
+    """The view a path of CELL takes: CHOSEN, else the cell's own."""
+    if chosen is None:
+        return "extracted" if cell in EXTRACTED_CELLS else "plain"
+    if chosen not in VIEWS:
+        raise KeyError(f"unknown view {chosen!r}; views are {', '.join(VIEWS)}")
+    return chosen
+
+
 def corner_name(base, profile=""):
     if base not in BASE:
         raise KeyError(f"unknown timing corner {base!r}")
@@ -51,8 +67,8 @@ def build():
     return root() / "build"
 
 
-def netlist(corner_, cell):
-    return build() / "netlists" / corner_ / f"{cell}.sp"
+def netlist(corner_, cell, view_=None):
+    return build() / "netlists" / view(cell, view_) / corner_ / f"{cell}.sp"
 
 
 def models(cell, corner_):
@@ -80,12 +96,12 @@ def shifts(cell, use_class):
     return build() / "age" / f"{cell}.{use_class}.shifts.csv"
 
 
-def tables(cell, corner_):
-    return build() / "tables" / f"{cell}.{corner_}.json"
+def tables(cell, corner_, view_=None):
+    return build() / "tables" / view(cell, view_) / f"{cell}.{corner_}.json"
 
 
-def library(cell, corner_):
-    return build() / "lib" / corner_ / f"{cell}__{corner_}.lib"
+def library(cell, corner_, view_=None):
+    return build() / "lib" / view(cell, view_) / corner_ / f"{cell}__{corner_}.lib"
 
 
 def committed_library(cell, corner_):

@@ -17,6 +17,11 @@ from .report import commit
 BASE = {"name": "base", "window": {"tail": 20, "step_scale": 1}, "models": "kit"}
 POLICY = {"name": "policy", "window": {}, "models": "cut"}
 
+# today's policy on the two netlist views, plain as the base
+PLAIN = dict(POLICY, name="plain", view="plain")
+EXTRACTED = dict(POLICY, name="extracted", view="extracted")
+PAIRS = {"policy": (BASE, POLICY), "views": (PLAIN, EXTRACTED)}
+
 COUNT = re.compile(r"^\s*Transient (timepoints|iterations)\s*=\s*(\d+)\s*$", re.MULTILINE)
 
 
@@ -39,6 +44,8 @@ def counts(log):
 
 def deck(arc, setting, variant, slew, load, copies):
     setting = dict(setting, window=variant["window"], counts=True)
+    if "view" in variant:
+        setting["netlist"] = str(corners.netlist(setting["corner"], setting["cell"], variant["view"]).resolve())
     entries = [ch.point_entry(arc, f"p{index}", slew, load, ch.expected_from_kit(arc, (slew, load)), setting)
                for index in range(copies)]
     text = ch.render_arc(setting, entries, f"{setting['cell']} {arc['id']} cost, {variant['name']}, {copies} copies")
@@ -69,21 +76,24 @@ def measure(arc, setting, variant, slew, load, folder):
                 **counts(once))
 
 
-def paired(cell, corner_name, arc_id, points, rounds, folder):
-    """Base and policy alternated at each point (slew, load) on whatever core runs us, ROUNDS times."""
+def paired(cell, corner_name, arc_id, points, rounds, folder, pair=(BASE, POLICY)):
+    """The two variants of PAIR alternated at each point (slew, load) on whatever core runs us, ROUNDS
+    times. The first is the base of every ratio."""
     folder = Path(folder)
     arc, setting = steperror.point_setting(cell, corner_name, arc_id, folder)
+    first, second = pair
     rows = []
     for slew, load in points:
-        found = {BASE["name"]: [], POLICY["name"]: []}
+        found = {"base": [], "policy": []}
         for number in range(rounds):
-            order = (BASE, POLICY) if number % 2 == 0 else (POLICY, BASE)
-            for variant in order:
-                found[variant["name"]].append(
+            order = ((first, "base"), (second, "policy"))
+            for variant, side in (order if number % 2 == 0 else order[::-1]):
+                found[side].append(
                     measure(arc, setting, variant, slew, load, folder / f"{slew:g}_{load:g}" / variant["name"]))
         rows.append({"slew": slew, "load": load, "base": found["base"], "policy": found["policy"]})
     return {"cell": cell, "corner": corner_name, "arc": arc_id, "rounds": rounds,
-            "pad_capacitance": setting.get("pad_capacitance"), "rows": rows}
+            "pad_capacitance": setting.get("pad_capacitance"), "rows": rows,
+            "names": [first["name"], second["name"]]}
 
 
 def ratio(row, key):
@@ -94,22 +104,33 @@ def ratio(row, key):
     return statistics.median(values)
 
 
+def load_ratio_text(row):
+    """The load ratio, or why it is not resolved: a small netlist's load can fall inside the noise of
+    the two-deck split, and a round whose load comes out at zero or below gives no ratio."""
+    try:
+        return f"{ratio(row, 'load'):.2f}"
+    except CostError:
+        bad = sum(run["load"] <= 0 for side in ("base", "policy") for run in row[side])
+        return f"not resolved ({bad} of {2 * len(row['base'])} runs split a load of zero or less)"
+
+
 def paired_markdown(result, command, load_note):
     pad = result["pad_capacitance"]
     pad_note = f"PAD capacitance {pad:.4g} pF measured first" if pad else "no PAD load"
+    first, second = result.get("names", ["base", "policy"])
     lines = [f"Made by `{command}` at commit {commit()}. {result['cell']} {result['arc']} at {result['corner']}, "
-             f"side pins low, {pad_note}, {result['rounds']} rounds alternating base and policy on one core. "
+             f"side pins low, {pad_note}, {result['rounds']} rounds alternating {first} and {second} on one core. "
              f"{load_note}", "",
-             "| Slew (ns) | Load (pF) | Load CPU, policy/base | Point CPU, policy/base | Time points, base / policy "
-             "| Iterations, base / policy | Point CPU s, base / policy | Load CPU s, base / policy "
-             "| Peak MB, base / policy | Largest figure change (%) |",
+             f"| Slew (ns) | Load (pF) | Load CPU, {second}/{first} | Point CPU, {second}/{first} | Time points, {first} / {second} "
+             f"| Iterations, {first} / {second} | Point CPU s, {first} / {second} | Load CPU s, {first} / {second} "
+             f"| Peak MB, {first} / {second} | Largest figure change (%) |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for row in result["rows"]:
         base, new = row["base"][0], row["policy"][0]
         change = max(abs(new["figures"][name] / base["figures"][name] - 1) for name in ch.TABLES)
         median = {side: {key: statistics.median(run[key] for run in row[side]) for key in ("point", "load", "peak_mb")}
                   for side in ("base", "policy")}
-        lines.append(f"| {row['slew']:g} | {row['load']:g} | {ratio(row, 'load'):.2f} | {ratio(row, 'point'):.2f} "
+        lines.append(f"| {row['slew']:g} | {row['load']:g} | {load_ratio_text(row)} | {ratio(row, 'point'):.2f} "
                      f"| {base['timepoints']} / {new['timepoints']} | {base['iterations']} / {new['iterations']} "
                      f"| {median['base']['point']:.1f} / {median['policy']['point']:.1f} "
                      f"| {median['base']['load']:.1f} / {median['policy']['load']:.1f} "
@@ -176,6 +197,8 @@ def point_list(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tarnish.cost")
     parser.add_argument("what", choices=["paired", "efficiency"])
+    parser.add_argument("--pair", choices=sorted(PAIRS), default="policy",
+                        help="what the paired run alternates: two deck policies, or the two netlist views")
     parser.add_argument("cell")
     parser.add_argument("corner")
     parser.add_argument("arc")
@@ -190,8 +213,8 @@ def main(argv=None):
     folder = corners.runs("cost") / args.what / "_".join(f"{slew:g}_{load:g}" for slew, load in args.point[:1])
     try:
         if args.what == "paired":
-            text = paired_markdown(paired(args.cell, args.corner, args.arc, args.point, args.rounds, folder),
-                                   command, args.load_note)
+            text = paired_markdown(paired(args.cell, args.corner, args.arc, args.point, args.rounds,
+                                          folder / args.pair, PAIRS[args.pair]), command, args.load_note)
         else:
             text = efficiency_markdown(efficiency(args.cell, args.corner, args.arc, args.point,
                                                   args.workers or [1, 2, 4, 8], folder), command, args.load_note)

@@ -12,7 +12,9 @@ import numpy as np
 from . import corners
 from .kitlib import DELAY_TABLES, SLEW_TABLES
 
-LIMIT_PCT = 25.0
+# pooled median limit of each netlist view, as reference_extracted_pct and reference_plain_pct of the
+# locked limits files give it
+LIMITS_PCT = {"extracted": 10.0, "plain": 25.0}
 COMPARED = DELAY_TABLES + SLEW_TABLES
 # our grid points that match the kit's end points to this relative distance count as inside
 EDGE = 1e-9
@@ -109,11 +111,25 @@ def compare_table(arc_id, name, kit_grid, kit_values, ours_grid, ours_values):
     }, absolute
 
 
-def compare(plan, tables):
-    """Per-table and pooled median of |ours - kit| / kit over every delay and slew table of built arcs."""
+def limit(view_):
+    if view_ not in LIMITS_PCT:
+        raise CompareError(f"no kit comparison limit for the view {view_!r}")
+    return LIMITS_PCT[view_]
+
+
+def compare(plan, tables, view_=None):
+    """Per-table and pooled median of |ours - kit| / kit over every delay and slew table of built arcs.
+
+    The limit is the one of the view that the tables record; VIEW_, when given, must be that view.
+    """
     for key in ("cell", "corner"):
         if plan.get(key) != tables.get(key):
             raise CompareError(f"plan and tables differ in {key}: {plan.get(key)!r} and {tables.get(key)!r}")
+    recorded = tables.get("view")
+    if recorded not in LIMITS_PCT:
+        raise CompareError(f"the tables record no netlist view ({recorded!r})")
+    if view_ is not None and view_ != recorded:
+        raise CompareError(f"the tables are of the {recorded} view, not the {view_} view")
     ours = {arc.get("id"): arc for arc in tables.get("arcs", [])}
 
     rows, pooled = [], []
@@ -147,6 +163,9 @@ def compare(plan, tables):
         "cell": plan["cell"],
         "corner": plan["corner"],
         "fresh": not corner.aged,
+        "view": recorded,
+        "refined": tables.get("refined"),
+        "limit_pct": limit(recorded),
         "kit_file": plan.get("source", {}).get("file"),
         "tables": rows,
         "pooled_median_pct": 100 * statistics.median(pooled),
@@ -155,8 +174,13 @@ def compare(plan, tables):
     }
 
 
-def check(report, limit_pct=LIMIT_PCT):
-    """Raise CompareFailure when the pooled median misses the limit; returns the median otherwise."""
+def check(report, limit_pct=None):
+    """Raise CompareFailure when the pooled median misses the limit; returns the median otherwise.
+    The limit is the report's own unless LIMIT_PCT is given."""
+    if limit_pct is None:
+        limit_pct = report.get("limit_pct")
+    if limit_pct is None:
+        raise CompareFailure("the report holds no limit")
     median = report.get("pooled_median_pct")
     if median is None or not math.isfinite(median) or not report.get("compared"):
         raise CompareFailure("the report holds no pooled median")
@@ -165,16 +189,22 @@ def check(report, limit_pct=LIMIT_PCT):
     if not rows or empty:
         raise CompareFailure(f"tables with no compared point: {', '.join(empty) or 'all'}")
     if median > limit_pct:
-        raise CompareFailure(f"{report['cell']} at {report['corner']}: pooled median {median:.2f}% "
-                             f"exceeds {limit_pct:g}%")
+        raise CompareFailure(f"{report['cell']} at {report['corner']} ({report.get('view', 'unknown')} view): "
+                             f"pooled median {median:.2f}% exceeds {limit_pct:g}%")
     return median
 
 
-def markdown(report, limit_pct=LIMIT_PCT):
+def grid_text(report):
+    refined = report.get("refined")
+    return "not stated" if refined is None else ("refined" if refined else "the kit's own, not refined")
+
+
+def markdown(report):
     def pct(value):
         return "-" if value is None else f"{value:.2f}"
 
-    lines = [f"Kit comparison of {report['cell']} at {report['corner']} against {report['kit_file']}", "",
+    lines = [f"Kit comparison of {report['cell']} at {report['corner']}, {report.get('view', 'unknown')} view, "
+             f"against {report['kit_file']}", "",
              "| Arc | Table | Median abs error (%) | Max abs error (%) | Mean signed error (%) | Compared | Outside kit grid |",
              "|---|---|---|---|---|---|---|"]
     for row in report["tables"]:
@@ -182,7 +212,8 @@ def markdown(report, limit_pct=LIMIT_PCT):
                      f"| {pct(row['mean_signed_pct'])} | {row['compared']} | {row['outside']} |")
     lines.append(f"| pooled | delays and slews | {pct(report['pooled_median_pct'])} | | "
                  f"| {report['compared']} | {report['outside']} |")
-    lines += ["", f"Limit on the pooled median: {limit_pct:g}%. Points outside the kit grid are not compared."]
+    lines += ["", f"Limit on the pooled median: {report['limit_pct']:g}%. Our grid: {grid_text(report)}. "
+              "Points outside the kit grid are not compared."]
     return "\n".join(lines)
 
 
@@ -195,8 +226,19 @@ def read_json(path, what):
         raise CompareError(f"{what} at {path} is not JSON: {error}") from None
 
 
-def output(cell, corner_name):
-    return corners.build() / "kitcompare" / f"{cell}.{corner_name}.json"
+def output(cell, corner_name, view_=None):
+    return corners.build() / "kitcompare" / corners.view(cell, view_) / f"{cell}.{corner_name}.json"
+
+
+def judge(report):
+    """The report with its verdict; returns the failure or None."""
+    try:
+        check(report)
+    except CompareFailure as failure:
+        report["verdict"] = f"fail: {failure}"
+        return failure
+    report["verdict"] = "pass"
+    return None
 
 
 def main(argv=None):
@@ -204,27 +246,24 @@ def main(argv=None):
                                      description="Compare a fresh corner's tables with the kit's.")
     parser.add_argument("cell")
     parser.add_argument("corner")
+    parser.add_argument("--view", choices=corners.VIEWS, default=None, help="netlist view (default: the cell's own)")
     args = parser.parse_args(argv)
 
     # our own checks take a verdict file as it stands, so an earlier one must not outlive a failure here
-    path = output(args.cell, args.corner)
+    view_ = corners.view(args.cell, args.view)
+    path = output(args.cell, args.corner, view_)
     path.unlink(missing_ok=True)
 
     try:
         plan = read_json(corners.plan(args.cell, args.corner), "plan")
-        tables = read_json(corners.tables(args.cell, args.corner), "tables")
-        report = compare(plan, tables)
+        tables = read_json(corners.tables(args.cell, args.corner, view_), "tables")
+        report = compare(plan, tables, view_)
     except (CompareError, KeyError) as error:
         print(f"kitcompare: {error}", file=sys.stderr)
         return 2
 
     print(markdown(report))
-    try:
-        check(report)
-        report["verdict"], status = "pass", 0
-    except CompareFailure as failure:
-        report["verdict"], status = f"fail: {failure}", 1
-    report["limit_pct"] = LIMIT_PCT
+    status = 1 if judge(report) else 0
 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(report, indent=1) + "\n")

@@ -420,12 +420,16 @@ def write(path, process, texts, extra=(), roots=None):
 
 
 def write_cell(cell, base):
-    """The cut model file of a pad's flat netlist at a timing corner's process."""
+    """The cut model file of a pad's flat netlists at a timing corner's process.
+
+    Every view of the corner shares one cut, so it is cut to the bins of each view's netlist that exists.
+    """
     corner = corners.corner(base)
-    netlist = corners.netlist(corner.name, cell)
-    if not netlist.is_file():
-        raise ModelsError(f"no netlist {netlist}; run prepare first")
-    return write(corners.models(cell, corner.name), corner.process, [read_netlist(netlist)])
+    netlists = [corners.netlist(corner.name, cell, view_) for view_ in corners.VIEWS]
+    found = [path for path in netlists if path.is_file()]
+    if not found:
+        raise ModelsError(f"no netlist {corners.netlist(corner.name, cell)}; run prepare first")
+    return write(corners.models(cell, corner.name), corner.process, [read_netlist(path) for path in found])
 
 
 def main(argv=None):

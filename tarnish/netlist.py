@@ -2,6 +2,7 @@
 
 import csv
 import re
+import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -26,6 +27,9 @@ FLOATING = {
     ("sky130_fd_io__xres_esd", "tie_lo_esd"): ("VSSIO", "sky130_fd_io__tk_tie_r_out_esd"),
     ("sky130_fd_io__xres_esd", "tie_hi_esd"): ("VDDIO", "sky130_fd_io__tk_tie_r_out_esd"),
 }
+
+# what the extracted view adds to a schematic FET
+LAYOUT_PARAMS = ("ad", "as", "pd", "ps")
 
 PARAM = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.+)$")
 
@@ -119,8 +123,9 @@ def clean(name):
 
 
 class Flattener:
-    def __init__(self, subckts, top):
+    def __init__(self, subckts, top, repair=True):
         self.subckts = subckts
+        self.repair = repair
         self.top = subckts[top.lower()]
         self.devices = []
         self.others = []
@@ -152,7 +157,7 @@ class Flattener:
 
     def walk(self, sub, scope, prefix, mult):
         for (owner, netname), (rail, tie) in FLOATING.items():
-            if sub.name.lower() == owner and netname in (k for k in self.locals(sub)):
+            if self.repair and sub.name.lower() == owner and netname in (k for k in self.locals(sub)):
                 inner = self.subckts[tie.lower()]
                 instance = Subckt(inner.name, inner.ports, inner.lines)
                 node_rail = self.net(scope, prefix, rail)
@@ -209,7 +214,7 @@ class Flattener:
         kit_path = ".".join(prefix + [name])
         key = model.lower()
         note = ""
-        if key in NO_BIN:
+        if self.repair and key in NO_BIN:
             stand_in, wmin = NO_BIN[key]
             w = number(params.get("w", "0"))
             if w < wmin:
@@ -298,34 +303,40 @@ def subckt_ports(path, cell):
     raise NetlistError(f"{path} defines no subcircuit {cell}")
 
 
-def device_line(device, model=None, extra=""):
-    params = " ".join(f"{k}={v}" for k, v in device.params.items())
+def device_line(device, model=None, extra="", extra_params=True):
+    params = " ".join(f"{k}={v}" for k, v in device.params.items() if extra_params or k not in LAYOUT_PARAMS)
     parts = [device.flat] + device.nodes + [model or device.kind, params, f"m={device.m:g}"]
     if extra:
         parts.append(extra)
     return " ".join(p for p in parts if p)
 
 
-def flatten(cell, text=None):
+def flatten(cell, text=None, repair=True):
+    """The pad flat, jumpers shorted; with REPAIR the listed repairs are applied too."""
     if text is None:
         text = kit.io_spice().read_text()
     subckts = read_subckts(text)
     if cell.lower() not in subckts:
         raise KeyError(f"{cell} is not in the kit's SPICE")
-    flat = Flattener(subckts, cell).run()
+    flat = Flattener(subckts, cell, repair).run()
     merge_jumpers(flat)
     return flat
 
 
-def write_netlist(path, cell, flat, ports, device_lines, header=""):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+def netlist_text(cell, flat, ports, device_lines, header="", extra=()):
     body = [f"* {cell}, flattened from the kit's SPICE by tarnish.netlist", header,
             f".subckt {cell} " + " ".join(ports)]
     body += device_lines
     body += flat.others
+    body += list(extra)
     body.append(f".ends {cell}")
-    path.write_text("\n".join(line for line in body if line is not None) + "\n")
+    return "\n".join(line for line in body if line is not None) + "\n"
+
+
+def write_netlist(path, cell, flat, ports, device_lines, header="", extra=()):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist_text(cell, flat, ports, device_lines, header, extra))
 
 
 def write_devices(path, devices):
@@ -351,19 +362,100 @@ def read_devices(path):
     return rows
 
 
-def prepare(cell, fresh_corners):
+def back_annotate(cell, flat, folder):
+    """The layout's junction areas and capacitors on the repaired FLAT, and the lines of the report.
+
+    The compare runs on the pad before its repairs, with the kit's own device kinds, because magic
+    extracts the narrow ESD devices as the kit's kind; the repairs are applied to the annotated lines.
+    """
+    from . import envelope, extract
+
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    raw = flatten(cell, repair=False)
+    schematic = netlist_text(cell, raw, raw.top.ports, [device_line(d) for d in raw.devices])
+    text, counts = extract.extract(cell, folder)
+    layout = extract.read_layout(text, cell)
+    verdict, matches = extract.compare(cell, layout, schematic, folder)
+    merged = sum(1 for net in matches.values() if net)
+    matches = extract.name_series_nets(layout, matches, schematic)
+    explained = extract.explain_properties(cell, layout, schematic, folder, matches) \
+        if verdict["property_errors"] else None
+    left_open = envelope.load(cell, corners.corner("tt")).open_pins()
+    driven = [port for port in flat.top.ports if port not in left_open]
+    annotation = extract.annotate(layout, matches, raw.devices, driven)
+    extract.check_sums(layout, matches, raw.devices, annotation, driven)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    added = []
+    for device in flat.devices:
+        found = annotation.areas.get(device.flat)
+        if found is None:
+            if "Xtie_" not in device.path:
+                raise extract.ExtractError(f"schematic device {device.flat} has no layout areas")
+            added.append(device.flat)
+            continue
+        device.params.update({key: f"{value:.6g}" for key, value in found.items()})
+    nets = {n for d in flat.devices for n in d.nodes}
+    nets |= {w for line in flat.others for w in line.split()[1:3]} | set(flat.top.ports)
+    stray = sorted({n for pair in annotation.capacitors for n in pair} - nets)
+    if stray:
+        raise extract.ExtractError(f"a layout capacitor lies on {stray[0]}, which the repaired netlist lacks")
+
+    fingers = sum(1 for d in layout.devices if extract.FET.match(d["kind"]))
+    farads = sum(c for _, _, c in layout.capacitors)
+    kept = sum(annotation.capacitors.values())
+    matched = sum(1 for net in matches.values() if net)
+    report = [
+        "## Extracted view", "",
+        f"magic extracted the pad flat from the kit's mag views with {counts['errors']} errors and "
+        f"{counts['warnings']} warnings, which magic's log in {folder} lists. The extraction holds {fingers} FET "
+        f"fingers, {len(layout.capacitors)} capacitors of {farads * 1e12:.3f} pF and {layout.zero} of zero value, "
+        f"and {layout.shorted} metal resistors, which are shorted here as on the schematic side.", "",
+        f"netgen matched the layout with the schematic before its repairs uniquely, with {verdict['devices'][0]} "
+        f"devices and {verdict['nets'][0]} nets on each side after its merging. netgen named {merged} of the "
+        f"{len(matches)} layout nets; the {matched - merged} inner nets of series chains, which netgen merges away, "
+        f"take the names of the schematic chain between the same two nets with the same kinds, widths and lengths. "
+        f"{len(matches) - matched} stay unnamed.", "",
+        "Property errors: " + (explained["text"] if explained else "none."), "",
+        f"Each FET takes its ad, as, pd and ps from the layout fingers on its gate, drain and source nets. "
+        f"{len(annotation.capacitors)} capacitors of {kept * 1e12:.3f} pF join schematic nets after parallel ones "
+        f"were merged. {annotation.dropped} capacitors of {annotation.dropped_farads * 1e15:.1f} fF lie on nets "
+        f"that reach neither a device nor a driven port (open: {', '.join(left_open)}) and are dropped, "
+        f"{annotation.shorted} couple two nets that a shorted jumper joins, and {annotation.zero} are zero.", "",
+        f"Devices that a repair added carry no areas: {', '.join(added) or 'none'}.", "",
+        f"Extraction and compare took {used.ru_utime - start.ru_utime + used.ru_stime - start.ru_stime:.0f} CPU s.",
+    ]
+    return extract.capacitor_lines(annotation.capacitors), report
+
+
+def prepare(cell, fresh_corners, views=None):
+    """Flat netlists of CELL at each fresh corner in each view, the device list and the prepare report."""
+    views = list(views or ([corners.view(cell)] + (["plain"] if corners.view(cell) != "plain" else [])))
     flat = flatten(cell)
     ports = flat.top.ports
+    extra, extracted = [], []
+    if "extracted" in views:
+        extra, extracted = back_annotate(cell, flat, corners.runs("extract") / cell)
     lines = [device_line(d) for d in flat.devices]
+    plain_lines = [device_line(d, extra_params=False) for d in flat.devices]
+
     cuts = {}
     for name in fresh_corners:
-        write_netlist(corners.netlist(name, cell), cell, flat, ports, lines)
+        for view in views:
+            header = f"* view {view}"
+            if view == "extracted":
+                write_netlist(corners.netlist(name, cell, view), cell, flat, ports, lines, header, extra)
+            else:
+                write_netlist(corners.netlist(name, cell, view), cell, flat, ports, plain_lines, header)
         cuts[name] = models.write_cell(cell, name)
     write_devices(corners.devices(cell), flat.devices)
     report = [f"# Prepare of {cell}", "",
-              f"{len(flat.devices)} FETs and {len(flat.others)} other elements, flat.", "",
+              f"{len(flat.devices)} FETs and {len(flat.others)} other elements, flat, in the views "
+              f"{', '.join(views)}.", "",
               "## Changes to the kit netlist", ""]
     report += [f"- {c}" for c in flat.changes] or ["- none"]
+    if extracted:
+        report += [""] + extracted
     report += ["", "## Model files", "",
                "Each deck but directcheck's includes the kit's model section cut to the subckts that this "
                "netlist names and to the bins into which its FETs fall.", "",

@@ -133,7 +133,7 @@ def printed(output, names):
 
 def written_libraries():
     top = corners.root()
-    return sorted(top.glob("build/lib/*/*.lib")) + sorted(top.glob("liberty/*/*.lib"))
+    return sorted(top.glob("build/lib/*/*/*.lib")) + sorted(top.glob("liberty/*/*.lib"))
 
 
 LIBRARY_NAME = re.compile(r"^\s*library\s*\(\s*\"?([^\s\")]+)", re.MULTILINE)

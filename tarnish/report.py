@@ -13,6 +13,9 @@ from . import corners, kitcompare
 DELAYS = ("cell_rise", "cell_fall")
 SLEWS = ("rise_transition", "fall_transition")
 
+VIEW_TEXT = {"extracted": "extracted netlist view (the flat schematic back-annotated from the kit's layout)",
+             "plain": "plain netlist view (the flat schematic alone)"}
+
 
 def commit():
     try:
@@ -115,18 +118,60 @@ def not_built(plan):
     return f"Not built yet: {listed}. Each stands in signoff/pending."
 
 
-def write(cell, corner_name, command, use_class=""):
+def views_table(reports):
+    """One row per view compared with the kit."""
+    lines = ["| View | Our grid | Pooled median (%) | Limit (%) | Verdict |", "|---|---|---|---|---|"]
+    for report in reports:
+        lines.append(f"| {report.get('view')} | {kitcompare.grid_text(report)} | {report['pooled_median_pct']:.2f} "
+                     f"| {report['limit_pct']:g} | {report.get('verdict', 'not judged')} |")
+    return lines
+
+
+def capacitance_table(cell, corner, tables, view_):
+    """Our pin capacitances, beside the plain view's where this corner has one and the kit's own."""
+    plan = {pin["name"]: pin for pin in load(corners.plan(cell, corner.name))["pins"]}
+    plain_path = corners.tables(cell, corner.name, "plain")
+    plain = load(plain_path).get("pins", {}) if view_ != "plain" and plain_path.is_file() else None
+    head = f"| Pin | Rise, {view_} (pF) | Fall, {view_} (pF) |"
+    rule = "|---|---|---|"
+    if plain is not None:
+        head += " Rise, plain (pF) | Fall, plain (pF) |"
+        rule += "---|---|"
+    lines = [head + " Kit (pF) |", rule + "---|"]
+
+    def figure(entry, key):
+        return f"{entry[key]:.5f}" if entry else "not measured"
+
+    for pin, entry in sorted(tables.get("pins", {}).items()):
+        row = f"| {pin} | {entry['rise_capacitance']:.5f} | {entry['fall_capacitance']:.5f} |"
+        if plain is not None:
+            row += f" {figure(plain.get(pin), 'rise_capacitance')} | {figure(plain.get(pin), 'fall_capacitance')} |"
+        kit = (plan.get(pin) or {}).get("kit_capacitance") or {}
+        row += f" {kit['capacitance']:.5f} |" if "capacitance" in kit else " none |"
+        lines.append(row)
+    return lines
+
+
+def write(cell, corner_name, command, use_class="", view_=None):
     corner = corners.corner(corner_name, use_class)
-    tables = load(corners.tables(cell, corner_name))
+    view_ = corners.view(cell, view_)
+    tables = load(corners.tables(cell, corner_name, view_))
     lines = [f"# {cell} at {corner_name}", "",
              f"Made by `{command}` at commit {commit()}. "
-             + ("Fresh corner, plain schematic netlist." if not corner.aged else
-                f"Aged corner: profile {corner.profile}, use class {corner.use_class}."), ""]
+             + ("Fresh corner" if not corner.aged else
+                f"Aged corner: profile {corner.profile}, use class {corner.use_class}")
+             + f", {VIEW_TEXT[view_]}.", ""]
 
     if not corner.aged:
-        report = load(kitcompare.output(cell, corner_name))
+        report = load(kitcompare.output(cell, corner_name, view_))
         verdict = report.get("verdict", "not judged")
-        lines += ["## Against the kit", "", kitcompare.markdown(report), "", f"Verdict: {verdict}.", ""]
+        lines += ["## Against the kit", ""]
+
+        # the plain comparison of the same corner, where this run made one, goes beside ours
+        plain = kitcompare.output(cell, corner_name, "plain")
+        if view_ != "plain" and plain.is_file():
+            lines += views_table([report, load(plain)]) + [""]
+        lines += [kitcompare.markdown(report), "", f"Verdict: {verdict}.", ""]
         if verdict != "pass":
             lines += ["This corner is left out of the written library.", ""]
     else:
@@ -134,7 +179,7 @@ def write(cell, corner_name, command, use_class=""):
                   "Not compared: the kit's tables describe fresh silicon, and this corner carries ten years "
                   "of hot-carrier shifts. It is judged against its own netlist by signoff.", ""]
         lines += age_section(cell, corner.use_class) + [""]
-        fresh = load(corners.tables(cell, corner.base))
+        fresh = load(corners.tables(cell, corner.base, view_))
         lines += ["## Delay and slew shift against the fresh corner", "",
                   "| Arc | Table | Median change (%) | Largest change (%) | Points |", "|---|---|---|---|---|"]
         lines += [f"| {r['arc']} | {r['table']} | {r['median_pct']:+.4f} | {r['largest_pct']:+.4f} | {r['points']} |"
@@ -144,9 +189,7 @@ def write(cell, corner_name, command, use_class=""):
 
     lines += ["## Grid", "", "| Arc | Points | Slews added (ns) | Loads added (pF) |", "|---|---|---|---|"]
     lines += added_points(tables)
-    lines += ["", "## Pin capacitance", "", "| Pin | Rise (pF) | Fall (pF) |", "|---|---|---|"]
-    for pin, entry in sorted(tables.get("pins", {}).items()):
-        lines.append(f"| {pin} | {entry['rise_capacitance']:.5f} | {entry['fall_capacitance']:.5f} |")
+    lines += ["", "## Pin capacitance", ""] + capacitance_table(cell, corner, tables, view_)
     left = tables.get("pins_not_measured", {})
     if left:
         lines += ["", "Pins without a stated capacitance:", ""]
@@ -164,9 +207,10 @@ def main(argv=None):
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--command", default="tarnish run --sample ci")
     parser.add_argument("--use-class", default="vddio3v3")
+    parser.add_argument("--view", choices=corners.VIEWS, default=None, help="netlist view (default: the cell's own)")
     args = parser.parse_args(argv)
     for name in args.corners:
-        print(write(args.cell, name, args.command, args.use_class if "_" in name else ""))
+        print(write(args.cell, name, args.command, args.use_class if "_" in name else "", args.view))
     return 0
 
 

@@ -130,6 +130,20 @@ def test_write_aged(fresh, root):
     assert "R1 A B 1000" in lines and lines[-1] == ".ends TESTCELL"
 
 
+def test_aged_netlist_keeps_the_view_of_its_fresh_one(root):
+    shifts = write_shifts(root / "shifts.csv", SHIFTS)
+    fresh = corners.netlist("tt", "TESTCELL", "extracted")
+    fresh.parent.mkdir(parents=True)
+    fresh.write_text(FRESH.replace(".ends TESTCELL", "C1 A B 1.5e-15\n.ends TESTCELL"))
+    path = aged.write_aged("TESTCELL", "tt", "tt_eol10y", shifts, MODELS, view_="extracted")
+    assert path == corners.netlist("tt_eol10y", "TESTCELL", "extracted")
+    lines = path.read_text().splitlines()
+    assert "* view extracted" in lines and "C1 A B 1.5e-15" in lines
+    assert not corners.netlist("tt_eol10y", "TESTCELL", "plain").exists()
+    with pytest.raises(aged.AgedError, match="no fresh netlist"):
+        aged.write_aged("TESTCELL", "tt", "tt_eol10y", shifts, MODELS, view_="plain")
+
+
 def test_unshifted_kind_gets_no_wrapper(fresh, root):
     rows = [SHIFTS[0], (*SHIFTS[1][:3], 0.0, 1.0), SHIFTS[2]]
     text = aged.write_aged("TESTCELL", "tt", "tt_eol10y", write_shifts(root / "s.csv", rows), MODELS).read_text()

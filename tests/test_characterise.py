@@ -57,7 +57,7 @@ def limits():
 def setting(plan, limits, monkeypatch):
     monkeypatch.setattr(spice, "cut_models", lambda cell, corner: f".include models_{corner}.spice\n")
     holds, sides, _ = ch.roles(PORTS, plan, limits, plan["arcs"][0])
-    return {"arc_id": "PAD_to_XRES_H_N_0", "cell": CELL, "corner": "tt", "netlist": "build/netlists/tt/x.sp",
+    return {"arc_id": "PAD_to_XRES_H_N_0", "cell": CELL, "corner": "tt", "netlist": "build/netlists/extracted/tt/x.sp",
             "process": "tt", "temp": 25.0, "ports": PORTS, "holds": holds, "sides": sides,
             "side_volts": {p: 0.0 for p in sides},
             "related": "PAD", "output": "XRES_H_N", "input_rails": (0.0, 3.3), "output_rails": (0.0, 3.3),
@@ -384,6 +384,15 @@ def test_refinement_with_room_for_one_point_splits_the_worst_interval(bumps, gai
     assert count == 3
 
 
+def test_no_pass_simulates_only_the_grid():
+    # the tent of the test above would gain a point in the first pass
+    simulate, calls = simulator(lambda x, y: 10 + y + max(0.0, 5 * (1 - 2 * abs(x - 1.5))))
+    xs, ys, results, added, count = ch.refine(KIT_X, KIT_Y, simulate, 0.0016, passes=0)
+    assert (xs, ys, added, count) == (KIT_X, KIT_Y, [[], []], 1)
+    assert sorted(calls[0]) == [(x, y) for x in KIT_X for y in KIT_Y]
+    assert sorted(results) == sorted(calls[0])
+
+
 def test_refinement_passes_expectations_from_the_measured_grid():
     seen = []
 
@@ -589,9 +598,10 @@ def test_one_point_of_pad_to_xres_h_n(tmp_path, monkeypatch):
     netlist.prepare(CELL, ["tt"])
     limits = envelope.load(CELL, corners.corner("tt"))
     plan = sample_plan()
-    ports = ch.subckt_ports(corners.netlist("tt", CELL), CELL)
+    ports = ch.subckt_ports(corners.netlist("tt", CELL, "plain"), CELL)
     holds, sides, _ = ch.roles(ports, plan, limits, plan["arcs"][0])
-    setting = {"arc_id": "PAD_to_XRES_H_N_0", "cell": CELL, "corner": "tt", "netlist": str(corners.netlist("tt", CELL)),
+    setting = {"arc_id": "PAD_to_XRES_H_N_0", "cell": CELL, "corner": "tt",
+               "netlist": str(corners.netlist("tt", CELL, "plain")),
                "process": "tt", "temp": 25.0, "ports": ports, "holds": holds, "sides": sides,
                "side_volts": {p: 0.0 for p in sides}, "related": "PAD", "output": "XRES_H_N",
                "input_rails": (0.0, 3.3), "output_rails": (0.0, 3.3), "thresholds": ch.thresholds(plan),
@@ -685,3 +695,36 @@ def test_bypass_reaches_the_deck_only_where_the_policy_sets_it(plan, setting):
     fast = ch.render_arc(dict(setting, policy={"reltol": 1e-3, "bypass": True}), points, "t")
     option = [line for line in fast.splitlines() if line.startswith(".option")][0]
     assert option.endswith("bypass=1") and "reltol=0.001" in option
+
+
+# corner
+
+@pytest.mark.parametrize("view_, refine, passes", [(None, True, ch.REFINE_PASSES), ("plain", False, 0)])
+def test_corner_records_its_view_and_grid(tmp_path, monkeypatch, view_, refine, passes):
+    from concurrent.futures import ThreadPoolExecutor
+
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    plan = {"cell": CELL, "corner": "tt", "pins": [pin("INP_SEL_H", "input"), pin("XRES_H_N", "output")],
+            "arcs": [{"id": "INP_SEL_H_to_XRES_H_N_0", "pin": "XRES_H_N", "state": "built"}]}
+    monkeypatch.setattr(ch.kitlib, "load", lambda cell, name: plan)
+    monkeypatch.setattr(ch, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(ch, "pin_capacitance", lambda job: ({}, {}, 0.0))
+    jobs = []
+
+    def arc_stand_in(job):
+        jobs.append(job)
+        return {"id": job["arc"]["id"], "cpu_s": 1.0, "added": {"index_1": [], "index_2": []}}, 1.0
+
+    monkeypatch.setattr(ch, "characterise_arc", arc_stand_in)
+    chosen = corners.view(CELL, view_)
+    netlist = corners.netlist("tt", CELL, chosen)
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(f".subckt {CELL} A\n.ends\n")
+
+    result = ch.characterise(CELL, "tt", 1, view_, refine=refine)
+    assert (result["view"], result["refined"]) == (chosen, refine)
+    assert [job["passes"] for job in jobs] == [passes]
+    assert jobs[0]["netlist"] == str(netlist.resolve())
+    assert corners.tables(CELL, "tt", chosen).is_file()
+    assert not corners.tables(CELL, "tt", "plain" if chosen == "extracted" else "extracted").exists()
+    assert all(f"/{chosen}/tt/" in job["folder"] for job in jobs)

@@ -74,6 +74,24 @@ def test_missing_kit_comparison_fails(tmp_path, monkeypatch):
         checks.kit_median("nokit_pad", "tt")
 
 
+def test_kit_median_of_each_view(tmp_path, monkeypatch):
+    import json
+
+    from tarnish import kitcompare
+
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    for view_, verdict in (("extracted", "pass"), ("plain", "fail: pooled median 26.00% exceeds 25%")):
+        path = kitcompare.output("pad", "tt", view_)
+        path.parent.mkdir(parents=True)
+        path.write_text(json.dumps({"view": view_, "verdict": verdict, "pooled_median_pct": 6.0}))
+    assert checks.kit_median("pad", "tt", "extracted")["pooled_median_pct"] == 6.0
+    with pytest.raises(checks.CheckError, match="plain view: fail"):
+        checks.kit_median("pad", "tt", "plain")
+    kitcompare.output("pad", "tt", "extracted").write_text(json.dumps({"view": "plain", "verdict": "pass"}))
+    with pytest.raises(checks.CheckError, match="records the plain view"):
+        checks.kit_median("pad", "tt", "extracted")
+
+
 @pytest.mark.parametrize("level", [float("nan"), float("inf")])
 def test_level_that_is_not_a_number_fails(level):
     with pytest.raises(checks.CheckError):

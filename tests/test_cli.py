@@ -19,10 +19,10 @@ CONFIG = """
 include = "{limits}"
 [[corner]]
 name = "tt"
-lib = ["build/lib/tt/pad__tt.lib"]
+lib = ["build/lib/plain/tt/pad__tt.lib"]
 [library]
 cells = ["pad"]
-netlist = "build/netlists/{{corner}}/{{cell}}.sp"
+netlist = "build/netlists/plain/{{corner}}/{{cell}}.sp"
 """
 
 # a pad's locked file: six corners, of which the configuration below builds two
@@ -33,13 +33,13 @@ PAD = """
 include = "signoff/pad.limits.toml"
 [[corner]]
 name = "tt"
-lib = ["build/lib/tt/pad__tt.lib"]
+lib = ["build/lib/plain/tt/pad__tt.lib"]
 [[corner]]
 name = "tt_eol10y"
-lib = ["build/lib/tt_eol10y/pad__tt_eol10y.lib"]
+lib = ["build/lib/plain/tt_eol10y/pad__tt_eol10y.lib"]
 [library]
 cells = ["pad"]
-netlist = "build/netlists/{corner}/{cell}.sp"
+netlist = "build/netlists/plain/{corner}/{cell}.sp"
 """
 
 UNBUILT = ["pad:liberty:ss/present", "pad:liberty:ff/present",
@@ -63,7 +63,7 @@ def project(tmp_path, monkeypatch):
     (tmp_path / "signoff/x.limits.toml").write_text(LIMITS)
     (tmp_path / "signoff/x.toml").write_text(CONFIG.format(limits="signoff/x.limits.toml"))
     pending(tmp_path, ["tarnish:cell:other"])
-    touch(tmp_path, "build/lib/tt/pad__tt.lib", "build/netlists/tt/pad.sp")
+    touch(tmp_path, "build/lib/plain/tt/pad__tt.lib", "build/netlists/plain/tt/pad.sp")
     return tmp_path
 
 
@@ -71,7 +71,7 @@ def project(tmp_path, monkeypatch):
 def pad(project):
     (project / "signoff/pad.limits.toml").write_text('kind = "models"\nkit = "sky130"\n' + SIX)
     (project / "signoff/pad.toml").write_text(PAD)
-    touch(project, "build/lib/tt_eol10y/pad__tt_eol10y.lib", "build/netlists/tt_eol10y/pad.sp")
+    touch(project, "build/lib/plain/tt_eol10y/pad__tt_eol10y.lib", "build/netlists/plain/tt_eol10y/pad.sp")
     pending(project, ["tarnish:cell:other"] + UNBUILT)
     return project
 
@@ -79,42 +79,42 @@ def pad(project):
 def test_configured_paths(project):
     names, paths = cli.configured_paths("signoff/x.toml")
     assert names == ["tt"]
-    assert paths == ["build/lib/tt/pad__tt.lib", "build/netlists/tt/pad.sp"]
+    assert paths == ["build/lib/plain/tt/pad__tt.lib", "build/netlists/plain/tt/pad.sp"]
 
 
 def test_everything_present_passes(project):
-    checked = cli.resolve(["signoff/x.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
-    assert checked == {"found": {"signoff/x.toml": ["build/lib/tt/pad__tt.lib", "build/netlists/tt/pad.sp"]},
+    checked = cli.resolve(["signoff/x.toml"], ["build/lib/plain/tt/pad__tt.lib"], "signoff/pending")
+    assert checked == {"found": {"signoff/x.toml": ["build/lib/plain/tt/pad__tt.lib", "build/netlists/plain/tt/pad.sp"]},
                        "waived": {"signoff/x.toml": []},
-                       "covered": [str(project / "build/lib/tt/pad__tt.lib")]}
+                       "covered": [str(project / "build/lib/plain/tt/pad__tt.lib")]}
 
 
 def test_missing_configured_path_fails(project):
-    (project / "build/netlists/tt/pad.sp").unlink()
-    with pytest.raises(cli.RunError, match="missing signoff/x.toml: build/netlists/tt/pad.sp"):
-        cli.resolve(["signoff/x.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
+    (project / "build/netlists/plain/tt/pad.sp").unlink()
+    with pytest.raises(cli.RunError, match="missing signoff/x.toml: build/netlists/plain/tt/pad.sp"):
+        cli.resolve(["signoff/x.toml"], ["build/lib/plain/tt/pad__tt.lib"], "signoff/pending")
 
 
 def test_unsigned_library_fails(project):
-    touch(project, "build/lib/ss/pad__ss.lib")
+    touch(project, "build/lib/plain/ss/pad__ss.lib")
     with pytest.raises(cli.RunError, match="no signoff configuration"):
-        cli.resolve(["signoff/x.toml"], ["build/lib/tt/pad__tt.lib", "build/lib/ss/pad__ss.lib"], "signoff/pending")
+        cli.resolve(["signoff/x.toml"], ["build/lib/plain/tt/pad__tt.lib", "build/lib/plain/ss/pad__ss.lib"], "signoff/pending")
 
 
 def test_netlists_only_of_corners_with_a_lib(pad):
     names, paths = cli.configured_paths("signoff/pad.toml")
     assert names == ["tt", "ss", "ff", "tt_eol10y", "ss_eol10y", "ff_eol10y"]
-    assert paths == ["build/lib/tt/pad__tt.lib", "build/lib/tt_eol10y/pad__tt_eol10y.lib",
-                     "build/netlists/tt/pad.sp", "build/netlists/tt_eol10y/pad.sp"]
+    assert paths == ["build/lib/plain/tt/pad__tt.lib", "build/lib/plain/tt_eol10y/pad__tt_eol10y.lib",
+                     "build/netlists/plain/tt/pad.sp", "build/netlists/plain/tt_eol10y/pad.sp"]
     assert cli.unbuilt_rows("signoff/pad.toml") == UNBUILT
 
 
 def test_unbuilt_corners_with_their_rows_pass(pad):
-    written = ["build/lib/tt/pad__tt.lib", "build/lib/tt_eol10y/pad__tt_eol10y.lib"]
+    written = ["build/lib/plain/tt/pad__tt.lib", "build/lib/plain/tt_eol10y/pad__tt_eol10y.lib"]
     checked = cli.resolve(["signoff/x.toml", "signoff/pad.toml"], written, "signoff/pending")
     assert checked["covered"] == sorted(str(pad / path) for path in written)
-    assert checked["found"]["signoff/pad.toml"] == written + ["build/netlists/tt/pad.sp",
-                                                              "build/netlists/tt_eol10y/pad.sp"]
+    assert checked["found"]["signoff/pad.toml"] == written + ["build/netlists/plain/tt/pad.sp",
+                                                              "build/netlists/plain/tt_eol10y/pad.sp"]
     assert checked["waived"] == {"signoff/x.toml": [], "signoff/pad.toml": UNBUILT}
 
 
@@ -122,14 +122,14 @@ def test_unbuilt_corners_with_their_rows_pass(pad):
 def test_missing_row_fails(pad, key):
     pending(pad, ["tarnish:cell:other"] + [other for other in UNBUILT if other != key])
     with pytest.raises(cli.RunError, match=f"signoff/pad.toml .* no row {key}$"):
-        cli.resolve(["signoff/pad.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
+        cli.resolve(["signoff/pad.toml"], ["build/lib/plain/tt/pad__tt.lib"], "signoff/pending")
 
 
 def test_row_of_another_name_or_check_fails(pad):
     others = [key.replace("pad:", "sample:", 1) for key in UNBUILT] + ["pad:arcs:ss/present"]
     pending(pad, [key for key in UNBUILT if "ss/" not in key] + others)
     with pytest.raises(cli.RunError, match="no row pad:liberty:ss/present"):
-        cli.resolve(["signoff/pad.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
+        cli.resolve(["signoff/pad.toml"], ["build/lib/plain/tt/pad__tt.lib"], "signoff/pending")
 
 
 def test_name_key_names_the_rows(pad):
@@ -137,39 +137,39 @@ def test_name_key_names_the_rows(pad):
     (pad / "signoff/pad.toml").write_text('name = "ring"\n' + text)
     assert cli.unbuilt_rows("signoff/pad.toml")[0] == "ring:liberty:ss/present"
     with pytest.raises(cli.RunError, match="no row ring:liberty:ss/present"):
-        cli.resolve(["signoff/pad.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
+        cli.resolve(["signoff/pad.toml"], ["build/lib/plain/tt/pad__tt.lib"], "signoff/pending")
 
 
 def test_wildcard_row_covers_every_corner(pad):
     pending(pad, ["pad:liberty:*/present"])
-    checked = cli.resolve(["signoff/pad.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
+    checked = cli.resolve(["signoff/pad.toml"], ["build/lib/plain/tt/pad__tt.lib"], "signoff/pending")
     assert checked["waived"] == {"signoff/pad.toml": UNBUILT}
 
 
 def test_corner_with_an_empty_lib_needs_its_row(pad):
     (pad / "signoff/pad.toml").write_text(PAD + '[[corner]]\nname = "ss"\nlib = []\n')
-    assert "build/netlists/ss/pad.sp" not in cli.configured_paths("signoff/pad.toml")[1]
+    assert "build/netlists/plain/ss/pad.sp" not in cli.configured_paths("signoff/pad.toml")[1]
     pending(pad, [key for key in UNBUILT if "ss/" not in key])
     with pytest.raises(cli.RunError, match="no row pad:liberty:ss/present$"):
-        cli.resolve(["signoff/pad.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
+        cli.resolve(["signoff/pad.toml"], ["build/lib/plain/tt/pad__tt.lib"], "signoff/pending")
 
 
 def test_netlist_of_a_built_corner_missing_fails(pad):
-    (pad / "build/netlists/tt_eol10y/pad.sp").unlink()
-    with pytest.raises(cli.RunError, match="missing signoff/pad.toml: build/netlists/tt_eol10y/pad.sp"):
-        cli.resolve(["signoff/pad.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
+    (pad / "build/netlists/plain/tt_eol10y/pad.sp").unlink()
+    with pytest.raises(cli.RunError, match="missing signoff/pad.toml: build/netlists/plain/tt_eol10y/pad.sp"):
+        cli.resolve(["signoff/pad.toml"], ["build/lib/plain/tt/pad__tt.lib"], "signoff/pending")
 
 
 def test_garbled_pending_fails(pad):
     (pad / "signoff/pending").write_text("pad:liberty:ss/present not built yet\n")
     with pytest.raises(cli.RunError, match="not a row"):
-        cli.resolve(["signoff/pad.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
+        cli.resolve(["signoff/pad.toml"], ["build/lib/plain/tt/pad__tt.lib"], "signoff/pending")
 
 
 def test_missing_pending_fails(pad):
     (pad / "signoff/pending").unlink()
     with pytest.raises(cli.RunError, match="signoff/pending is missing"):
-        cli.resolve(["signoff/x.toml"], ["build/lib/tt/pad__tt.lib"], "signoff/pending")
+        cli.resolve(["signoff/x.toml"], ["build/lib/plain/tt/pad__tt.lib"], "signoff/pending")
 
 
 def test_run_reads_the_project_pending_file(pad, monkeypatch, capsys):
@@ -201,14 +201,15 @@ CELL = "sample_pad"
 PROFILE = {"name": "eol10y", "use_class": {"vddio3v3": {"corners": ["tt"]}}}
 
 
-def verdict(cell, name):
-    return corners.build() / "kitcompare" / f"{cell}.{name}.json"
+def verdict(cell, name, view_="plain"):
+    return corners.build() / "kitcompare" / view_ / f"{cell}.{name}.json"
 
 
 @pytest.fixture
 def earlier(tmp_path, monkeypatch):
     """A build folder holding the libraries of an earlier run at tt and tt_eol10y, its passing kit
-    comparison at tt, and the same of another cell."""
+    comparison at tt, and the same of another cell. The cell's library at tt and its kit comparison
+    are there in the extracted view too."""
     monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
     for cell in (CELL, "other_pad"):
         for name in ("tt", "tt_eol10y"):
@@ -217,12 +218,16 @@ def earlier(tmp_path, monkeypatch):
             path.write_text("earlier run")
         verdict(cell, "tt").parent.mkdir(parents=True, exist_ok=True)
         verdict(cell, "tt").write_text('{"verdict": "pass"}')
+    for path in (corners.library(CELL, "tt", "extracted"), verdict(CELL, "tt", "extracted")):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("earlier run")
     return tmp_path
 
 
 def test_clear_outputs(earlier):
     removed = cli.clear_outputs(CELL, ["tt", "tt_eol10y", "ss"])
-    assert removed == [corners.library(CELL, "tt"), verdict(CELL, "tt"), corners.library(CELL, "tt_eol10y")]
+    assert removed == [corners.library(CELL, "tt", "extracted"), verdict(CELL, "tt", "extracted"),
+                       corners.library(CELL, "tt"), verdict(CELL, "tt"), corners.library(CELL, "tt_eol10y")]
     assert not any(path.exists() for path in removed)
     assert corners.library("other_pad", "tt").read_text() == "earlier run"
     assert corners.library("other_pad", "tt_eol10y").read_text() == "earlier run"
@@ -232,31 +237,42 @@ def test_clear_outputs(earlier):
 
 @pytest.fixture
 def stages(earlier, monkeypatch):
-    """Every stage of run_cell replaced by a stand-in; the kit comparison at tt misses its limit."""
+    """Every stage of run_cell replaced by a stand-in; the kit comparison at tt misses its limit in
+    either view unless a test sets the medians."""
     from tarnish import aged, characterise, kitcompare, kitlib, netlist, report, shift, stress
 
-    for module, name in ((netlist, "prepare"), (kitlib, "plan"), (shift, "run"), (aged, "write_aged")):
+    for module, name in ((netlist, "prepare"), (kitlib, "plan"), (shift, "run")):
         monkeypatch.setattr(module, name, lambda *args: None)
+    aged_views = []
+    monkeypatch.setattr(aged, "write_aged", lambda *args, view_=None: aged_views.append(view_))
     monkeypatch.setattr(stress, "run", lambda *args: types.SimpleNamespace(cpu_geometry=1.0, cpu_stress=2.0))
     monkeypatch.setattr(kitlib, "load", lambda cell, name: {"cell": cell, "corner": name})
     reports = []
     monkeypatch.setattr(report, "write", lambda *args: reports.append(args[:2]) or "report.md")
+    characterised = []
 
-    def characterised(cell, name, workers):
-        corners.tables(cell, name).parent.mkdir(parents=True, exist_ok=True)
-        corners.tables(cell, name).write_text("{}")
+    def characterise_stand_in(cell, name, workers, view_=None, refine=True):
+        characterised.append((name, view_, refine))
+        path = corners.tables(cell, name, view_)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"view": corners.view(cell, view_), "refined": refine}))
 
-    monkeypatch.setattr(characterise, "characterise", characterised)
-    monkeypatch.setattr(kitcompare, "compare", lambda plan, tables: {
-        "cell": plan["cell"], "corner": plan["corner"], "pooled_median_pct": 30.0, "compared": 9,
-        "tables": [{"arc": "PAD_to_OUT_0", "table": "cell_rise", "compared": 9}]})
+    monkeypatch.setattr(characterise, "characterise", characterise_stand_in)
+    medians = {"extracted": 30.0, "plain": 30.0}
+    monkeypatch.setattr(kitcompare, "compare", lambda plan, tables, view_=None: {
+        "cell": plan["cell"], "corner": plan["corner"], "view": tables["view"], "refined": tables["refined"],
+        "limit_pct": kitcompare.LIMITS_PCT[tables["view"]], "pooled_median_pct": medians[tables["view"]],
+        "compared": 9, "tables": [{"arc": "PAD_to_OUT_0", "table": "cell_rise", "compared": 9}]})
 
-    def written(cell, name, notes, use_class=""):
-        corners.library(cell, name).write_text("this run")
-        return corners.library(cell, name)
+    def written(cell, name, notes, use_class="", view_=None):
+        path = corners.library(cell, name, view_)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("this run")
+        return path
 
     monkeypatch.setattr(cli, "write_library", written)
-    return types.SimpleNamespace(root=earlier, reports=reports)
+    return types.SimpleNamespace(root=earlier, reports=reports, characterised=characterised, medians=medians,
+                                 aged_views=aged_views)
 
 
 def test_corner_left_out_by_the_kit_comparison_leaves_no_library(stages):
@@ -271,7 +287,7 @@ def test_corner_left_out_by_the_kit_comparison_leaves_no_library(stages):
 def test_failed_characterisation_leaves_no_library(stages, monkeypatch):
     from tarnish import characterise
 
-    def broken(cell, name, workers):
+    def broken(cell, name, workers, view_=None, refine=True):
         raise RuntimeError(f"{name}: arc deck stopped")
 
     monkeypatch.setattr(characterise, "characterise", broken)
@@ -286,7 +302,7 @@ def test_failed_characterisation_leaves_no_library(stages, monkeypatch):
 def test_kit_comparison_that_cannot_run_leaves_no_verdict(stages, monkeypatch):
     from tarnish import kitcompare
 
-    def unreadable(plan, tables):
+    def unreadable(plan, tables, view_=None):
         raise kitcompare.CompareError("PAD_to_OUT_0 cell_rise: none of our 9 points lies inside the kit's grid")
 
     monkeypatch.setattr(kitcompare, "compare", unreadable)
@@ -295,6 +311,75 @@ def test_kit_comparison_that_cannot_run_leaves_no_verdict(stages, monkeypatch):
     assert not verdict(CELL, "tt").exists()
     assert not corners.library(CELL, "tt").exists()
     assert not corners.library(CELL, "tt_eol10y").exists()
+
+
+def test_plain_comparison_beside_the_extracted_view(stages):
+    stages.medians.update(extracted=8.0, plain=24.0)
+    failures = cli.run_cell(CELL, ["tt"], "profile.toml", PROFILE, 3, "tarnish run", "extracted", ["tt"])
+    assert failures == []
+    assert sorted(stages.characterised) == [("tt", "extracted", True), ("tt", "plain", False),
+                                            ("tt_eol10y", "extracted", True)]
+    assert stages.aged_views == ["extracted"]
+
+    plain = json.loads(verdict(CELL, "tt", "plain").read_text())
+    assert (plain["view"], plain["limit_pct"], plain["refined"], plain["verdict"]) == ("plain", 25.0, False, "pass")
+    extracted = json.loads(verdict(CELL, "tt", "extracted").read_text())
+    assert (extracted["view"], extracted["limit_pct"], extracted["verdict"]) == ("extracted", 10.0, "pass")
+
+    # the plain comparison writes no library
+    assert corners.library(CELL, "tt", "extracted").read_text() == "this run"
+    assert corners.library(CELL, "tt_eol10y", "extracted").read_text() == "this run"
+    assert not corners.library(CELL, "tt", "plain").exists()
+
+
+def test_plain_comparison_that_misses_fails_the_run(stages):
+    stages.medians.update(extracted=8.0, plain=26.0)
+    failures = cli.run_cell(CELL, ["tt"], "profile.toml", PROFILE, 3, "tarnish run", "extracted", ["tt"])
+    assert len(failures) == 1 and failures[0].startswith(f"{CELL} tt plain view: ")
+    assert json.loads(verdict(CELL, "tt", "plain").read_text())["verdict"].startswith("fail")
+    assert corners.library(CELL, "tt", "extracted").read_text() == "this run"
+
+
+def test_extracted_view_is_held_to_its_own_limit(stages):
+    stages.medians.update(extracted=11.0, plain=11.0)
+    failures = cli.run_cell(CELL, ["tt"], "profile.toml", PROFILE, 3, "tarnish run", "extracted", ["tt"])
+    assert len(failures) == 1 and failures[0].startswith(f"{CELL} tt: ")
+    assert "exceeds 10%" in failures[0]
+    assert not corners.library(CELL, "tt", "extracted").exists()
+
+
+def test_plain_run_makes_no_second_plain_comparison(stages):
+    stages.medians.update(plain=20.0)
+    assert cli.run_cell(CELL, ["tt"], "profile.toml", PROFILE, 2, "tarnish run", None, ["tt"]) == []
+    assert sorted(stages.characterised) == [("tt", "plain", True), ("tt_eol10y", "plain", True)]
+    assert not verdict(CELL, "tt", "extracted").exists()
+
+
+def test_plain_comparison_of_a_corner_not_built_is_refused(stages):
+    with pytest.raises(cli.RunError, match="plain comparison at ss"):
+        cli.run_cell(CELL, ["tt"], "profile.toml", PROFILE, 2, "tarnish run", "extracted", ["ss"])
+
+
+def test_sample_passes_its_view_and_plain_comparison(tmp_path, monkeypatch):
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    calls = []
+    monkeypatch.setattr(cli, "read_profile", lambda path: {"name": "eol10y"})
+    monkeypatch.setattr(cli, "run_cell", lambda cell, *args: calls.append((cell, *args[5:])) or [])
+    monkeypatch.setattr(cli, "age_cell", lambda *args: None)
+    monkeypatch.setattr(cli, "resolve", lambda *args: None)
+    assert cli.main(["run", "--sample", "ci", "--workers", "1"]) == 0
+    assert cli.main(["run", "--sample", "ci", "--workers", "1", "--view", "plain"]) == 0
+    assert calls == [("sky130_fd_io__top_xres4v2", None, ["tt"]), ("sky130_fd_io__top_xres4v2", "plain", ["tt"])]
+
+
+def test_extracted_view_of_a_cell_without_one_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "profile.toml").write_text('name = "eol10y"\ncells = ["pad"]\ncorners = ["tt"]\n')
+    with pytest.raises(SystemExit):
+        cli.main(["run", "profile.toml", "--view", "extracted"])
+    assert "no extracted view of pad" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        cli.main(["run", "profile.toml", "--view", "layout"])
 
 
 def test_aged_only_cell_stresses_each_class_once_and_ages_each_corner(tmp_path, monkeypatch):

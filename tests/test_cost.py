@@ -87,3 +87,28 @@ def test_base_deck_loads_the_whole_kit_and_runs_the_old_window(monkeypatch):
     edge = 0.2 + 0.8333333 / 2 + 1.5 * 1.2
     assert first_run(base) == pytest.approx(((edge + 20 * 0.2) * 1e-9, (edge + 20 * 0.2) * 1e-11), rel=1e-5)
     assert first_run(policy) == pytest.approx(((edge + 5 * 0.2) * 1e-9, 4 * (edge + 20 * 0.2) * 1e-11), rel=1e-5)
+
+
+def test_view_pair_swaps_only_the_netlist(monkeypatch, tmp_path):
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    monkeypatch.setattr(spice, "cut_models", lambda cell, corner: f".include {cell}_{corner}.spice\n")
+    setting = {"arc_id": "A_to_Y_0", "cell": "pad", "corner": "tt", "netlist": "x.sp", "process": "tt",
+               "temp": 25.0, "ports": ["A", "Y", "VDD", "VSS"], "holds": {"VDD": 3.3, "VSS": 0.0}, "sides": [],
+               "side_volts": {}, "related": "A", "output": "Y", "input_rails": (0.0, 3.3),
+               "output_rails": (0.0, 3.3), "thresholds": ch.thresholds(test_steperror.fake_plan()),
+               "time_scale": 1e-9, "cap_scale": 1e-12, "policy": dict(test_steperror.LOOSE)}
+    arc = test_steperror.fake_arc()
+    body = lambda variant: cost.deck(arc, setting, variant, 0.5, 1.0, 1).split("\n", 1)[1]
+    plain, extracted, policy = body(cost.PLAIN), body(cost.EXTRACTED), body(cost.POLICY)
+    netlist = str((tmp_path / "build/netlists/plain/tt/pad.sp").resolve())
+    assert netlist in plain and netlist.replace("/plain/", "/extracted/") in extracted
+    assert plain.replace("/plain/", "/extracted/") == extracted
+    assert plain.replace(netlist, "x.sp") == policy
+    assert cost.PAIRS["views"] == (cost.PLAIN, cost.EXTRACTED)
+
+
+def test_load_inside_the_noise_is_stated_not_resolved():
+    row = {"slew": 4.17, "load": 0.165, "base": [{"load": 0.2}, {"load": -0.1}], "policy": [{"load": 0.3}, {"load": 0.1}]}
+    assert cost.load_ratio_text(row) == "not resolved (1 of 4 runs split a load of zero or less)"
+    row["base"][1]["load"] = 0.1
+    assert cost.load_ratio_text(row) == "1.25"

@@ -68,7 +68,7 @@ def corner_case(errors_rise, errors_fall):
             "arcs": [{"id": "PAD_to_OUT_0", "pin": "OUT", "related_pin": "PAD", "timing_type": "combinational",
                       "when": None, "tables": ["cell_rise", "cell_fall"], "index_1": grid, "index_2": grid,
                       "kit": {"cell_rise": kit, "cell_fall": kit}, "state": "built", "reason": ""}]}
-    tables = {"cell": "sample_pad", "corner": "tt",
+    tables = {"cell": "sample_pad", "corner": "tt", "view": "plain", "refined": False,
               "arcs": [{"id": "PAD_to_OUT_0", "pin": "OUT", "related_pin": "PAD", "timing_type": "combinational",
                         "when": None, "index_1": grid, "index_2": grid,
                         "tables": {"cell_rise": ours(errors_rise), "cell_fall": ours(errors_fall)}}]}
@@ -113,6 +113,40 @@ def test_points_outside_the_kit_grid_are_counted_not_compared():
     report = kitcompare.compare(plan, tables)
     assert report["compared"] == 18 and report["outside"] == 6
     assert report["pooled_median_pct"] == pytest.approx(10.0)
+
+
+def test_limit_follows_the_view_of_the_tables():
+    plan, tables = corner_case([0.12] * 9, [-0.12] * 9)
+    report = kitcompare.compare(plan, tables)
+    assert (report["view"], report["limit_pct"], report["refined"]) == ("plain", 25.0, False)
+    assert kitcompare.check(report) == pytest.approx(12.0)
+    tables["view"], tables["refined"] = "extracted", True
+    report = kitcompare.compare(plan, tables, "extracted")
+    assert (report["view"], report["limit_pct"], report["refined"]) == ("extracted", 10.0, True)
+    with pytest.raises(kitcompare.CompareFailure, match="extracted view.*exceeds 10%"):
+        kitcompare.check(report)
+
+
+@pytest.mark.parametrize("view_", [None, "layout"])
+def test_tables_without_a_known_view_fail(view_):
+    plan, tables = corner_case([0.1] * 9, [0.1] * 9)
+    tables["view"] = view_
+    with pytest.raises(kitcompare.CompareError, match="no netlist view"):
+        kitcompare.compare(plan, tables)
+
+
+def test_tables_of_another_view_fail():
+    plan, tables = corner_case([0.1] * 9, [0.1] * 9)
+    with pytest.raises(kitcompare.CompareError, match="plain view, not the extracted view"):
+        kitcompare.compare(plan, tables, "extracted")
+
+
+def test_limits_are_the_specification_s():
+    import tomllib
+
+    for path in sorted((Path(__file__).parents[1] / "signoff").glob("*.limits.toml")):
+        limits = tomllib.loads(path.read_text())["limits"]
+        assert {view_: limits[f"reference_{view_}_pct"] for view_ in corners.VIEWS} == kitcompare.LIMITS_PCT, path
 
 
 def test_synthetic_case_files_compare():
@@ -202,7 +236,8 @@ def test_table_statistics(errors, mean):
 
 
 def checked_report(median):
-    return {"cell": "sample_pad", "corner": "tt", "pooled_median_pct": median, "compared": 18,
+    return {"cell": "sample_pad", "corner": "tt", "view": "plain", "limit_pct": 25.0,
+            "pooled_median_pct": median, "compared": 18,
             "tables": [{"arc": "PAD_to_OUT_0", "table": "cell_rise", "compared": 9},
                        {"arc": "PAD_to_OUT_0", "table": "cell_fall", "compared": 9}]}
 
@@ -211,6 +246,16 @@ def test_check_at_the_limit():
     assert kitcompare.check(checked_report(25.0)) == 25.0
     with pytest.raises(kitcompare.CompareFailure):
         kitcompare.check(checked_report(25.01))
+
+
+def test_check_takes_a_given_limit_over_the_report_s():
+    assert kitcompare.check(checked_report(9.0), 10.0) == 9.0
+    with pytest.raises(kitcompare.CompareFailure, match="exceeds 10%"):
+        kitcompare.check(checked_report(10.5), 10.0)
+    report = checked_report(9.0)
+    del report["limit_pct"]
+    with pytest.raises(kitcompare.CompareFailure, match="no limit"):
+        kitcompare.check(report)
 
 
 def test_check_fails_a_table_with_no_compared_point():
@@ -230,8 +275,8 @@ def test_empty_report_fails_the_check():
 
 # command line
 
-def place(root, plan, tables):
-    for path, data in ((corners.plan("sample_pad", "tt"), plan), (corners.tables("sample_pad", "tt"), tables)):
+def place(root, plan, tables, view_=None):
+    for path, data in ((corners.plan("sample_pad", "tt"), plan), (corners.tables("sample_pad", "tt", view_), tables)):
         if data is not None:
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(data))
@@ -249,9 +294,24 @@ def test_main_exit_status(root, capsys, middle, status):
     assert kitcompare.main(["sample_pad", "tt"]) == status
     shown = capsys.readouterr().out
     assert "| PAD_to_OUT_0 | cell_rise |" in shown and "| pooled |" in shown
-    report = json.loads((root / "build" / "kitcompare" / "sample_pad.tt.json").read_text())
+    report = json.loads((root / "build" / "kitcompare" / "plain" / "sample_pad.tt.json").read_text())
     assert report["pooled_median_pct"] == pytest.approx(100 * middle)
     assert report["verdict"].startswith("pass" if status == 0 else "fail")
+
+
+def test_main_in_the_extracted_view(root, capsys):
+    plan, tables = corner_case([0.0999] * 9, [-0.0999] * 9)
+    tables["view"] = "extracted"
+    place(root, plan, tables, "extracted")
+    assert kitcompare.main(["sample_pad", "tt", "--view", "extracted"]) == 0
+    assert "extracted view" in capsys.readouterr().out
+    report = json.loads((root / "build" / "kitcompare" / "extracted" / "sample_pad.tt.json").read_text())
+    assert (report["view"], report["limit_pct"], report["verdict"]) == ("extracted", 10.0, "pass")
+    assert not (root / "build" / "kitcompare" / "plain").exists()
+
+    # the plain view's tables are elsewhere, so the plain comparison finds none
+    assert kitcompare.main(["sample_pad", "tt", "--view", "plain"]) == 2
+    assert "no tables" in capsys.readouterr().err
 
 
 def test_main_missing_tables_file_fails(root, capsys):
@@ -259,13 +319,13 @@ def test_main_missing_tables_file_fails(root, capsys):
     place(root, plan, None)
     assert kitcompare.main(["sample_pad", "tt"]) != 0
     assert "no tables" in capsys.readouterr().err
-    assert not (root / "build" / "kitcompare" / "sample_pad.tt.json").exists()
+    assert not (root / "build" / "kitcompare" / "plain" / "sample_pad.tt.json").exists()
 
 
 def test_main_failure_removes_an_earlier_verdict(root):
     place(root, *corner_case(spread(0.1), spread(0.1)))
     assert kitcompare.main(["sample_pad", "tt"]) == 0
-    path = root / "build" / "kitcompare" / "sample_pad.tt.json"
+    path = root / "build" / "kitcompare" / "plain" / "sample_pad.tt.json"
     assert json.loads(path.read_text())["verdict"] == "pass"
     corners.tables("sample_pad", "tt").write_text("{ not json")
     assert kitcompare.main(["sample_pad", "tt"]) == 2

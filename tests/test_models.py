@@ -48,6 +48,21 @@ def test_instance_inside_one_bin_keeps_that_bin_and_every_param():
     assert "test_spare" not in result.text and "test_pair" not in result.text
 
 
+def test_cut_of_a_pad_covers_every_view(tmp_path, monkeypatch):
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    monkeypatch.setattr(models.kit, "models_lib", lambda: LIBRARY)
+    with pytest.raises(models.ModelsError, match="run prepare first"):
+        models.write_cell("pad", "tt")
+    for view_, line in (("plain", "Xinside d g s b test_fet w=0.6 l=0.3"),
+                        ("extracted", "Xwide d g s b test_fet w=2 l=0.3\nC1 d s 1e-15")):
+        path = corners.netlist("tt", "pad", view_)
+        path.parent.mkdir(parents=True)
+        path.write_text(f".subckt pad d g s b\n{line}\n.ends pad\n")
+    result = models.write_cell("pad", "tt")
+    assert bins(result) == [1, 2]
+    assert corners.models("pad", "tt").read_text() == result.text
+
+
 def test_card_over_continuation_and_comment_lines_is_kept_whole():
     result = cut("Xwide d g s b test_fet w=2 l=0.3")
     assert bins(result) == [2]

@@ -42,6 +42,23 @@ def test_no_bin_device_is_repointed_and_listed():
     assert any("no bin" in change for change in flat.changes)
 
 
+def test_compare_side_keeps_the_kit_kind_and_no_tie():
+    flat = netlist.flatten("top", KIT, repair=False)
+    esd = [d for d in flat.devices if d.path == "Xesd"][0]
+    assert esd.kind == "sky130_fd_pr__esd_nfet_g5v0d10v5"
+    assert not any("no bin" in change for change in flat.changes)
+    assert [d.flat for d in flat.devices] == [d.flat for d in netlist.flatten("top", KIT).devices]
+
+
+def test_layout_parameters_stay_off_the_plain_line():
+    flat = netlist.flatten("top", KIT)
+    device = flat.devices[0]
+    device.params.update(ad="0.5", pd="3")
+    assert "ad=0.5" in netlist.device_line(device)
+    assert "ad=" not in netlist.device_line(device, extra_params=False)
+    assert "pd=" not in netlist.device_line(device, extra_params=False)
+
+
 def test_jumpers_are_shorted_and_listed():
     flat = netlist.flatten("top", KIT)
     assert not any(line.startswith("R") for line in flat.others)
@@ -75,6 +92,17 @@ def test_xres4v2_prepare(tmp_path, monkeypatch):
     assert sum("tied to" in c for c in flat.changes) == 2
     with corners.devices("sky130_fd_io__top_xres4v2").open() as handle:
         assert len(list(csv.DictReader(handle))) == 152
+
+    # both views, the same devices; the extracted one carries the layout's areas and capacitors
+    plain = corners.netlist("tt", "sky130_fd_io__top_xres4v2", "plain").read_text()
+    extracted = corners.netlist("tt", "sky130_fd_io__top_xres4v2", "extracted").read_text()
+    assert " ad=" not in plain and "\nCl" not in plain
+    fets = [line for line in extracted.splitlines() if "fet_" in line and not line.startswith("*")]
+    assert len(fets) == 152 and all(" ad=" in line and " ps=" in line for line in fets)
+    assert sum(line.startswith("Cl") for line in extracted.splitlines()) > 1000
+    report = corners.prepare_report("sky130_fd_io__top_xres4v2").read_text()
+    assert "matched the layout with the schematic before its repairs uniquely" in report
+    assert "0 stay unnamed" in report and "res_generic_nd" in report
 
 
 def test_subckt_ports(tmp_path):

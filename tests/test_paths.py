@@ -5,7 +5,7 @@ import re
 import pytest
 from liberty.parser import parse_liberty
 
-from tarnish import corners, envelope, kit, netlist, paths
+from tarnish import corners, envelope, kit, liberty, netlist, paths
 
 CASES = paths.REPO / "tests" / "cases"
 CELL = paths.CELL
@@ -69,11 +69,12 @@ def test_read_all_without_sta_fails(tmp_path, monkeypatch):
 
 def test_written_libraries_globs_build_and_committed(tmp_path, monkeypatch):
     monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
-    for path in (corners.library(CELL, "tt"), corners.committed_library(CELL, "tt_eol10y")):
+    written = [corners.library(CELL, "tt", "extracted"), corners.library(CELL, "tt", "plain")]
+    for path in written + [corners.committed_library(CELL, "tt_eol10y")]:
         path.parent.mkdir(parents=True)
         path.write_text("")
     found = paths.written_libraries()
-    assert found == [corners.library(CELL, "tt"), corners.committed_library(CELL, "tt_eol10y")]
+    assert found == written + [corners.committed_library(CELL, "tt_eol10y")]
 
 
 # the comparison
@@ -393,8 +394,10 @@ def test_spice_path_matches_the_characterised_tables(tmp_path, monkeypatch):
     expected = library_delays(library)
     assert abs(expected["rise"] / expected["fall"] - 1) > 0.03
 
+    # libraries written before the header named the view were made from the plain netlist
+    view_ = liberty.header_view(library) or "plain"
     netlist.prepare(CELL, ["tt"])
-    found = paths.spice_path(corners.corner("tt"), corners.netlist("tt", CELL), facts["case"],
+    found = paths.spice_path(corners.corner("tt"), corners.netlist("tt", CELL, view_), facts["case"],
                              facts["thresholds"], tmp_path / "spice")
     paths.check_pad_slews(found)
     for edge in ("rise", "fall"):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tarnish import aged, characterise, kit, models, pullup, shift, spice
+from tarnish import aged, characterise, corners, kit, models, pullup, shift, spice
 
 CASES = Path(__file__).parent / "cases"
 HAND = CASES / "pullup_age_table.toml"
@@ -359,11 +359,12 @@ def test_missing_inputs_fail_the_check(root, capsys):
 
 
 def test_missing_library_fails_with_its_name(root, capsys):
-    for path in (root / "build/netlists/ff_eol10y", root / "build/netlists/ff", root / "build/age",
-                 root / "tests/cases"):
+    for name in ("ff_eol10y", "ff"):
+        path = corners.netlist(name, "sky130_fd_io__top_gpiov2")
+        path.parent.mkdir(parents=True)
+        path.write_text("*\n")
+    for path in (root / "build/age", root / "tests/cases"):
         path.mkdir(parents=True)
-    (root / "build/netlists/ff_eol10y/sky130_fd_io__top_gpiov2.sp").write_text("*\n")
-    (root / "build/netlists/ff/sky130_fd_io__top_gpiov2.sp").write_text("*\n")
     (root / "build/age/sky130_fd_io__top_gpiov2.vddio5v0.csv").write_text("name,kind,age\n")
     (root / "tests/cases/age_table.toml").write_text(COMMITTED.read_text())
     assert pullup.main([]) == 1
@@ -379,7 +380,7 @@ def inverter_delay(netlist, alters, folder):
 
 @pytest.mark.spice
 def test_wrapper_and_alter_give_the_same_rise(root):
-    fresh = root / "build/netlists/ff/pullup_inverter.sp"
+    fresh = corners.netlist("ff", "pullup_inverter")
     fresh.parent.mkdir(parents=True)
     fresh.write_text((CASES / "pullup_inverter.sp").read_text())
     models.write_cell("pullup_inverter", "ff")

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from tarnish import report
@@ -35,29 +37,57 @@ def test_no_common_point_fails():
         report.delay_shift(fresh, {"arcs": [arc([[1.0, 2.0], [3.0, 4.0]])]})
 
 
+def fresh_corner(cell, view_, median, verdict, refined=True):
+    """Tables, kit comparison and plan of CELL at tt in one view."""
+    from tarnish import corners, kitcompare
+
+    pad = 2.0 if view_ == "extracted" else 0.6
+    tables = {"view": view_, "refined": refined, "arcs": [arc([[1.0, 2.0], [3.0, 4.0]])],
+              "pins": {"PAD": {"rise_capacitance": pad, "fall_capacitance": pad + 0.01}}}
+    corners.tables(cell, "tt", view_).parent.mkdir(parents=True, exist_ok=True)
+    corners.tables(cell, "tt", view_).write_text(json.dumps(tables))
+    compared = {"cell": cell, "corner": "tt", "view": view_, "refined": refined,
+                "limit_pct": kitcompare.LIMITS_PCT[view_], "kit_file": "kit.lib", "pooled_median_pct": median,
+                "compared": 4, "outside": 0, "verdict": verdict,
+                "tables": [{"arc": "A_to_Y_0", "table": "cell_rise", "median_pct": median, "max_pct": 33.0,
+                            "mean_signed_pct": -median, "compared": 4, "outside": 0}]}
+    kitcompare.output(cell, "tt", view_).parent.mkdir(parents=True, exist_ok=True)
+    kitcompare.output(cell, "tt", view_).write_text(json.dumps(compared))
+    corners.plan(cell, "tt").parent.mkdir(parents=True, exist_ok=True)
+    corners.plan(cell, "tt").write_text(json.dumps({"arcs": [{"state": "built"}], "constraints": [],
+                                                    "not_built": [],
+                                                    "pins": [{"name": "PAD", "kit_capacitance": {"capacitance": 1.117}}]}))
+
+
 @pytest.mark.parametrize("verdict, left_out", [("pass", False), ("fail: pooled median 31.00% exceeds 25%", True)])
 def test_fresh_report_says_when_the_corner_is_left_out(tmp_path, monkeypatch, verdict, left_out):
-    import json
-
-    from tarnish import corners
-
     monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
-    cell = "pad"
-    tables = {"arcs": [arc([[1.0, 2.0], [3.0, 4.0]])], "pins": {}}
-    corners.tables(cell, "tt").parent.mkdir(parents=True)
-    corners.tables(cell, "tt").write_text(json.dumps(tables))
-    compared = {"cell": cell, "corner": "tt", "kit_file": "kit.lib", "pooled_median_pct": 31.0, "compared": 4,
-                "outside": 0, "verdict": verdict,
-                "tables": [{"arc": "A_to_Y_0", "table": "cell_rise", "median_pct": 31.0, "max_pct": 33.0,
-                            "mean_signed_pct": -31.0, "compared": 4, "outside": 0}]}
-    (corners.build() / "kitcompare").mkdir(parents=True)
-    (corners.build() / "kitcompare" / f"{cell}.tt.json").write_text(json.dumps(compared))
-    corners.plan(cell, "tt").parent.mkdir(parents=True)
-    corners.plan(cell, "tt").write_text(json.dumps({"arcs": [{"state": "built"}], "constraints": [],
-                                                    "not_built": []}))
-    text = report.write(cell, "tt", "tarnish run").read_text()
+    fresh_corner("pad", "plain", 31.0, verdict)
+    text = report.write("pad", "tt", "tarnish run").read_text()
     assert f"Verdict: {verdict}." in text
     assert ("This corner is left out of the written library." in text) is left_out
+    assert "Fresh corner, plain netlist view" in text
+    assert "| View |" not in text
+
+
+def test_report_puts_the_plain_comparison_beside_the_extracted_one(tmp_path, monkeypatch):
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    fresh_corner("pad", "extracted", 6.5, "pass")
+    fresh_corner("pad", "plain", 14.25, "pass", refined=False)
+    text = report.write("pad", "tt", "tarnish run --sample ci", view_="extracted").read_text()
+    assert "Fresh corner, extracted netlist view" in text
+    assert "| extracted | refined | 6.50 | 10 | pass |" in text
+    assert "| plain | the kit's own, not refined | 14.25 | 25 | pass |" in text
+    assert "Kit comparison of pad at tt, extracted view" in text
+    assert "| PAD | 2.00000 | 2.01000 | 0.60000 | 0.61000 | 1.11700 |" in text
+
+
+def test_plain_report_has_one_view_of_the_capacitances(tmp_path, monkeypatch):
+    monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    fresh_corner("pad", "plain", 14.25, "pass", refined=False)
+    text = report.write("pad", "tt", "tarnish run").read_text()
+    assert "| Pin | Rise, plain (pF) | Fall, plain (pF) | Kit (pF) |" in text
+    assert "| PAD | 0.60000 | 0.61000 | 1.11700 |" in text
 
 
 def test_not_built_counts_what_the_plan_leaves_out():

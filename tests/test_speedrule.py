@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tarnish import aged, kit, netlist, speedrule, spice, stress
+from tarnish import aged, corners, kit, netlist, speedrule, spice, stress
 
 CASES = Path(__file__).parent / "cases"
 PAD_NETLIST = CASES / "speedrule_pad.spice"
@@ -321,15 +321,13 @@ def test_cli_fails_in_one_line_on_missing_inputs(tmp_path, monkeypatch, capsys):
 def test_cli_fails_on_garbled_tables(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
     cell = "nokit"
-    build = tmp_path / "build"
-    for path in (build / "netlists" / "tt" / f"{cell}.sp", build / "netlists" / "tt_eol10y" / f"{cell}.sp",
-                 build / "netlists" / f"{cell}.devices.csv",
-                 build / "age" / f"{cell}.vddio3v3.shifts.csv", build / "plan" / f"{cell}.tt.json"):
+    for path in (corners.netlist("tt", cell), corners.netlist("tt_eol10y", cell), corners.devices(cell),
+                 corners.shifts(cell, "vddio3v3"), corners.plan(cell, "tt")):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("")
-    (build / "tables").mkdir()
-    shutil.copy(FRESH_TABLES, build / "tables" / f"{cell}.tt.json")
-    shutil.copy(CASES / "speedrule_garbled.json", build / "tables" / f"{cell}.tt_eol10y.json")
+    corners.tables(cell, "tt").parent.mkdir(parents=True)
+    shutil.copy(FRESH_TABLES, corners.tables(cell, "tt"))
+    shutil.copy(CASES / "speedrule_garbled.json", corners.tables(cell, "tt_eol10y"))
     assert speedrule.main([cell, "tt", "tt_eol10y", "--use-class", "vddio3v3"]) == 1
     message = capsys.readouterr().err.strip()
     assert "not readable JSON" in message and "\n" not in message

@@ -6,13 +6,14 @@ The age table in tests/cases/age_table.toml is an assumption, not measured data,
 
 ## Set-up and use
 
-The machine image must provide ngspice, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`. Python 3.11 or newer with pip is needed; the package pulls in numpy, Jinja2 and liberty-parser.
+The machine image must provide ngspice, magic, netgen, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT` (with its mag views and its magic and netgen set-up files), and `signoff`. Python 3.11 or newer with pip is needed; the package pulls in numpy, Jinja2 and liberty-parser.
 
 | Command | What it does |
 |---|---|
 | `pip install -e ".[test]" && tarnish run profiles/eol10y.toml` | installs the package and builds every cell and corner that the profile names, fresh and aged |
 | `pip install -e ".[test]" && python3 -m pytest -q` | installs the package and runs the tests |
-| `tarnish run --sample ci` | builds the fixed CI sample: xres4v2 at tt and tt_eol10y, and gpiov2's stress runs and aged netlists (tt_eol10y, ff_eol10y) without its Liberty |
+| `tarnish run --sample ci` | builds the fixed CI sample: xres4v2 at tt and tt_eol10y in the extracted view, its tt corner once more in the plain view on the kit's grid for the plain comparison with the kit, and gpiov2's stress runs and aged netlists (tt_eol10y, ff_eol10y) without its Liberty |
+| `tarnish run profiles/eol10y.toml --view plain` | the same run on the schematic alone, in paths of their own (the default is each pad's own view: extracted for xres4v2, plain for the others) |
 | `tarnish run profiles/eol10y.toml --cells sky130_fd_io__top_gpiov2 --configs signoff/gpiov2.toml` | builds gpiov2 at tt and tt_eol10y (outside CI, about an hour on 8 cores) |
 | `signoff run signoff/gpiov2.toml` | signs off gpiov2's libraries (outside CI; reports/sky130_fd_io__top_gpiov2.signoff.md) |
 | `python3 -m tarnish.checks ci` | our own checks of the built sample: tie levels, kit median, wrapper playback, timed paths of both pads, SDF, OpenSTA and Yosys reads, and gpiov2's aged pull-up check |
@@ -20,6 +21,7 @@ The machine image must provide ngspice, OpenSTA (`sta`), Yosys, the sky130A kit 
 | `python3 -m tarnish.steperror sky130_fd_io__top_xres4v2 tt PAD_to_XRES_H_N_0 --slew 12.5 --load 0.420067 --load 1.06942` | after the sample is built: its written tables against the characteriser's own deck at a 2.4 ps fixed step, reltol 1e-4 and no device bypass (reports/step_error.md) |
 | `python3 -m tarnish.steperror sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --slew 0.76 --load 15.5797 --cost` | before any table: CPU per point and step error of the policy against the same fine-step reference (reports/cost.md) |
 | `python3 -m tarnish.steperror sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --slew 0.76 --load 15.5797 --references` | the fine-step reference at reltol 1e-4 without bypass against the same run with a looser reltol or with bypass (reports/cost.md) |
+| `taskset -c 7 python3 -m tarnish.cost paired sky130_fd_io__top_xres4v2 tt PAD_to_XRES_H_N_0 --pair views --point 4.17,0.165002` | the plain and the extracted view alternated on one core, with the same counts (reports/cost.md) |
 | `taskset -c 7 python3 -m tarnish.cost paired sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --point 0.76,15.5797` | the policy of 47811e2 (the kit's whole model section, 20-transition window) and today's, alternated on one core: CPU of the load and of a point, time points, iterations and memory (reports/cost.md) |
 | `python3 -m tarnish.cost efficiency sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --point 0.76,15.5797 ...` | the same points spread over 1, 2, 4 and 8 workers, wall and CPU time (reports/cost.md) |
 | `python3 -m tarnish.pullup --report reports/pullup.md` | after the sample is built: gpiov2's aged pull-up check at 551 pF and ff_eol10y, the aged netlist against the fresh one with every shift set by `alter` |
@@ -41,7 +43,7 @@ signoff/pending lists every figure not yet met and every cell, arc, corner and f
 | Path | Holds |
 |---|---|
 | tarnish/ | the package, one module per stage |
-| tarnish/decks/ | SPICE deck templates |
+| tarnish/decks/ | SPICE deck templates, and the Tcl that magic and netgen run for the extracted view |
 | tarnish/pads/ | each pad's operating envelope |
 | profiles/ | mission profiles |
 | signoff/ | signoff configurations, locked limits and the pending list |
