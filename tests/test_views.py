@@ -100,8 +100,6 @@ def test_view_check_finds_a_mismatch(tmp_path, view_line, pattern, problems):
     assert len(view_mismatches(write_case(tmp_path, view_line, pattern), tmp_path)) == problems
 
 
-@pytest.mark.xfail(strict=True, reason="the committed xres4v2 libraries carry no view line until they are "
-                                       "rebuilt in the extracted view")
 def test_committed_libraries_name_the_view_that_signoff_reads():
     checked = [config for config in configs() if tomllib.loads(config.read_text()).get("rebuilt")]
     assert checked

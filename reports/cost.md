@@ -49,6 +49,18 @@ Every figure lies within the 1% goal of the policy. The fine run at 551 pF took 
 
 The reference of 47811e2 is the second row. Its error needs both the loose reltol and bypass. The -0.85% that reports/cost.md of 47811e2 gave for the policy's fall_transition was mostly that reference's own +0.77%. The base and today's policy differ by at most 0.12% at the three points (sitting 1), so the base's own error against the sound reference was of the same size as today's. It was not run against it directly.
 
+## Extracted against plain view, one xres4v2 point
+
+`taskset -c 7 python3 -m tarnish.cost paired sky130_fd_io__top_xres4v2 tt PAD_to_XRES_H_N_0 --pair views --point 0.01,0.01 --point 4.17,0.165002 --point 25,2.72256 --rounds 3`, at commit a19cf43, before the CI sample was fixed. Both views run today's policy and differ only in the netlist that the deck includes. The CI sample ran on six of the other cores meanwhile (six ngspice processes), so the seconds below are this sitting's and only the ratios and counts carry over.
+
+| Slew (ns) | Load (pF) | Load CPU, extracted/plain | Point CPU, extracted/plain | Time points, plain / extracted | Iterations, plain / extracted | Point CPU s, plain / extracted | Load CPU s, plain / extracted | Peak MB, plain / extracted | Largest figure change (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | not resolved (1 of 6 runs split a load of zero or less) | 1.73 | 943 / 984 | 3024 / 3067 | 1.1 / 1.7 | 0.4 / 0.1 | 62 / 62 | 63.848 |
+| 4.17 | 0.165002 | not resolved (1 of 6 runs split a load of zero or less) | 1.34 | 914 / 959 | 2931 / 2990 | 1.1 / 1.1 | 0.8 / 1.7 | 62 / 62 | 23.422 |
+| 25 | 2.72256 | 0.69 | 1.57 | 936 / 977 | 2994 / 3028 | 1.2 / 1.7 | 0.4 / 0.4 | 62 / 62 | 16.524 |
+
+The extracted view costs 1.34 to 1.73 times the plain view's CPU per point, with 4 to 5% more time points and 1 to 2% more Newton iterations. The extra CPU per time point comes from the 1,185 capacitors and the junction terms, which the counts do not show. xres4v2's deck load is small (under 2 CPU s), and in one of the six runs at each of the first two points the split of one and two copies put it at zero or below, so no load ratio is stated there. Peak memory is the same, 62 MB. The last column is the largest change of a figure between the views, which is the layout's capacitance and not a step error. The CI sample's own figures agree: each extracted xres4v2 corner took 636 to 647 CPU s, and the plain tt corner on the kit's grid without refinement 300 CPU s.
+
 ## Parallel efficiency
 
 `python3 -m tarnish.cost efficiency sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8` with 16 points (slews 0.01, 0.51, 1.0 and 1.5 ns by loads 1.12721, 3.46242, 15.5797 and 90.3044 pF) and `--workers 1 --workers 2 --workers 4 --workers 8`, at commit a656f53 (the uncommitted changes were this report and the method). No other job ran on the machine. Each worker count splits the same points evenly into that many ngspice sessions, one thread each, all started together. Efficiency is the one-worker wall time over the worker count times the wall time.
