@@ -240,6 +240,38 @@ def test_twins_find_a_resistor_of_another_length():
     assert missing and "L 3" in missing[0]
 
 
+@pytest.mark.parametrize("clears", ["sky130_fd_pr__res_generic_po", "sky130_fd_pr__pfet_01v8"])
+def test_property_errors_explained_by_the_kind_whose_removal_clears_them(monkeypatch, tmp_path, clears):
+    layout = extract.read_layout(LAYOUT, "tcell")
+    tried = []
+
+    def compare(cell, layout_, schematic, folder, tag="compare", leave_out=None):
+        tried.append(leave_out)
+        return {"property_errors": leave_out != clears}, {}
+
+    monkeypatch.setattr(extract, "compare", compare)
+    found = extract.explain_properties("tcell", layout, schematic_text(), tmp_path, MATCHES)
+    assert found["kind"] == clears and tried[-1] == clears
+    # two-terminal kinds are tried before the FETs
+    assert tried[0] == "sky130_fd_pr__res_generic_po"
+
+
+def test_property_errors_that_no_kind_clears_stop(monkeypatch, tmp_path):
+    layout = extract.read_layout(LAYOUT, "tcell")
+    monkeypatch.setattr(extract, "compare", lambda *args, **kwargs: ({"property_errors": True}, {}))
+    with pytest.raises(extract.ExtractError, match="no single device kind explains"):
+        extract.explain_properties("tcell", layout, schematic_text(), tmp_path, MATCHES)
+
+
+def test_property_errors_on_a_kind_without_twins_stop(monkeypatch, tmp_path):
+    layout = extract.read_layout(LAYOUT, "tcell")
+    monkeypatch.setattr(extract, "compare", lambda *args, leave_out=None, **kwargs:
+                        ({"property_errors": leave_out != "sky130_fd_pr__res_generic_po"}, {}))
+    text = schematic_text().replace("l=3 ", "l=3.5 ")
+    with pytest.raises(extract.ExtractError, match="property errors lie in sky130_fd_pr__res_generic_po"):
+        extract.explain_properties("tcell", layout, text, tmp_path, MATCHES)
+
+
 def test_magic_counts():
     log = "x: 3 errors\nTotal of 97 errors (check feedback entries).\nTotal of 186 warnings.\nexttospice finished.\n"
     assert extract.magic_counts(log) == {"errors": 97, "warnings": 186}

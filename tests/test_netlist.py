@@ -100,9 +100,14 @@ def test_xres4v2_prepare(tmp_path, monkeypatch):
     fets = [line for line in extracted.splitlines() if "fet_" in line and not line.startswith("*")]
     assert len(fets) == 152 and all(" ad=" in line and " ps=" in line for line in fets)
     assert sum(line.startswith("Cl") for line in extracted.splitlines()) > 1000
+    # the open AMUXBUS pins reach no device, so their capacitance would float in every deck
+    capacitors = [line.split() for line in extracted.splitlines() if line.startswith("Cl")]
+    assert not any({"AMUXBUS_A", "AMUXBUS_B"} & set(words[1:3]) for words in capacitors)
+    assert any("VSWITCH" in words[1:3] for words in capacitors)
     report = corners.prepare_report("sky130_fd_io__top_xres4v2").read_text()
     assert "matched the layout with the schematic before its repairs uniquely" in report
-    assert "0 stay unnamed" in report and "res_generic_nd" in report
+    assert "0 stay unnamed" in report
+    assert "With the 72 sky130_fd_pr__res_generic_nd devices taken out of both sides" in report
 
 
 def test_subckt_ports(tmp_path):

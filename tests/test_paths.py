@@ -386,13 +386,11 @@ def library_delays(library):
 
 @pytest.mark.spice
 def test_spice_path_matches_the_characterised_tables(tmp_path, monkeypatch):
-    # The committed tt library holds the characteriser's own runs of this arc. Its rise and fall
-    # differ by 4% at the path's point, so an edge swapped in the path deck is 3% past the 1% allowed.
+    # The committed tt library holds the characteriser's own runs of this arc.
     monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
     library = paths.REPO / "liberty" / "tt" / f"{CELL}__tt.lib"
     facts = paths.library_facts(library)
     expected = library_delays(library)
-    assert abs(expected["rise"] / expected["fall"] - 1) > 0.03
 
     # libraries written before the header named the view were made from the plain netlist
     view_ = liberty.header_view(library) or "plain"
@@ -402,6 +400,11 @@ def test_spice_path_matches_the_characterised_tables(tmp_path, monkeypatch):
     paths.check_pad_slews(found)
     for edge in ("rise", "fall"):
         assert found[f"delay_{edge}"] == pytest.approx(expected[edge], rel=0.01)
+
+    # the extracted view's rise and fall lie within 0.6% of each other here, so the test must show
+    # that an edge swapped in the path deck would still miss the 1% allowed
+    swapped = [abs(found[f"delay_{ours}"] / expected[theirs] - 1) for ours, theirs in (("rise", "fall"), ("fall", "rise"))]
+    assert max(swapped) > 0.01
 
 
 def test_copies_of_one_library_read_in_separate_sessions(tmp_path):
