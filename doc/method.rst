@@ -83,6 +83,11 @@ match with no property errors, and each of those resistors has a schematic twin 
 on the same nets, so the errors come from netgen's merging of that kind. The prepare report says
 so. Property errors that no single kind explains stop prepare.
 
+Back-annotated this way, the netlist keeps the schematic's nodes and DC solution. In the CI
+sample's run at a19cf43 every point of both xres4v2 corners finished, 0.01 ns at 0.01 pF among
+them, and the kit median at tt came to 2.74% against 12.50% for the plain view on the kit's grid.
+A point cost 1.34 to 1.73 times the plain view's CPU (reports/cost.md).
+
 The view is part of every path that ``tarnish.corners`` gives (netlist, tables, library, kit
 comparison), so two views of one corner never share a file. Written libraries come from the
 extracted view, and their header names it. gpiov2, gpio_ovtv2 and sio_macro stay in the plain
@@ -572,7 +577,7 @@ does not, and each fails when it cannot run. CI runs all of them on the sample.
      - our fresh tables against the kit's tables of the same arc and ``when``, at our points
        inside the kit grid, the kit interpolated bilinearly; median of the absolute error pooled
        over every delay and slew of the corner, and each table's median beside it
-     - 25% pooled (plain netlists)
+     - 10% pooled in the extracted view, 25% in the plain view (the view is read from the tables)
    * - tarnish.directcheck
      - every pin capacitance that the library states (gpiov2: PAD only, with the driver off),
        against the time that a constant current takes to swing the pin from 0.5% to 99.5% of its
