@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from . import corners, kit
+from . import kit, netlist
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -52,18 +52,10 @@ def number(text):
 
 
 def logical(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ExtractError("a continuation line with nothing before it")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    try:
+        return netlist.logical_lines(text)
+    except ValueError as error:
+        raise ExtractError(str(error)) from None
 
 
 # layout netlist
@@ -92,14 +84,8 @@ def read_layout(text, cell):
     if ports is None:
         raise ExtractError(f"the layout netlist has no .subckt {cell}")
 
-    parent = {}
-
-    def find(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
+    nets = netlist.NetUnion()
+    find = nets.find
 
     def rank(net):
         # a port keeps its name, then a top-level label, then the shorter name
@@ -115,7 +101,7 @@ def read_layout(text, cell):
                 keep, lose = (a, b) if rank(a) >= rank(b) else (b, a)
                 if a in ports and b in ports:
                     raise ExtractError(f"metal resistor {words[0]} joins the ports {a} and {b}")
-                parent[lose] = keep
+                nets.join(keep, lose)
             layout.shorted += 1
         elif letter in "XRC":
             kept.append(words)
@@ -530,19 +516,9 @@ def twins(layout, matches, schematic, kind):
                 return [f"{device['name']} lies on a net with no schematic name"]
             layout_side[key(nodes, device["params"])] += 1
     schematic_side = defaultdict(int)
-    for line in schematic.splitlines():
-        words = line.split()
-        if kind not in (w.lower() for w in words):
-            continue
-        at = [w.lower() for w in words].index(kind)
-        params = {}
-        for word in words[at + 1:]:
-            name, _, value = word.partition("=")
-            try:
-                params[name.lower()] = number(value)
-            except ExtractError:
-                continue
-        schematic_side[key(words[1:at], params)] += int(round(params.get("m", 1.0)))
+    for _, found_kind, nodes, params in schematic_elements(schematic):
+        if found_kind == kind:
+            schematic_side[key(nodes, params)] += int(round(params.get("m", 1.0)))
     missing = []
     for found, count in layout_side.items():
         if schematic_side.get(found, 0) != count:

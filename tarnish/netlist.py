@@ -238,6 +238,27 @@ class Flattener:
             self.others.append(line)
 
 
+class NetUnion:
+    """Nets joined by shorted resistors; find gives the name each one keeps."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, net):
+        parent = self.parent
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    def join(self, keep, lose):
+        self.parent[self.find(lose)] = self.find(keep)
+
+    def __contains__(self, net):
+        return net in self.parent
+
+
 def merge_jumpers(flat):
     """Short metal jumpers: their nets become one, and a jumper to a net nothing else uses goes.
 
@@ -245,14 +266,8 @@ def merge_jumpers(flat):
     matrix so stiff that ngspice stops with "Timestep too small" at sharp input edges.
     """
     ports = {p.lower(): p for p in flat.top.ports}
-    parent = {}
-
-    def find(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
+    nets = NetUnion()
+    find = nets.find
 
     def keeper(a, b):
         # a port or ground keeps its name; two ports are never merged
@@ -269,14 +284,13 @@ def merge_jumpers(flat):
             both_named = a.lower() in ports and b.lower() in ports and a.lower() != b.lower()
             if squares <= JUMPER_SQUARES and not both_named:
                 if a != b:
-                    winner, loser = keeper(a, b)
-                    parent[loser] = winner
+                    nets.join(*keeper(a, b))
                 merged += 1
                 continue
         kept.append(line)
 
     def rename(net):
-        return find(net) if net in parent else net
+        return find(net) if net in nets else net
 
     flat.others = []
     for line in kept:

@@ -65,13 +65,17 @@ def test_parts_past_either_limit_fail(workers):
 
 # decks of the two policies
 
+def fake_setting():
+    return {"arc_id": "A_to_Y_0", "cell": "pad", "corner": "tt", "netlist": "x.sp", "process": "tt",
+            "temp": 25.0, "ports": ["A", "Y", "VDD", "VSS"], "holds": {"VDD": 3.3, "VSS": 0.0}, "sides": [],
+            "side_volts": {}, "related": "A", "output": "Y", "input_rails": (0.0, 3.3),
+            "output_rails": (0.0, 3.3), "thresholds": ch.thresholds(test_steperror.fake_plan()),
+            "time_scale": 1e-9, "cap_scale": 1e-12, "policy": dict(test_steperror.LOOSE)}
+
+
 def test_base_deck_loads_the_whole_kit_and_runs_the_old_window(monkeypatch):
     monkeypatch.setattr(spice, "cut_models", lambda cell, corner: f".include {cell}_{corner}.spice\n")
-    setting = {"arc_id": "A_to_Y_0", "cell": "pad", "corner": "tt", "netlist": "x.sp", "process": "tt",
-               "temp": 25.0, "ports": ["A", "Y", "VDD", "VSS"], "holds": {"VDD": 3.3, "VSS": 0.0}, "sides": [],
-               "side_volts": {}, "related": "A", "output": "Y", "input_rails": (0.0, 3.3),
-               "output_rails": (0.0, 3.3), "thresholds": ch.thresholds(test_steperror.fake_plan()),
-               "time_scale": 1e-9, "cap_scale": 1e-12, "policy": dict(test_steperror.LOOSE)}
+    setting = fake_setting()
     arc = test_steperror.fake_arc()
     base = cost.deck(arc, setting, cost.BASE, 0.5, 1.0, 1).splitlines()
     policy = cost.deck(arc, setting, cost.POLICY, 0.5, 1.0, 2).splitlines()
@@ -92,11 +96,7 @@ def test_base_deck_loads_the_whole_kit_and_runs_the_old_window(monkeypatch):
 def test_view_pair_swaps_only_the_netlist(monkeypatch, tmp_path):
     monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
     monkeypatch.setattr(spice, "cut_models", lambda cell, corner: f".include {cell}_{corner}.spice\n")
-    setting = {"arc_id": "A_to_Y_0", "cell": "pad", "corner": "tt", "netlist": "x.sp", "process": "tt",
-               "temp": 25.0, "ports": ["A", "Y", "VDD", "VSS"], "holds": {"VDD": 3.3, "VSS": 0.0}, "sides": [],
-               "side_volts": {}, "related": "A", "output": "Y", "input_rails": (0.0, 3.3),
-               "output_rails": (0.0, 3.3), "thresholds": ch.thresholds(test_steperror.fake_plan()),
-               "time_scale": 1e-9, "cap_scale": 1e-12, "policy": dict(test_steperror.LOOSE)}
+    setting = fake_setting()
     arc = test_steperror.fake_arc()
     body = lambda variant: cost.deck(arc, setting, variant, 0.5, 1.0, 1).split("\n", 1)[1]
     plain, extracted, policy = body(cost.PLAIN), body(cost.EXTRACTED), body(cost.POLICY)
