@@ -70,6 +70,8 @@ def read_layout(text, cell):
     for line in logical(text):
         # magic ends the line of a capacitor on a floating node with "$ **FLOATING"
         words = line.split("$", 1)[0].split()
+        if not words:
+            continue
         head = words[0].lower()
         if head == ".subckt":
             if words[1].lower() != cell.lower():

@@ -63,6 +63,11 @@ def test_garbled_layout_stops(change, message):
         extract.read_layout(text, "tcell")
 
 
+def test_comment_after_a_dollar_is_dropped():
+    text = LAYOUT.replace("C6 IN VSS 0.3f", "C6 IN VSS 0.3f $ **FLOATING\n$ a line of comment alone")
+    assert len(extract.read_layout(text, "tcell").capacitors) == 7
+
+
 def test_layout_without_its_subckt_stops():
     with pytest.raises(extract.ExtractError, match="no .subckt"):
         extract.read_layout("X0 a b c d sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=1 ps=1 w=1 l=1\n", "tcell")
