@@ -635,8 +635,9 @@ came up while the extracted view was built for xres4v2.
      - serious
      - One extraction per pad and run, the plain comparison on the kit's grid without
        refinement, and wrappers from the cut model text. The extracted-to-plain cost of an
-       xres4v2 point was measured before the sample was fixed. The probes per interval were
-       not cut.
+       xres4v2 point (1.34 to 1.73) was measured before the sample was fixed. The probes per
+       interval were not cut, because the sample kept the goal without it: CI on two cores took
+       2,182 s at d7886a4.
      - reports/cost.md: the paired views run and the two-core CI time
    * - 6
      - netgen merges series resistors before it matches, so ``matching node`` names no inner

@@ -76,19 +76,19 @@ The architecture's goal is 75% on 8 workers, and 50% misses it. The workers were
 
 ## CI on two cores
 
-`git clone` of commit 73d0a0e beside a copy of the shared folder, then `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so every process of CI ran on two cores. For part of the run two ngspice processes of a step-error run (reports/step_error.md) used two other cores. It ended SIGNOFF OPEN on the two xres4v2 tie rows, as before, and met the goal of 45 minutes.
+`git clone` of commit d7886a4 beside a copy of the shared folder, then `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so every process of CI ran on two cores. Meanwhile a step-error run (reports/step_error.md, two ngspice processes) used other cores for the first seven minutes, and short unit-test runs, which were not pinned away from cores 0 and 1, came and went. It ended SIGNOFF OPEN on the two xres4v2 tie rows, as before, and met the goal of 45 minutes.
 
 | Step | Wall time |
 |---|---|
-| install (venv and Python packages) | 51 s |
-| unit tests (852) | 188 s |
-| CI sample from scratch (xres4v2 at both corners, then gpiov2's prepare, two stress runs side by side, shifts and aged netlists) | 1,328 s |
-| own checks (with the four cut model file decks, gpiov2's timed path at two corners and the aged pull-up check) | 308 s |
-| signoff (with the NMOS-on-PMOS fault) | 320 s |
-| directcheck | 386 s |
-| total | 2,581 s (43.0 min) |
+| install (venv and Python packages) | 29 s |
+| unit tests (936, with one magic extraction of xres4v2) | 243 s |
+| CI sample from scratch (xres4v2's extraction and compare, its tt and tt_eol10y corners in the extracted view and its tt corner in the plain view on the kit's grid, side by side, then gpiov2's prepare, two stress runs, shifts and aged netlists) | 1,173 s |
+| own checks (with the four cut model file decks, gpiov2's timed path at two corners and the aged pull-up check) | 234 s |
+| signoff (with the NMOS-on-PMOS fault) | 229 s |
+| directcheck | 274 s |
+| total | 2,182 s (36.4 min) |
 
-The review's two-core run of 47811e2 took 1,828 s while other jobs used the other six cores, and the run of 68700fe in the earlier version of this report took 2,999 s. The three were not made in one sitting, so they cannot be set against each other.
+The run of 73d0a0e in the earlier version of this report took 2,581 s on two cores, in the plain view and without the plain comparison. The two were not made in one sitting, so the difference says nothing about the extracted view's cost. The paired runs above do.
 
 ## CI on eight cores
 
