@@ -500,6 +500,13 @@ def name_series_nets(layout, matches, schematic):
     return result
 
 
+def require_names(matches):
+    """Stop on a layout net that neither netgen nor the chain naming could name."""
+    unnamed = sorted(net for net, other in matches.items() if not other)
+    if unnamed:
+        raise ExtractError(f"layout net {unnamed[0]} has no schematic name ({len(unnamed)} unnamed in all)")
+
+
 def twins(layout, matches, schematic, kind):
     """Layout devices of KIND with no schematic device of equal W and L on the same nets, and the reverse.
 

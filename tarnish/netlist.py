@@ -392,6 +392,7 @@ def back_annotate(cell, flat, folder):
     verdict, matches = extract.compare(cell, layout, schematic, folder)
     merged = sum(1 for net in matches.values() if net)
     matches = extract.name_series_nets(layout, matches, schematic)
+    extract.require_names(matches)
     explained = extract.explain_properties(cell, layout, schematic, folder, matches) \
         if verdict["property_errors"] else None
     left_open = envelope.load(cell, corners.corner("tt")).open_pins()
@@ -418,7 +419,6 @@ def back_annotate(cell, flat, folder):
     fingers = sum(1 for d in layout.devices if extract.FET.match(d["kind"]))
     farads = sum(c for _, _, c in layout.capacitors)
     kept = sum(annotation.capacitors.values())
-    matched = sum(1 for net in matches.values() if net)
     report = [
         "## Extracted view", "",
         f"magic extracted the pad flat from the kit's mag views with {counts['errors']} errors and "
@@ -427,9 +427,9 @@ def back_annotate(cell, flat, folder):
         f"and {layout.shorted} metal resistors, which are shorted here as on the schematic side.", "",
         f"netgen matched the layout with the schematic before its repairs uniquely, with {verdict['devices'][0]} "
         f"devices and {verdict['nets'][0]} nets on each side after its merging. netgen named {merged} of the "
-        f"{len(matches)} layout nets; the {matched - merged} inner nets of series chains, which netgen merges away, "
-        f"take the names of the schematic chain between the same two nets with the same kinds, widths and lengths. "
-        f"{len(matches) - matched} stay unnamed.", "",
+        f"{len(matches)} layout nets; the {len(matches) - merged} inner nets of series chains, which netgen merges away, "
+        f"take the names of the schematic chain between the same two nets with the same kinds, widths and lengths.",
+        "",
         "Property errors: " + (explained["text"] if explained else "none."), "",
         f"Each FET takes its ad, as, pd and ps from the layout fingers on its gate, drain and source nets. "
         f"{len(annotation.capacitors)} capacitors of {kept * 1e12:.3f} pF join schematic nets after parallel ones "

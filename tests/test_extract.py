@@ -163,6 +163,12 @@ def test_net_with_no_schematic_name_stops():
         annotated(matches=matches)
 
 
+def test_net_left_unnamed_after_the_chains_stops():
+    extract.require_names(MATCHES)
+    with pytest.raises(extract.ExtractError, match=r"a_3_3# has no schematic name \(1 unnamed in all\)"):
+        extract.require_names(dict(MATCHES, **{"a_3_3#": None}))
+
+
 def test_two_layout_nets_on_one_schematic_net_stop():
     matches = dict(MATCHES, **{"a_3_3#": "mid"})
     with pytest.raises(extract.ExtractError, match="a_1_1# and a_3_3# both take the schematic's mid"):

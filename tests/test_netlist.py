@@ -106,7 +106,7 @@ def test_xres4v2_prepare(tmp_path, monkeypatch):
     assert any("VSWITCH" in words[1:3] for words in capacitors)
     report = corners.prepare_report("sky130_fd_io__top_xres4v2").read_text()
     assert "matched the layout with the schematic before its repairs uniquely" in report
-    assert "0 stay unnamed" in report
+    assert "netgen named 80 of the 108 layout nets; the 28 inner nets" in report
     assert "With the 72 sky130_fd_pr__res_generic_nd devices taken out of both sides" in report
 
 
