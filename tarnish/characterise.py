@@ -594,6 +594,20 @@ def arc_setting(job):
     return setting
 
 
+def pad_arc(arc, plan, own):
+    """ARC with our index of a table driven at a pad: the kit's board loads plus OWN, our stated pad
+    capacitance. The deck attaches the index less OWN, which is exactly the board load, and the kit's
+    values of the arc, read on this index, are the kit's at the same board load."""
+    if not pin_entry(plan, arc["pin"]).get("is_pad"):
+        return arc
+    try:
+        index = kitlib.pad_index(arc["index_2"], kitlib.kit_pad_capacitance(plan, arc["pin"]),
+                                 positive("PAD capacitance", own))
+    except kitlib.PlanError as error:
+        raise CharacteriseError(f"{arc['id']}: {error}") from None
+    return {**arc, "index_2": index}
+
+
 def side_search(arc, setting, folder):
     """Slowest state of the side pins at the grid's centre point."""
     states = legal_states(side_states(setting["sides"]), arc.get("when"), setting["limits"])
@@ -621,9 +635,9 @@ def apply_side_state(setting, state):
 def characterise_arc(job):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
-    arc = job["arc"]
     folder = Path(job["folder"])
     setting = arc_setting(job)
+    arc = pad_arc(job["arc"], job["plan"], job.get("pad_capacitance"))
 
     state, search = side_search(arc, setting, folder)
     apply_side_state(setting, state)

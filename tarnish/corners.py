@@ -33,7 +33,7 @@ BASE = {
 VIEWS = ("extracted", "plain")
 
 # pads whose layout matches their schematic; the others stay in the plain view
-EXTRACTED_CELLS = {"sky130_fd_io__top_xres4v2"}
+EXTRACTED_CELLS = {"sky130_fd_io__top_xres4v2", "sky130_fd_io__top_gpiov2"}
 
 
 def view(cell, chosen=None):

@@ -30,6 +30,8 @@ class Layout:
     capacitors: list = field(default_factory=list)
     shorted: int = 0
     zero: int = 0
+    # metal resistors between two ports, which are neither shorted nor compared: (name, net, net)
+    bridges: list = field(default_factory=list)
 
 
 @dataclass
@@ -61,9 +63,11 @@ def logical(text):
 # layout netlist
 
 def read_layout(text, cell):
-    """magic's flat netlist of CELL, with every metal resistor shorted.
+    """magic's flat netlist of CELL, with every metal resistor shorted but one between two ports.
 
-    Devices are dicts of name, kind, nodes and params; capacitors are (net, net, farads).
+    Devices are dicts of name, kind, nodes and params; capacitors are (net, net, farads). A metal
+    resistor between two ports is kept apart in bridges, as the schematic keeps it, so that the two
+    ports stay two nets.
     """
     ports = None
     elements = []
@@ -100,9 +104,10 @@ def read_layout(text, cell):
         if letter == "R" and len(words) >= 4 and METAL.match(words[3]):
             a, b = find(words[1]), find(words[2])
             if a != b:
-                keep, lose = (a, b) if rank(a) >= rank(b) else (b, a)
                 if a in ports and b in ports:
-                    raise ExtractError(f"metal resistor {words[0]} joins the ports {a} and {b}")
+                    layout.bridges.append((words[0], a, b))
+                    continue
+                keep, lose = (a, b) if rank(a) >= rank(b) else (b, a)
                 nets.join(keep, lose)
             layout.shorted += 1
         elif letter in "XRC":
@@ -159,6 +164,26 @@ def write_layout(path, cell, layout):
 
 def device_nets(layout):
     return sorted({net for device in layout.devices for net in device["nodes"]})
+
+
+def reached_nets(layout, driven=()):
+    """Nets on a device or a driven port, and a port that a bridge joins to one of them."""
+    reached = set(device_nets(layout)) | set(driven)
+    grown = True
+    while grown:
+        grown = False
+        for _, a, b in layout.bridges:
+            if (a in reached) != (b in reached):
+                reached |= {a, b}
+                grown = True
+    return reached
+
+
+def port_jumper(line, ports):
+    """Whether a schematic line is a metal resistor between two different ports (PORTS in lower case)."""
+    words = line.split()
+    return (len(words) >= 4 and words[0][0].upper() == "R" and METAL.match(words[3]) is not None
+            and words[1].lower() in ports and words[2].lower() in ports and words[1].lower() != words[2].lower())
 
 
 # netgen
@@ -266,7 +291,7 @@ def annotate(layout, matches, devices, driven=()):
                 values = [pools[key][drain][0], pools[key][source][0], pools[key][drain][1], pools[key][source][1]]
             areas[device.flat] = dict(zip(AREAS, (share * value for value in values)))
 
-    reached = set(device_nets(layout)) | set(driven)
+    reached = reached_nets(layout, driven)
     capacitors = defaultdict(float)
     dropped, dropped_farads, shorted = 0, 0.0, 0
     for a, b, farads in layout.capacitors:
@@ -310,7 +335,7 @@ def check_sums(layout, matches, devices, annotation, driven=()):
             raise ExtractError(f"{key[0]} on {key[1]}: the lines carry {ours[key]:.6g} um2 of ad and as times m, "
                                f"the layout {layout_area[key]:.6g}")
 
-    reached = set(device_nets(layout)) | set(driven)
+    reached = reached_nets(layout, driven)
     layout_net = defaultdict(float)
     for a, b, farads in layout.capacitors:
         if a != b and a in reached and b in reached:

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from . import corners
+from . import corners, kitlib
 from .kitlib import DELAY_TABLES, SLEW_TABLES
 
 # pooled median limit of each netlist view, as reference_extracted_pct and reference_plain_pct of the
@@ -117,8 +117,25 @@ def limit(view_):
     return LIMITS_PCT[view_]
 
 
+def kit_index(plan, tables, pin, index, arc_id):
+    """The kit's index at the board loads of our INDEX of a table driven at the pad PIN: ours less our
+    stated pad capacitance plus the kit's, so that the two tables are compared at equal board load."""
+    own = (tables.get("pins", {}).get(pin) or {}).get("capacitance")
+    if isinstance(own, bool) or not isinstance(own, (int, float)) or not math.isfinite(own) or own <= 0:
+        raise CompareError(f"{arc_id}: the tables state no positive capacitance of {pin} ({own!r})")
+    try:
+        kit = kitlib.kit_pad_capacitance(plan, pin)
+    except kitlib.PlanError as error:
+        raise CompareError(f"{arc_id}: {error}") from None
+    ours = axis(index, f"{arc_id} index_2")
+    if ours[0] < own:
+        raise CompareError(f"{arc_id}: our first index {ours[0]:g} lies below our own {pin} capacitance {own:g}")
+    return (ours - own + kit).tolist()
+
+
 def compare(plan, tables, view_=None):
     """Per-table and pooled median of |ours - kit| / kit over every delay and slew table of built arcs.
+    A table driven at a pad is compared at equal board load (kit_index).
 
     The limit is the one of the view that the tables record; VIEW_, when given, must be that view.
     """
@@ -133,6 +150,7 @@ def compare(plan, tables, view_=None):
     ours = {arc.get("id"): arc for arc in tables.get("arcs", [])}
 
     rows, pooled = [], []
+    pads = {pin.get("name") for pin in plan.get("pins", []) if pin.get("is_pad")}
     built = [arc for arc in plan.get("arcs", []) if arc.get("state") == "built"]
     if not built:
         raise CompareError(f"the plan of {plan.get('cell')} has no built arc")
@@ -151,8 +169,12 @@ def compare(plan, tables, view_=None):
             kit = arc.get("kit", {}).get(name)
             if kit is None:
                 raise CompareError(f"{arc['id']}: the plan holds no kit values for {name}")
+            ours_2 = mine.get("index_2")
+            if arc["pin"] in pads:
+                ours_2 = kit_index(plan, tables, arc["pin"], ours_2, arc["id"])
             row, absolute = compare_table(arc["id"], name, (arc["index_1"], arc["index_2"]), kit,
-                                          (mine.get("index_1"), mine.get("index_2")), mine["tables"][name])
+                                          (mine.get("index_1"), ours_2), mine["tables"][name])
+            row["equal_board_load"] = arc["pin"] in pads
             rows.append(row)
             pooled += absolute
     if not pooled:
@@ -214,6 +236,10 @@ def markdown(report):
                  f"| {report['compared']} | {report['outside']} |")
     lines += ["", f"Limit on the pooled median: {report['limit_pct']:g}%. Our grid: {grid_text(report)}. "
               "Points outside the kit grid are not compared."]
+    shifted = sorted({row["arc"] for row in report["tables"] if row.get("equal_board_load")})
+    if shifted:
+        lines += ["", f"Compared at equal board load ({', '.join(shifted)}): our index less our stated pad "
+                  "capacitance against the kit's index less the kit's."]
     return "\n".join(lines)
 
 

@@ -472,3 +472,36 @@ def load(cell, corner_name):
     if not path.is_file():
         raise FileNotFoundError(f"no plan for {cell} at {corner_name} ({path}); run the plan stage first")
     return json.loads(path.read_text())
+
+
+# load on PAD
+
+def kit_pad_capacitance(plan, name):
+    """The capacitance that the kit's library states on the pad pin NAME, in its load unit."""
+    pins = [pin for pin in plan.get("pins", []) if pin.get("name") == name]
+    if len(pins) != 1 or not pins[0].get("is_pad"):
+        raise PlanError(f"the plan has no pad pin {name}")
+    value = (pins[0].get("kit_capacitance") or {}).get("capacitance")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise PlanError(f"{name}: the kit states no positive capacitance ({value!r})")
+    return float(value)
+
+
+def board_loads(kit_index, kit_capacitance):
+    """The board loads of a table driven at a pad: each of the kit's indexes, which are total net
+    capacitance, less the kit's stated pad capacitance."""
+    loads = []
+    for index in kit_index:
+        if not math.isfinite(index) or index < kit_capacitance:
+            raise PlanError(f"kit index {index!r} lies below the kit's own pad capacitance {kit_capacitance:g}")
+        loads.append(index - kit_capacitance)
+    return loads
+
+
+def pad_index(kit_index, kit_capacitance, own_capacitance):
+    """Our index of a table driven at a pad: the board load of each kit index plus our own stated pad
+    capacitance, so that OpenSTA, which adds the pin's capacitance to the board load, reads our table
+    and the kit's at the same board load."""
+    if not math.isfinite(own_capacitance) or own_capacitance <= 0:
+        raise PlanError(f"our pad capacitance {own_capacitance!r} is not positive")
+    return [load + own_capacitance for load in board_loads(kit_index, kit_capacitance)]

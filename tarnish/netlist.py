@@ -5,6 +5,7 @@ import re
 import resource
 from dataclasses import dataclass, field
 from pathlib import Path
+from types import SimpleNamespace
 
 from . import corners, kit, models
 
@@ -376,6 +377,13 @@ def read_devices(path):
     return rows
 
 
+def bridge_text(bridges):
+    """Metal resistors between two ports, (name, net, net) each, for the prepare report."""
+    if not bridges:
+        return "none"
+    return ", ".join(f"{name} ({a} to {b})" for name, a, b in bridges)
+
+
 def back_annotate(cell, flat, folder):
     """The layout's junction areas and capacitors on the repaired FLAT, and the lines of the report.
 
@@ -386,7 +394,12 @@ def back_annotate(cell, flat, folder):
 
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     raw = flatten(cell, repair=False)
-    schematic = netlist_text(cell, raw, raw.top.ports, [device_line(d) for d in raw.devices])
+    # a metal resistor between two ports stays in both netlists and is left out of the compare on both
+    # sides, because shorting it would make the two ports one net
+    ports = {port.lower() for port in raw.top.ports}
+    jumpers = [line for line in raw.others if extract.port_jumper(line, ports)]
+    compared = SimpleNamespace(others=[line for line in raw.others if line not in jumpers])
+    schematic = netlist_text(cell, compared, raw.top.ports, [device_line(d) for d in raw.devices])
     text, counts = extract.extract(cell, folder)
     layout = extract.read_layout(text, cell)
     verdict, matches = extract.compare(cell, layout, schematic, folder)
@@ -425,6 +438,9 @@ def back_annotate(cell, flat, folder):
         f"{counts['warnings']} warnings, which magic's log in {folder} lists. The extraction holds {fingers} FET "
         f"fingers, {len(layout.capacitors)} capacitors of {farads * 1e12:.3f} pF and {layout.zero} of zero value, "
         f"and {layout.shorted} metal resistors, which are shorted here as on the schematic side.", "",
+        f"Metal resistors between two ports are neither shorted nor compared: {bridge_text(layout.bridges)} in the "
+        f"layout, {bridge_text([line.split()[:3] for line in jumpers])} in the schematic, which the netlists keep. "
+        f"A port that one of them joins to a driven port keeps its capacitors.", "",
         f"netgen matched the layout with the schematic before its repairs uniquely, with {verdict['devices'][0]} "
         f"devices and {verdict['nets'][0]} nets on each side after its merging. netgen named {merged} of the "
         f"{len(matches)} layout nets; the {len(matches) - merged} inner nets of series chains, which netgen merges away, "

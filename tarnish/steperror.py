@@ -43,7 +43,7 @@ def arc_setting(cell, corner_name, arc_id):
            "pad_capacitance": tables["pins"][pad]["capacitance"] if pad else None}
     setting = ch.arc_setting(job)
     ch.apply_side_state(setting, entry["side_state"])
-    return arcs[arc_id], entry, setting
+    return ch.pad_arc(arcs[arc_id], plan, job["pad_capacitance"]), entry, setting
 
 
 def written(entry, slew, load):
@@ -118,7 +118,7 @@ def point_setting(cell, corner_name, arc_id, folder):
     setting = ch.arc_setting(job)
     setting["pad_capacitance"] = job.get("pad_capacitance")
     ch.apply_side_state(setting, {pin: 0 for pin in setting["sides"]})
-    return arc, setting
+    return ch.pad_arc(arc, plan, job.get("pad_capacitance")), setting
 
 
 def cost(cell, corner_name, arc_id, slew, load, folder, fine_step=FINE_STEP_S):

@@ -73,10 +73,30 @@ def test_layout_without_its_subckt_stops():
         extract.read_layout("X0 a b c d sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=1 ps=1 w=1 l=1\n", "tcell")
 
 
-def test_metal_resistor_between_two_ports_stops():
-    text = LAYOUT.replace("R0 a_5_5# OUT", "R0 IN OUT")
-    with pytest.raises(extract.ExtractError, match="joins the ports"):
-        extract.read_layout(text, "tcell")
+def test_metal_resistor_between_two_ports_is_kept_apart():
+    # gpiov2's layout joins PAD and PAD_A_NOESD_H with one m3 resistor, its schematic with three
+    text = LAYOUT.replace(".subckt tcell IN", ".subckt tcell NC IN").replace("C6 IN VSS 0.3f", "C6 NC VSS 0.3f")
+    text = text.replace("C7 OUT VSS 0.2f", "C7 OUT VSS 0.2f\nR1 NC IN sky130_fd_pr__res_generic_m3 w=1 l=0.035")
+    layout = extract.read_layout(text, "tcell")
+    assert layout.bridges == [("R1", "NC", "IN")] and layout.shorted == 1
+    assert "NC" not in extract.device_nets(layout)
+    # NC reaches IN, which is on a device, through the bridge; two ports on no device reach nothing
+    assert extract.reached_nets(layout, []) >= {"NC", "IN"}
+    apart = extract.Layout(ports=layout.ports + ["NC2"], devices=layout.devices, bridges=[("R1", "NC2", "NC")])
+    assert not {"NC", "NC2"} & extract.reached_nets(apart, [])
+    assert {"NC", "NC2"} <= extract.reached_nets(apart, ["NC"])
+    found = extract.annotate(layout, MATCHES, raw().devices, driven=["VDD", "VSS", "OUT"])
+    assert found.capacitors[("NC", "VSS")] == pytest.approx(0.3e-15)
+    extract.check_sums(layout, MATCHES, raw().devices, found, ["VDD", "VSS", "OUT"])
+
+
+def test_port_jumper_of_the_schematic():
+    ports = {"pad", "pad_a_noesd_h", "vss"}
+    assert extract.port_jumper("RRS0_1_ PAD PAD_A_NOESD_H sky130_fd_pr__res_generic_m3 w=1.07 l=0.035", ports)
+    assert not extract.port_jumper("RRS0_1_ PAD n1 sky130_fd_pr__res_generic_m3 w=1.07 l=0.035", ports)
+    assert not extract.port_jumper("RX PAD PAD_A_NOESD_H sky130_fd_pr__res_generic_po w=1 l=2", ports)
+    assert not extract.port_jumper("RX PAD PAD sky130_fd_pr__res_generic_m3 w=1 l=2", ports)
+    assert not extract.port_jumper("RX PAD", ports)
 
 
 # back-annotation, hand figures
