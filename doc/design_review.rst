@@ -626,9 +626,12 @@ came up while the extracted view was built for xres4v2.
        last index (552.03 pF), so signoff skips the last column and OpenSTA flags the kit's own
        largest board load.
      - serious
-     - Not built in this step. Only gpiov2 has a table driven at PAD, and gpiov2 stays in the
-       plain view until it moves. signoff/pending names gpiov2's extracted view as not built.
-     - none yet
+     - Built with gpiov2's extracted view (section Load on PAD of the method): max_capacitance
+       is the kit's less the kit's PAD capacitance plus ours, and the writer stops when a table
+       driven at PAD ends above it.
+     - test_liberty.py: test_pad_max_capacitance_is_shifted_by_the_difference_of_capacitances,
+       test_pad_table_last_index_within_max_capacitance; test_views.py:
+       test_pad_tables_of_committed_libraries_end_within_max_capacitance
    * - 5
      - CI on two cores would pass 45 minutes: a third xres4v2 corner, extra probes, two
        extractions and compares, and aged decks whose wrappers copy every bin.

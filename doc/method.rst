@@ -285,8 +285,8 @@ Aged pull-up check
 
 ``python3 -m tarnish.pullup`` judges the shift and aged-netlist stages on the one arc where the
 PMOS shifts act alone. It takes gpiov2's OUT to PAD rise in the strong push-pull mode at the
-kit grid's largest load, 551.117 pF of total net capacitance (550.508 pF outside the pad, with the
-0.609 pF PAD capacitance of the committed tt library), where the PAD driver sets the delay. The
+kit's largest board load, where the PAD driver sets the delay. The deck attaches 550.0002 pF, the
+ff library's last index (551.048 pF) less the 1.048 pF that it states for PAD. The
 input slew is 0.76 ns and the corner is ff_eol10y (ff models, -40 C, VCCD 1.95 V, VDDIO 5.5 V)
 with the shifts of the vddio5v0 class. Two runs are compared: the aged netlist, and the fresh
 netlist with every shifted device altered in ngspice (the kit's delvto read first and the shift
@@ -359,9 +359,8 @@ input swing                       the related pin's ground pin and its logic hig
 Thresholds, derate and units are read from the plan's header, never assumed.
 
 XRES_H_N has no pin capacitance of its own, so its table index is the external load and the
-deck attaches it unchanged. A table driven at PAD is indexed by total net capacitance, and there
-the deck attaches the index less our own measured PAD capacitance. An index below that
-capacitance stops the table.
+deck attaches it unchanged. A table driven at PAD is indexed by total net capacitance at the
+kit's board loads, and the deck attaches the board load (section Load on PAD).
 
 Window and time step
 ~~~~~~~~~~~~~~~~~~~~
@@ -539,20 +538,42 @@ different transient each time. With one thread the same deck ran all 40 transien
 Load on PAD
 -----------
 
-Every table driven at PAD is indexed by total net capacitance, as OpenSTA computes it and as the
-kit's own tables are indexed. OpenSTA adds the PAD pin's own capacitance to the external load
-(``set_load 2.0`` on a 1.0 pF inout reads back as 3.0 pF), so a deck driving PAD attaches the
-index less the PAD capacitance that the same library states. The netlist already holds the pad's
-own capacitance, so attaching the whole index would count it twice and read every delay too
-far out along the load axis. The kit does the same: gpiov2's timing index is its power index
-plus the 1.117 pF that it states for PAD.
+A user who swaps the kit's library for ours keeps the same board, so our tables driven at PAD
+must be read at the same board load as the kit's. Both are indexed by total net capacitance,
+because that is what OpenSTA looks up. OpenSTA adds the PAD pin's stated capacitance to the
+external load before it reads the table (``set_load 47.0876`` on gpiov2 read the table at
+47.6987 pF, and ``set_load 2.0`` on a 1.0 pF inout reads back as 3.0 pF). The kit's index is its
+board load plus the 1.117 pF that it states for PAD (its first index, 1.12721 pF, is a 0.01 pF
+board load), and its power index is the board load alone.
+
+We therefore read the kit's grid as board loads, the kit's index less the kit's stated PAD
+capacitance, and our index is that board load plus our own stated PAD capacitance in the view.
+The deck attaches exactly the board load (our index less our capacitance), since the netlist
+already holds the pad's own capacitance. An example at tt in the extracted view, with our 2.03 pF:
+
+=========================  ==========  ===========  ===========
+Point                      Kit index   Board load   Our index
+=========================  ==========  ===========  ===========
+first column               1.12721 pF  0.01021 pF   2.04 pF
+kit's 15.5797 pF column    15.5797 pF  14.4625 pF   16.49 pF
+last column                551.117 pF  549.9998 pF  552.03 pF
+=========================  ==========  ===========  ===========
+
+Our first index lies above the kit's, because no board can load the pad less than its own
+capacitance. kitcompare reads the kit's table at our index less our capacitance plus the kit's,
+so the two tables are compared at equal board load. PAD's max_capacitance is written the same
+way, the kit's 551.117 pF less 1.117 pF plus ours, so that our last index stays within it and
+OpenSTA accepts the kit's largest board load of 550 pF. The writer stops when a table driven at
+PAD ends above it. A kit index below the kit's own PAD capacitance stops the table
+(tests/test_characterise.py, test_pad_point_carries_kit_index_board_load_and_our_index and the
+two tests after it).
 
 PAD's capacitance is measured first, before any table driven at PAD, with the driver off (OE_N
-high), as Liberty states the capacitance of a three-state inout. The characteriser then attaches
-``index - C_PAD`` (tests/test_characterise.py,
-test_pad_driven_table_attaches_the_index_less_the_pad_capacitance), and an index below C_PAD
-stops the table. xres4v2 drives no table at PAD. Its output XRES_H_N states no pin capacitance,
-so its index is the external load and the deck attaches it unchanged.
+high), as Liberty states the capacitance of a three-state inout. It is one figure, the mean of
+the rise and fall charge, and OpenSTA adds the edge's own rise_capacitance or fall_capacitance,
+so a table read by OpenSTA sits off our index by half their difference times the slope. xres4v2
+drives no table at PAD. Its output XRES_H_N states no pin capacitance, so its index is the
+external load and the deck attaches it unchanged.
 
 signoff attaches the whole index outside the pad when it re-simulates a table. Its ngspice value
 then reads about C_PAD times the table's slope along the load axis more delay than ours. Where

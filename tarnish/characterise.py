@@ -87,7 +87,10 @@ class CharacteriseError(RuntimeError):
 # values and units
 
 def finite(name, value):
-    value = float(value)
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise CharacteriseError(f"{name} is not a number: {value!r}") from None
     if not math.isfinite(value):
         raise CharacteriseError(f"{name} is not finite: {value}")
     return value

@@ -132,8 +132,7 @@ def gpio_pullup_deck(corner):
     from . import pullup
 
     netlist = corners.netlist(corner.name, GPIO)
-    setting = pullup.gpiov2_setting(kit.kit_lib(GPIO, corner.base),
-                                    pullup.pad_capacitance(corners.committed_library(GPIO, "tt")), netlist)
+    setting = pullup.gpiov2_setting(kit.kit_lib(GPIO, corner.base), netlist)
     title = f"{GPIO} pull-up point at {corner.name}, cut model file against the kit's"
     return pullup.render(setting, netlist, [], title)
 

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import characterise as ch
-from . import corners, spice, steperror
+from . import corners, kitlib, spice, steperror
 from .report import commit
 
 # The policy of 47811e2: the kit's whole .lib section, a window 20 transitions past the crossing and
@@ -76,21 +76,28 @@ def measure(arc, setting, variant, slew, load, folder):
                 **counts(once))
 
 
+def our_index(cell, corner_name, arc, setting, load):
+    """Our index at the board load of LOAD, an index of the kit's grid (section Load on PAD of the method)."""
+    return ch.pad_arc({**arc, "index_2": [load]}, kitlib.load(cell, corner_name),
+                      setting.get("pad_capacitance"))["index_2"][0]
+
+
 def paired(cell, corner_name, arc_id, points, rounds, folder, pair=(BASE, POLICY)):
-    """The two variants of PAIR alternated at each point (slew, load) on whatever core runs us, ROUNDS
-    times. The first is the base of every ratio."""
+    """The two variants of PAIR alternated at each point (slew, kit index) on whatever core runs us,
+    ROUNDS times. The first is the base of every ratio."""
     folder = Path(folder)
     arc, setting = steperror.point_setting(cell, corner_name, arc_id, folder)
     first, second = pair
     rows = []
     for slew, load in points:
+        index = our_index(cell, corner_name, arc, setting, load)
         found = {"base": [], "policy": []}
         for number in range(rounds):
             order = ((first, "base"), (second, "policy"))
             for variant, side in (order if number % 2 == 0 else order[::-1]):
                 found[side].append(
-                    measure(arc, setting, variant, slew, load, folder / f"{slew:g}_{load:g}" / variant["name"]))
-        rows.append({"slew": slew, "load": load, "base": found["base"], "policy": found["policy"]})
+                    measure(arc, setting, variant, slew, index, folder / f"{slew:g}_{load:g}" / variant["name"]))
+        rows.append({"slew": slew, "load": load, "index": index, "base": found["base"], "policy": found["policy"]})
     return {"cell": cell, "corner": corner_name, "arc": arc_id, "rounds": rounds,
             "pad_capacitance": setting.get("pad_capacitance"), "rows": rows,
             "names": [first["name"], second["name"]]}
@@ -121,7 +128,7 @@ def paired_markdown(result, command, load_note):
     lines = [f"Made by `{command}` at commit {commit()}. {result['cell']} {result['arc']} at {result['corner']}, "
              f"side pins low, {pad_note}, {result['rounds']} rounds alternating {first} and {second} on one core. "
              f"{load_note}", "",
-             f"| Slew (ns) | Load (pF) | Load CPU, {second}/{first} | Point CPU, {second}/{first} | Time points, {first} / {second} "
+             f"| Slew (ns) | Kit index / our index (pF) | Load CPU, {second}/{first} | Point CPU, {second}/{first} | Time points, {first} / {second} "
              f"| Iterations, {first} / {second} | Point CPU s, {first} / {second} | Load CPU s, {first} / {second} "
              f"| Peak MB, {first} / {second} | Largest figure change (%) |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -130,7 +137,7 @@ def paired_markdown(result, command, load_note):
         change = max(abs(new["figures"][name] / base["figures"][name] - 1) for name in ch.TABLES)
         median = {side: {key: statistics.median(run[key] for run in row[side]) for key in ("point", "load", "peak_mb")}
                   for side in ("base", "policy")}
-        lines.append(f"| {row['slew']:g} | {row['load']:g} | {load_ratio_text(row)} | {ratio(row, 'point'):.2f} "
+        lines.append(f"| {row['slew']:g} | {row['load']:g} / {row.get('index', row['load']):.6g} | {load_ratio_text(row)} | {ratio(row, 'point'):.2f} "
                      f"| {base['timepoints']} / {new['timepoints']} | {base['iterations']} / {new['iterations']} "
                      f"| {median['base']['point']:.1f} / {median['policy']['point']:.1f} "
                      f"| {median['base']['load']:.1f} / {median['policy']['load']:.1f} "
@@ -153,6 +160,7 @@ def efficiency(cell, corner_name, arc_id, points, worker_counts, folder):
 
     folder = Path(folder)
     arc, setting = steperror.point_setting(cell, corner_name, arc_id, folder)
+    points = [(slew, our_index(cell, corner_name, arc, setting, load)) for slew, load in points]
     rows = []
     for workers in worker_counts:
         decks = []
@@ -202,7 +210,7 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("corner")
     parser.add_argument("arc")
-    parser.add_argument("--point", type=point_list, action="append", required=True, help="SLEW,LOAD in ns and pF")
+    parser.add_argument("--point", type=point_list, action="append", required=True, help="SLEW,LOAD in ns and pF, LOAD an index of the kit's grid")
     parser.add_argument("--rounds", type=int, default=3)
     parser.add_argument("--workers", type=int, action="append", help="worker counts of the efficiency run")
     parser.add_argument("--load-note", default="", help="the machine's other load while this ran")

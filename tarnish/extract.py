@@ -166,17 +166,23 @@ def device_nets(layout):
     return sorted({net for device in layout.devices for net in device["nodes"]})
 
 
-def reached_nets(layout, driven=()):
-    """Nets on a device or a driven port, and a port that a bridge joins to one of them."""
-    reached = set(device_nets(layout)) | set(driven)
+def carriers(layout, driven=()):
+    """Each port on no device and not driven that a bridge joins to a net that is, mapped to that net.
+
+    Its capacitors go to that net, because a milliohm bridge with femtofarads beyond it is a node of
+    about 1e-17 s, which held ngspice's time step near 0.1 ps on gpiov2's PAD_A_NOESD_H.
+    """
+    anchored = set(device_nets(layout)) | set(driven)
+    moved = {}
     grown = True
     while grown:
         grown = False
         for _, a, b in layout.bridges:
-            if (a in reached) != (b in reached):
-                reached |= {a, b}
-                grown = True
-    return reached
+            for near, far in ((a, b), (b, a)):
+                if (near in anchored or near in moved) and far not in anchored and far not in moved:
+                    moved[far] = moved.get(near, near)
+                    grown = True
+    return moved
 
 
 def port_jumper(line, ports):
@@ -291,11 +297,13 @@ def annotate(layout, matches, devices, driven=()):
                 values = [pools[key][drain][0], pools[key][source][0], pools[key][drain][1], pools[key][source][1]]
             areas[device.flat] = dict(zip(AREAS, (share * value for value in values)))
 
-    reached = reached_nets(layout, driven)
+    moved = carriers(layout, driven)
+    reached = set(device_nets(layout)) | set(driven)
     capacitors = defaultdict(float)
     dropped, dropped_farads, shorted = 0, 0.0, 0
     for a, b, farads in layout.capacitors:
-        # coupling between two nets that a shorted jumper made one
+        a, b = moved.get(a, a), moved.get(b, b)
+        # coupling between two nets that a shorted jumper or a bridge made one
         if a == b:
             shorted += 1
             continue
@@ -335,9 +343,11 @@ def check_sums(layout, matches, devices, annotation, driven=()):
             raise ExtractError(f"{key[0]} on {key[1]}: the lines carry {ours[key]:.6g} um2 of ad and as times m, "
                                f"the layout {layout_area[key]:.6g}")
 
-    reached = reached_nets(layout, driven)
+    moved = carriers(layout, driven)
+    reached = set(device_nets(layout)) | set(driven)
     layout_net = defaultdict(float)
     for a, b, farads in layout.capacitors:
+        a, b = moved.get(a, a), moved.get(b, b)
         if a != b and a in reached and b in reached:
             layout_net[name_of(a)] += farads
             layout_net[name_of(b)] += farads

@@ -411,6 +411,7 @@ def back_annotate(cell, flat, folder):
     left_open = envelope.load(cell, corners.corner("tt")).open_pins()
     driven = [port for port in flat.top.ports if port not in left_open]
     annotation = extract.annotate(layout, matches, raw.devices, driven)
+    moved = extract.carriers(layout, driven)
     extract.check_sums(layout, matches, raw.devices, annotation, driven)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
@@ -440,7 +441,9 @@ def back_annotate(cell, flat, folder):
         f"and {layout.shorted} metal resistors, which are shorted here as on the schematic side.", "",
         f"Metal resistors between two ports are neither shorted nor compared: {bridge_text(layout.bridges)} in the "
         f"layout, {bridge_text([line.split()[:3] for line in jumpers])} in the schematic, which the netlists keep. "
-        f"A port that one of them joins to a driven port keeps its capacitors.", "",
+        f"A port on no device and not driven that one of them joins to a net that is "
+        f"({', '.join(f'{a} to {b}' for a, b in sorted(moved.items())) or 'none'}) passes its capacitors to "
+        f"that net, because a milliohm resistor with femtofarads beyond it makes a node of about 1e-17 s.", "",
         f"netgen matched the layout with the schematic before its repairs uniquely, with {verdict['devices'][0]} "
         f"devices and {verdict['nets'][0]} nets on each side after its merging. netgen named {merged} of the "
         f"{len(matches)} layout nets; the {len(matches) - merged} inner nets of series chains, which netgen merges away, "

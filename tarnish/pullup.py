@@ -22,10 +22,9 @@ USE_CLASS = "vddio5v0"
 RELATED, OUTPUT = "OUT", "PAD"
 WHEN = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW"
 
-# The middle input slew and the largest load of the kit's tt grid (ns, pF). The ff grid ends at
-# 551.048 pF because the ff library states 1.048 pF on PAD, and the check keeps the tt point.
+# The middle input slew of the kit's grid (ns). The load is the kit's largest board load, its last
+# index less the PAD capacitance it states (551.048 - 1.048 pF in the ff library), attached as it is.
 SLEW = 0.76
-LOAD = 551.117
 
 # Tighter than the plan's 2%, which it allows where the unfaulted agreement supports it: the aged
 # netlist and the altered fresh netlist agree to 0.01 ps (4e-7) at this point, while the PMOS shifts
@@ -293,25 +292,6 @@ def load_unit(library, path):
     raise PullupError(f"{path} states no capacitive_load_unit in ff or pf")
 
 
-def pad_capacitance(path, cell=CELL, pin=OUTPUT):
-    """The PAD capacitance (F) that a written library states."""
-    path = Path(path)
-    if not path.is_file():
-        raise PullupError(f"no library {path} to take the {pin} capacitance from; build and commit it, "
-                          "or give --pad-capacitance")
-    library, group = library_cell(path, cell)
-    for entry in group.get_groups("pin"):
-        if kitlib.name_of(entry) == pin:
-            value = entry["capacitance"]
-            if value is None:
-                break
-            farads = number_of(f"{path} {pin} capacitance", float(value)) * load_unit(library, path)
-            if farads <= 0:
-                raise PullupError(f"{path}: {pin} capacitance {farads:g} F is not positive")
-            return farads
-    raise PullupError(f"{path}: {cell} states no capacitance for {pin}")
-
-
 def plain_when(text):
     text = " ".join(str(text or "").split())
     while text.startswith("(") and text.endswith(")"):
@@ -320,8 +300,8 @@ def plain_when(text):
 
 
 def kit_arc(path, cell=CELL, related=RELATED, pin=OUTPUT, when=WHEN, slew=SLEW):
-    """Header, pins and the arc's expected delay and transition at SLEW and the grid's largest load,
-    from the kit's Liberty of the corner."""
+    """Header, pins, the arc's expected delay and transition at SLEW and the grid's largest load, that
+    load and the board load it stands for, from the kit's Liberty of the corner."""
     path = Path(path)
     library, group = library_cell(path, cell)
     try:
@@ -342,7 +322,7 @@ def kit_arc(path, cell=CELL, related=RELATED, pin=OUTPUT, when=WHEN, slew=SLEW):
         raise PullupError(f"{path}: {len(found)} arcs from {related} to {pin} when {when}")
     timing = found[0]
 
-    expected = {}
+    expected, largest = {}, set()
     for name in ("cell_rise", "rise_transition"):
         tables = timing.get_groups(name)
         if len(tables) != 1:
@@ -355,14 +335,24 @@ def kit_arc(path, cell=CELL, related=RELATED, pin=OUTPUT, when=WHEN, slew=SLEW):
         if len(rows) != 1:
             raise PullupError(f"{path}: {name} has no input slew {slew} in {index_1}")
         expected[name] = values[rows[0]][-1]
+        largest.add(index_2[-1])
+    if len(largest) != 1:
+        raise PullupError(f"{path}: the arc's tables end at different loads {sorted(largest)}")
+    plan = {"pins": pins}
+    try:
+        board = kitlib.board_loads([largest.pop()], kitlib.kit_pad_capacitance(plan, pin))[0]
+    except kitlib.PlanError as error:
+        raise PullupError(f"{path}: {error}") from None
     sense = str(kitlib.plain(timing["timing_sense"]))
-    return {"header": header, "pins": pins, "timing_sense": sense, "expected": expected}
+    return {"header": header, "pins": pins, "timing_sense": sense, "expected": expected,
+            "index": index_2[-1], "board": board}
 
 
 # deck
 
-def gpiov2_setting(kit_path, pad_farads, netlist):
-    """Levels, ramp, load and window of the arc at the aged corner, shared by every deck."""
+def gpiov2_setting(kit_path, netlist):
+    """Levels, ramp, load and window of the arc at the aged corner, shared by every deck. The deck
+    attaches the kit's largest board load."""
     corner = corners.corner(AGED_CORNER, USE_CLASS)
     limits = envelope.load(CELL, corner)
     arc = kit_arc(kit_path)
@@ -384,8 +374,8 @@ def gpiov2_setting(kit_path, pad_farads, netlist):
             "output_rails": characterise.rails(plan, limits, OUTPUT),
             "thresholds": characterise.thresholds(plan), "time_scale": characterise.time_scale(plan),
         }
-        load = LOAD * characterise.cap_scale(plan) - pad_farads
-        setting["farads"] = characterise.positive("external load", load)
+        setting["farads"] = characterise.positive("board load", arc["board"] * characterise.cap_scale(plan))
+        setting["kit_index"] = arc["index"]
         setting["run"] = characterise.transient(entry, "rise", SLEW, arc["expected"], setting, TAG)
     except (characterise.CharacteriseError, NetlistError, KeyError) as error:
         raise PullupError(f"deck setting: {error}") from None
@@ -457,24 +447,16 @@ def verdict(aged, reference, relative=RELATIVE, absolute=ABSOLUTE_S):
 
 # check
 
-def check(pad_farads=None, table_path=None, unshifted=True, out=print):
+def check(table_path=None, unshifted=True, out=print):
     root = corners.root()
     aged_netlist = corners.netlist(AGED_CORNER, CELL)
     fresh_netlist = corners.netlist(FRESH_CORNER, CELL)
     ages = corners.age(CELL, USE_CLASS)
     table_path = Path(table_path or root / "tests" / "cases" / "age_table.toml")
-    library = corners.committed_library(CELL, "tt")
     for path in (aged_netlist, fresh_netlist, ages, table_path):
         if not path.is_file():
             raise PullupError(f"{path} is missing")
 
-    if pad_farads is None:
-        pad_farads = pad_capacitance(library)
-        source = library.relative_to(root) if library.is_relative_to(root) else library
-    else:
-        if not (math.isfinite(pad_farads) and pad_farads > 0):
-            raise PullupError(f"PAD capacitance {pad_farads!r} F is not positive")
-        source = "the command line"
     try:
         kit_path = kit.kit_lib(CELL, FRESH_CORNER)
     except (KeyError, FileNotFoundError, RuntimeError) as error:
@@ -490,11 +472,11 @@ def check(pad_farads=None, table_path=None, unshifted=True, out=print):
     if not devices:
         raise PullupError("no device is shifted, so the check would compare two fresh netlists")
 
-    setting = gpiov2_setting(kit_path, pad_farads, fresh_netlist)
+    setting = gpiov2_setting(kit_path, fresh_netlist)
     alters = alter_entries(devices)
     out(f"arc: {CELL} {RELATED} to {OUTPUT} rise when {WHEN}, corner {AGED_CORNER} ({USE_CLASS} shifts)")
-    out(f"load: {LOAD:g} pF total, {setting['farads'] * 1e12:.4f} pF external, "
-        f"PAD {pad_farads * 1e12:.4f} pF from {source}; input slew {SLEW:g} ns")
+    out(f"load: {setting['farads'] * 1e12:.4f} pF on PAD, the kit's largest board load ({setting['kit_index']:g} pF "
+        f"index less the PAD capacitance that {Path(kit_path).name} states); input slew {SLEW:g} ns")
 
     folder = corners.runs("pullup")
     jobs = [("aged", aged_netlist, []), ("altered", fresh_netlist, alters)]
@@ -535,14 +517,11 @@ def check(pad_farads=None, table_path=None, unshifted=True, out=print):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tarnish.pullup",
                                      description="Aged pull-up check of gpiov2 at ff_eol10y.")
-    parser.add_argument("--pad-capacitance", type=float, default=None, metavar="PF",
-                        help="PAD capacitance in pF, in place of the committed tt library's")
     parser.add_argument("--table", default=None, help="age table (default tests/cases/age_table.toml)")
     parser.add_argument("--skip-unshifted", action="store_true",
                         help="leave out the run of the fresh netlist with no shift")
     parser.add_argument("--report", help="write what the check printed to this Markdown file as well")
     args = parser.parse_args(argv)
-    pad = None if args.pad_capacitance is None else args.pad_capacitance * 1e-12
     lines = []
 
     def out(text):
@@ -550,7 +529,7 @@ def main(argv=None):
         print(text, flush=True)
 
     try:
-        passed = check(pad, args.table, not args.skip_unshifted, out=out)
+        passed = check(args.table, not args.skip_unshifted, out=out)
     except (RuntimeError, OSError, ValueError, KeyError) as error:
         out(f"pull-up check FAIL: {error}")
         passed = False

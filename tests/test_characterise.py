@@ -135,6 +135,47 @@ def test_pad_driven_table_attaches_the_index_less_the_pad_capacitance(plan, sett
         ch.point_entry(arc, "p1", 1.0, 0.2, KIT_POINT, setting)
 
 
+@pytest.mark.parametrize("kit_pad, own", [(1.117, 2.033), (1.117, 0.609)])
+def test_pad_point_carries_kit_index_board_load_and_our_index(plan, setting, kit_pad, own):
+    # each order of the two PAD capacitances: the deck attaches the kit's index less the kit's PAD
+    # capacitance, whatever ours is, and our index is that board load plus ours
+    plan["pins"][7]["kit_capacitance"] = {"capacitance": kit_pad}
+    arc = dict(plan["arcs"][0], pin="PAD", index_2=[1.12721, 15.5797, 551.117])
+    shifted = ch.pad_arc(arc, plan, own)
+    assert shifted["index_2"] == pytest.approx([0.01021 + own, 14.4627 + own, 550.0 + own], abs=1e-9)
+    assert arc["index_2"] == [1.12721, 15.5797, 551.117]
+    setting["pad_farads"] = own * 1e-12
+    farads = [float(ch.point_entry(shifted, f"p{k}", 1.0, load, KIT_POINT, setting)["farads"])
+              for k, load in enumerate(shifted["index_2"])]
+    assert farads == pytest.approx([0.01021e-12, 14.4627e-12, 550.0e-12], rel=1e-5)
+
+
+def test_pad_point_kit_index_below_the_kits_own_capacitance_fails(plan):
+    plan["pins"][7]["kit_capacitance"] = {"capacitance": 1.117}
+    arc = dict(plan["arcs"][0], pin="PAD", index_2=[1.116, 15.5797])
+    with pytest.raises(ch.CharacteriseError, match="below the kit's own"):
+        ch.pad_arc(arc, plan, 2.0)
+    # just at the kit's capacitance the board load is zero, which no deck can attach
+    assert ch.pad_arc(dict(arc, index_2=[1.117, 15.5797]), plan, 2.0)["index_2"][0] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("kit_value, own, message", [
+    (None, 2.0, "states no positive capacitance"), (0.0, 2.0, "states no positive capacitance"),
+    ("1.1", 2.0, "states no positive capacitance"), (1.117, None, "not a number"),
+    (1.117, 0.0, "not positive"), (1.117, float("nan"), "not a number|not finite|not positive"),
+])
+def test_pad_point_without_usable_capacitances_fails(plan, kit_value, own, message):
+    plan["pins"][7]["kit_capacitance"] = None if kit_value is None else {"capacitance": kit_value}
+    arc = dict(plan["arcs"][0], pin="PAD", index_2=[1.12721, 15.5797])
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.pad_arc(arc, plan, own)
+
+
+def test_arc_not_driven_at_a_pad_keeps_the_kits_index(plan):
+    arc = plan["arcs"][0]
+    assert ch.pad_arc(arc, plan, None) is arc
+
+
 # window and step
 
 def test_window_follows_delay_and_transition():

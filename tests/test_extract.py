@@ -74,20 +74,34 @@ def test_layout_without_its_subckt_stops():
 
 
 def test_metal_resistor_between_two_ports_is_kept_apart():
-    # gpiov2's layout joins PAD and PAD_A_NOESD_H with one m3 resistor, its schematic with three
+    # gpiov2's layout joins PAD and PAD_A_NOESD_H with three milliohm metal resistors
     text = LAYOUT.replace(".subckt tcell IN", ".subckt tcell NC IN").replace("C6 IN VSS 0.3f", "C6 NC VSS 0.3f")
     text = text.replace("C7 OUT VSS 0.2f", "C7 OUT VSS 0.2f\nR1 NC IN sky130_fd_pr__res_generic_m3 w=1 l=0.035")
     layout = extract.read_layout(text, "tcell")
     assert layout.bridges == [("R1", "NC", "IN")] and layout.shorted == 1
     assert "NC" not in extract.device_nets(layout)
-    # NC reaches IN, which is on a device, through the bridge; two ports on no device reach nothing
-    assert extract.reached_nets(layout, []) >= {"NC", "IN"}
-    apart = extract.Layout(ports=layout.ports + ["NC2"], devices=layout.devices, bridges=[("R1", "NC2", "NC")])
-    assert not {"NC", "NC2"} & extract.reached_nets(apart, [])
-    assert {"NC", "NC2"} <= extract.reached_nets(apart, ["NC"])
+
+    # NC, on no device and open, passes its capacitor to IN, which is on a device
+    assert extract.carriers(layout, []) == {"NC": "IN"}
     found = extract.annotate(layout, MATCHES, raw().devices, driven=["VDD", "VSS", "OUT"])
-    assert found.capacitors[("NC", "VSS")] == pytest.approx(0.3e-15)
+    assert found.capacitors[("IN", "VSS")] == pytest.approx(0.3e-15)
+    assert not any("NC" in pair for pair in found.capacitors)
     extract.check_sums(layout, MATCHES, raw().devices, found, ["VDD", "VSS", "OUT"])
+
+
+def test_bridge_carriers_in_either_order_and_along_a_chain():
+    layout = extract.Layout(ports=["A", "B", "C", "D"], devices=[
+        {"name": "X0", "kind": "sky130_fd_pr__nfet_01v8", "nodes": ["A", "A", "A", "A"], "params": {}}])
+    layout.bridges = [("R1", "C", "B"), ("R0", "A", "B")]
+    assert extract.carriers(layout) == {"B": "A", "C": "A"}
+    layout.bridges = [("R0", "B", "A")]
+    assert extract.carriers(layout) == {"B": "A"}
+    # two ports that are both on a device or driven keep their own capacitors
+    assert extract.carriers(layout, ["B"]) == {}
+    # and two ports on nothing carry nothing
+    layout.bridges = [("R2", "C", "D")]
+    assert extract.carriers(layout) == {}
+    assert extract.carriers(layout, ["D"]) == {"C": "D"}
 
 
 def test_port_jumper_of_the_schematic():

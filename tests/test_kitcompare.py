@@ -347,3 +347,66 @@ def test_main_garbled_tables_file_fails(root):
     path.parent.mkdir(parents=True)
     path.write_text("{ not json")
     assert kitcompare.main(["sample_pad", "tt"]) != 0
+
+
+# tables driven at a pad: compared at equal board load
+
+KIT_INDEX = [1.12721, 3.46242, 15.5797]
+# kit values that rise with load, corners all different
+KIT_RISE = [[1.0, 2.0, 7.0], [1.5, 2.8, 8.1], [2.2, 3.9, 9.6]]
+
+
+def pad_case(kit_pad, own, ours_at):
+    """A plan with one arc driven at PAD and our tables on our index; OURS_AT(i, board load) gives our value."""
+    slews = [0.01, 0.76, 1.5]
+    boards = [index - kit_pad for index in KIT_INDEX]
+    ours_index = [board + own for board in boards]
+    plan = {"cell": "sample_pad", "corner": "tt", "source": {"file": "sample_pad_tt.lib"},
+            "pins": [{"name": "PAD", "is_pad": True, "kit_capacitance": {"capacitance": kit_pad}},
+                     {"name": "OUT", "is_pad": None}],
+            "arcs": [{"id": "OUT_to_PAD_0", "pin": "PAD", "related_pin": "OUT", "timing_type": "combinational",
+                      "when": None, "tables": ["cell_rise"], "index_1": slews, "index_2": KIT_INDEX,
+                      "kit": {"cell_rise": KIT_RISE}, "state": "built", "reason": ""}]}
+    tables = {"cell": "sample_pad", "corner": "tt", "view": "extracted", "refined": True,
+              "pins": {"PAD": {"capacitance": own}},
+              "arcs": [{"id": "OUT_to_PAD_0", "pin": "PAD", "related_pin": "OUT", "timing_type": "combinational",
+                        "when": None, "index_1": slews, "index_2": ours_index,
+                        "tables": {"cell_rise": [[ours_at(i, board) for board in boards] for i in range(3)]}}]}
+    return plan, tables
+
+
+@pytest.mark.parametrize("kit_pad, own", [(1.117, 2.033), (1.117, 0.609)])
+def test_pad_table_is_compared_at_equal_board_load(kit_pad, own):
+    # our value at each board load is the kit's at the same board load plus 10%: 10% at every point,
+    # whichever PAD capacitance is the larger
+    plan, tables = pad_case(kit_pad, own, lambda i, board: 1.1 * kitcompare.bilinear(
+        [0.01, 0.76, 1.5], KIT_INDEX, KIT_RISE, [0.01, 0.76, 1.5][i], board + kit_pad))
+    report = kitcompare.compare(plan, tables)
+    row = report["tables"][0]
+    assert (row["median_pct"], row["max_pct"]) == (pytest.approx(10.0), pytest.approx(10.0))
+    assert row["compared"] == 9 and row["outside"] == 0 and row["equal_board_load"]
+
+
+def test_pad_table_equal_to_the_kit_at_board_load_is_not_read_at_equal_index():
+    # our values are the kit's own at each board load; read at equal index instead (our stated
+    # capacitance set to the kit's), they would differ and the last column would fall outside
+    plan, tables = pad_case(1.117, 2.033, lambda i, board: KIT_RISE[i][
+        min(range(3), key=lambda j: abs(KIT_INDEX[j] - 1.117 - board))])
+    assert kitcompare.compare(plan, tables)["pooled_median_pct"] == pytest.approx(0.0, abs=1e-9)
+    tables["pins"]["PAD"]["capacitance"] = 1.117
+    report = kitcompare.compare(plan, tables)
+    assert report["outside"] == 3 and report["pooled_median_pct"] > 5
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda plan, tables: tables["pins"].pop("PAD"), "state no positive capacitance"),
+    (lambda plan, tables: tables["pins"]["PAD"].update(capacitance=0.0), "state no positive capacitance"),
+    (lambda plan, tables: tables["pins"]["PAD"].update(capacitance="2.0"), "state no positive capacitance"),
+    (lambda plan, tables: plan["pins"][0].update(kit_capacitance=None), "kit states no positive"),
+    (lambda plan, tables: tables["pins"]["PAD"].update(capacitance=2.1), "lies below our own"),
+])
+def test_pad_table_without_usable_capacitances_fails(change, message):
+    plan, tables = pad_case(1.117, 2.033, lambda i, board: 1.0)
+    change(plan, tables)
+    with pytest.raises(kitcompare.CompareError, match=message):
+        kitcompare.compare(plan, tables)

@@ -271,3 +271,42 @@ def test_opensta_time_out_fails(plan, tables, tmp_path, monkeypatch):
     monkeypatch.setattr(liberty.subprocess, "run", stuck)
     with pytest.raises(liberty.LibertyError, match="did not finish"):
         liberty.opensta(path, "sample_pad__tt", CELL)
+
+
+# PAD's max_capacitance at the kit's largest board load
+
+@pytest.mark.parametrize("own", [2.033, 0.6124])
+def test_pad_max_capacitance_is_shifted_by_the_difference_of_capacitances(plan, tables, tmp_path, own):
+    # the kit's 551.117 pF less its 1.117 pF plus ours, whichever is the larger
+    pad = next(pin for pin in plan["pins"] if pin["name"] == "PAD")
+    pad.update(max_capacitance=551.117, kit_capacitance={"capacitance": 1.117})
+    tables["pins"]["PAD"]["capacitance"] = own
+    library = parse_liberty(write(plan, tables, tmp_path / "sample_pad__tt.lib").read_text())
+    assert pins_of(library)["PAD"]["max_capacitance"] == pytest.approx(550.0 + own, rel=1e-12)
+
+
+def pad_arc_entry(last):
+    arc = {"id": "OUT_to_PAD_0"}
+    return [(arc, (np.array([0.01, 1.5]), np.array([2.04321, last]), {}))]
+
+
+def test_pad_table_last_index_within_max_capacitance():
+    pin = {"name": "PAD", "is_pad": True, "max_capacitance": 551.117, "kit_capacitance": {"capacitance": 1.117}}
+    # our last index is the kit's largest board load plus ours, at the limit
+    assert liberty.pad_limit(pin, {"capacitance": 2.033}, pad_arc_entry(552.033))["max_capacitance"] == \
+        pytest.approx(552.033)
+    with pytest.raises(liberty.LibertyError, match="lies above"):
+        liberty.pad_limit(pin, {"capacitance": 2.033}, pad_arc_entry(552.034))
+
+
+@pytest.mark.parametrize("kit, own", [(None, {"capacitance": 2.0}), ({"capacitance": 1.117}, None),
+                                      ({"rise_capacitance": 1.1}, {"capacitance": 2.0})])
+def test_pad_max_capacitance_without_both_capacitances_fails(kit, own):
+    pin = {"name": "PAD", "is_pad": True, "max_capacitance": 551.117, "kit_capacitance": kit}
+    with pytest.raises(liberty.LibertyError, match="needs the kit's and our own"):
+        liberty.pad_limit(pin, own, [])
+
+
+def test_pin_that_is_no_pad_keeps_its_max_capacitance():
+    pin = {"name": "OUT", "is_pad": None, "max_capacitance": 5.0}
+    assert liberty.pad_limit(pin, None, []) is pin

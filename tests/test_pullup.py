@@ -318,22 +318,25 @@ def test_repointed_and_altered_sets_that_differ_fail(tmp_path):
 
 # libraries
 
-def test_pad_capacitance_from_a_written_library(tmp_path):
-    assert pullup.pad_capacitance(CASES / "pullup_library.lib") == pytest.approx(0.612e-12)
-    with pytest.raises(pullup.PullupError, match="--pad-capacitance"):
-        pullup.pad_capacitance(tmp_path / "absent.lib")
-    with pytest.raises(pullup.PullupError, match="no capacitance for OUT"):
-        pullup.pad_capacitance(CASES / "pullup_library.lib", pin="OUT")
-    with pytest.raises(pullup.PullupError, match="0 cells named nokit"):
-        pullup.pad_capacitance(CASES / "pullup_library.lib", cell="nokit")
-    with pytest.raises(pullup.PullupError, match="does not parse"):
-        pullup.pad_capacitance(CASES / "garbled.lib")
+def test_kit_arc_without_a_pad_capacitance_fails(tmp_path):
+    # the kit's ff library, read here and changed in a temporary copy: PAD's capacitance left out
+    text = kit.kit_lib(pullup.CELL, "ff").read_text()
+    changed = text.replace("capacitance : 1.047768;", "", 1)
+    assert changed != text
+    path = tmp_path / "nocap.lib"
+    path.write_text(changed)
+    with pytest.raises(pullup.PullupError, match="states no positive capacitance"):
+        pullup.kit_arc(path)
+    # a PAD capacitance above the largest index leaves no board load
+    path.write_text(text.replace("capacitance : 1.047768;", "capacitance : 600.0;", 1))
+    with pytest.raises(pullup.PullupError, match="below the kit's own pad capacitance"):
+        pullup.kit_arc(path)
 
 
 def test_gpiov2_setting_by_hand(tmp_path):
     netlist = tmp_path / "gpiov2.sp"
     netlist.write_text(f".subckt sky130_fd_io__top_gpiov2 {GPIOV2_PORTS}\n.ends\n")
-    setting = pullup.gpiov2_setting(kit.kit_lib(pullup.CELL, "ff"), 0.6e-12, netlist)
+    setting = pullup.gpiov2_setting(kit.kit_lib(pullup.CELL, "ff"), netlist)
 
     # the kit's ff table at 0.76 ns and its largest load: cell_rise 25.740484 ns, rise_transition 27.346983 ns
     run = setting["run"]
@@ -344,7 +347,8 @@ def test_gpiov2_setting_by_hand(tmp_path):
     assert float(run["tstop"]) == pytest.approx(stop * 1e-9, rel=1e-5)
     assert (run["input_edge"], run["output_edge"]) == ("rise", "rise")
     assert float(run["input_mid"]) == pytest.approx(0.975) and float(run["output_mid"]) == pytest.approx(2.75)
-    assert setting["farads"] == pytest.approx(550.517e-12)
+    # the kit's largest board load: its last index 551.048 pF less the 1.047768 pF it states on PAD
+    assert setting["farads"] == pytest.approx(550.000232e-12, rel=1e-9)
     holds = setting["holds"]
     assert (holds["OE_N"], holds["DM[2]"], holds["DM[1]"], holds["DM[0]"], holds["SLOW"]) == (0, 1.95, 1.95, 0, 0)
     assert holds["VDDIO"] == 5.5 and holds["VCCD"] == 1.95
@@ -353,12 +357,12 @@ def test_gpiov2_setting_by_hand(tmp_path):
 
 
 def test_missing_inputs_fail_the_check(root, capsys):
-    assert pullup.main(["--pad-capacitance", "0.6"]) == 1
+    assert pullup.main([]) == 1
     out = capsys.readouterr().out
     assert "pull-up check FAIL" in out and "is missing" in out
 
 
-def test_missing_library_fails_with_its_name(root, capsys):
+def test_age_file_without_a_device_fails(root, capsys):
     for name in ("ff_eol10y", "ff"):
         path = corners.netlist(name, "sky130_fd_io__top_gpiov2")
         path.parent.mkdir(parents=True)
@@ -369,7 +373,7 @@ def test_missing_library_fails_with_its_name(root, capsys):
     (root / "tests/cases/age_table.toml").write_text(COMMITTED.read_text())
     assert pullup.main([]) == 1
     out = capsys.readouterr().out
-    assert "pull-up check FAIL" in out and "sky130_fd_io__top_gpiov2__tt.lib" in out
+    assert "pull-up check FAIL" in out and "vddio5v0.csv lists no device" in out
 
 
 # ngspice

@@ -56,9 +56,10 @@ def test_two_views_of_one_corner_share_no_file(path, tmp_path, monkeypatch):
 
 def test_own_view_of_each_cell():
     assert corners.view(CELL) == "extracted"
-    assert corners.view("sky130_fd_io__top_gpiov2") == "plain"
-    assert corners.view("sky130_fd_io__top_gpiov2", "extracted") == "extracted"
-    assert corners.library("sky130_fd_io__top_gpiov2", "tt").parts[-3] == "plain"
+    assert corners.view("sky130_fd_io__top_gpiov2") == "extracted"
+    assert corners.view("sky130_fd_io__top_gpio_ovtv2") == "plain"
+    assert corners.view("sky130_fd_io__top_gpio_ovtv2", "extracted") == "extracted"
+    assert corners.library("sky130_fd_io__top_gpio_ovtv2", "tt").parts[-3] == "plain"
 
 
 # signoff's configurations
@@ -105,3 +106,44 @@ def test_committed_libraries_name_the_view_that_signoff_reads():
     assert checked
     problems = [problem for config in checked for problem in view_mismatches(config)]
     assert problems == []
+
+
+# committed libraries
+
+def committed():
+    return sorted((REPO / "liberty").glob("*/*.lib"))
+
+
+def test_each_committed_library_names_its_cell_s_own_view():
+    assert committed()
+    for path in committed():
+        cell = path.name.split("__")[0] + "__" + path.name.split("__")[1]
+        assert liberty.header_view(path) == corners.view(cell), path.name
+
+
+def pad_limits(path):
+    """(max_capacitance, [last index of each table driven at the pad]) of each pad pin of a library."""
+    from liberty.parser import parse_liberty
+
+    found = {}
+    for cell in parse_liberty(path.read_text()).get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if str(pin.get("is_pad")) != "true":
+                continue
+            limit = pin.get("max_capacitance")
+            lasts = [float(table.get_array("index_2")[0][-1]) for timing in pin.get_groups("timing")
+                     for table in timing.groups if table.get("index_2") is not None]
+            found[str(pin.args[0])] = (None if limit is None else float(limit), lasts)
+    return found
+
+
+def test_pad_tables_of_committed_libraries_end_within_max_capacitance():
+    checked = 0
+    for path in committed():
+        for pin, (limit, lasts) in pad_limits(path).items():
+            if not lasts:
+                continue
+            assert limit is not None, f"{path.name} {pin} drives tables and states no max_capacitance"
+            assert max(lasts) <= limit * (1 + 1e-9), f"{path.name} {pin}: {max(lasts)} above {limit}"
+            checked += 1
+    assert checked
