@@ -37,10 +37,11 @@ THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_th
 AXES = ("input_net_transition", "total_output_net_capacitance")
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
-# Off-grid points, at a share of the interval in slew and in load: one in the middle interval of
-# both axes and one in the last. The shares differ between the axes, so a table read transposed
-# gives another value, and none is 0.5, where the characteriser refines.
-POINTS = (("inner", 0.3, 0.7), ("last", 0.6, 0.35))
+# Off-grid points, at a share of the interval in slew and in load: one in the first interval of
+# both axes, where signoff's PAD items read the pad's own capacitance twice, one in the middle and
+# one in the last. The shares differ between the axes, so a table read transposed gives another
+# value, and none is 0.5, where the characteriser refines.
+POINTS = (("first", 0.4, 0.2), ("inner", 0.3, 0.7), ("last", 0.6, 0.35))
 
 # window of one run, in multiples of the library's own delay plus transition at the point, and
 # the largest step as a share of it
@@ -349,7 +350,7 @@ def off_grid(index_1, index_2):
     for label, *shares in POINTS:
         at = []
         for grid, share in zip((index_1, index_2), shares):
-            k = len(grid) - 2 if label == "last" else (len(grid) - 2) // 2
+            k = {"first": 0, "last": len(grid) - 2}.get(label, (len(grid) - 2) // 2)
             at.append(grid[k] + share * (grid[k + 1] - grid[k]))
         points.append((label, *at))
     return points

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import corners
+from . import corners, kitlib
 from .kitlib import SLEW_TABLES
 
 # OpenSTA warns (1171) on the kit's default_fanout_load of 0, so we state the Liberty default of 1
@@ -257,6 +257,22 @@ def pin_lines(pin, function, capacitance, arcs, indent):
     return lines
 
 
+def pad_grid(arc, pins, capacitances):
+    """The plan arc with the grid that our tables must hold: for a table driven at a pad, the kit's
+    board loads plus our stated pad capacitance."""
+    pin = pins.get(arc["pin"]) or {}
+    if not pin.get("is_pad"):
+        return arc
+    own = (capacitances.get(arc["pin"]) or {}).get("capacitance")
+    try:
+        kit = kitlib.kit_pad_capacitance({"pins": [pin]}, arc["pin"])
+        if own is None:
+            raise kitlib.PlanError(f"the tables state no capacitance of {arc['pin']}")
+        return {**arc, "index_2": kitlib.pad_index(arc["index_2"], kit, own)}
+    except kitlib.PlanError as error:
+        raise LibertyError(f"{arc['id']}: {error}") from None
+
+
 def pad_limit(pin, capacitance, arcs):
     """The pin with a pad's max_capacitance at the kit's largest board load: the kit's value less the
     kit's stated pad capacitance plus ours, as our index of a table driven at the pad is. Every such
@@ -316,18 +332,18 @@ def render(cell, corner_name, plan, tables, functions, library_name, notes):
     built = [arc for arc in plan["arcs"] if arc["state"] == "built"]
     if not built:
         raise LibertyError(f"the plan of {cell} has no built arc")
+    capacitances = {name: checked_capacitance(name, entry) for name, entry in tables.get("pins", {}).items()}
     per_pin, templates = {}, set()
     for arc in built:
         if arc["id"] not in ours:
             raise LibertyError(f"built arc {arc['id']} is missing from the tables")
-        checked = checked_arc(arc, ours[arc["id"]])
+        checked = checked_arc(pad_grid(arc, pins, capacitances), ours[arc["id"]])
         templates.add((checked[0].size, checked[1].size))
         per_pin.setdefault(arc["pin"], []).append((arc, checked))
     stray = set(ours) - {arc["id"] for arc in built}
     if stray:
         raise LibertyError(f"the tables hold arcs that the plan does not build: {sorted(stray)}")
 
-    capacitances = {name: checked_capacitance(name, entry) for name, entry in tables.get("pins", {}).items()}
     defines = ["signal_voltage_type"] if any(pin.get("signal_voltage_type") for pin in plan["pins"]) else []
 
     lines = comment_lines(cell, corner_name, plan, notes, view_)

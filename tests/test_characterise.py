@@ -130,7 +130,7 @@ def test_pad_driven_table_attaches_the_index_less_the_pad_capacitance(plan, sett
     arc = plan["arcs"][0]
     setting["pad_farads"] = 0.25e-12
     point = ch.point_entry(arc, "p0", 1.0, 1.0, KIT_POINT, setting)
-    assert float(point["farads"]) == pytest.approx(0.75e-12)
+    assert float(point["farads"]) == pytest.approx(0.75e-12, rel=1e-9, abs=0)
     with pytest.raises(ch.CharacteriseError):
         ch.point_entry(arc, "p1", 1.0, 0.2, KIT_POINT, setting)
 
@@ -147,7 +147,7 @@ def test_pad_point_carries_kit_index_board_load_and_our_index(plan, setting, kit
     setting["pad_farads"] = own * 1e-12
     farads = [float(ch.point_entry(shifted, f"p{k}", 1.0, load, KIT_POINT, setting)["farads"])
               for k, load in enumerate(shifted["index_2"])]
-    assert farads == pytest.approx([0.01021e-12, 14.4627e-12, 550.0e-12], rel=1e-5)
+    assert farads == pytest.approx([0.01021e-12, 14.4627e-12, 550.0e-12], rel=1e-5, abs=0)
 
 
 def test_pad_point_kit_index_below_the_kits_own_capacitance_fails(plan):

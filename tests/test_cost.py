@@ -89,8 +89,8 @@ def test_base_deck_loads_the_whole_kit_and_runs_the_old_window(monkeypatch):
         return float(words[2]), float(words[4])
 
     edge = 0.2 + 0.8333333 / 2 + 1.5 * 1.2
-    assert first_run(base) == pytest.approx(((edge + 20 * 0.2) * 1e-9, (edge + 20 * 0.2) * 1e-11), rel=1e-5)
-    assert first_run(policy) == pytest.approx(((edge + 5 * 0.2) * 1e-9, 4 * (edge + 20 * 0.2) * 1e-11), rel=1e-5)
+    assert first_run(base) == pytest.approx(((edge + 20 * 0.2) * 1e-9, (edge + 20 * 0.2) * 1e-11), rel=1e-5, abs=0)
+    assert first_run(policy) == pytest.approx(((edge + 5 * 0.2) * 1e-9, 4 * (edge + 20 * 0.2) * 1e-11), rel=1e-5, abs=0)
 
 
 def test_view_pair_swaps_only_the_netlist(monkeypatch, tmp_path):

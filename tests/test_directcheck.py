@@ -99,8 +99,11 @@ def test_interpolation_off_grid_and_in_the_last_interval():
     tables = directcheck.library_arc(library(), SMALL, small_plan()["arcs"][0])
     index_1, index_2, values = tables["cell_rise"]
     points = directcheck.off_grid(index_1, index_2)
-    assert [label for label, _, _ in points] == ["inner", "last"]
-    (_, slew, load), (_, last_slew, last_load) = points
+    assert [label for label, _, _ in points] == ["first", "inner", "last"]
+    (_, first_slew, first_load), (_, slew, load), (_, last_slew, last_load) = points
+    assert (first_slew, first_load) == pytest.approx((0.26, 1.4))
+    # 0.6*0.8*1.0 + 0.4*0.8*1.5 + 0.6*0.2*2.0 + 0.4*0.2*2.9
+    assert directcheck.bilinear(index_1, index_2, values, first_slew, first_load) == pytest.approx(1.432)
     assert (slew, load) == pytest.approx((0.22, 2.4))
     assert (last_slew, last_load) == pytest.approx((1.1, 5.45))
     # 0.7*0.3*1.0 + 0.3*0.3*1.5 + 0.7*0.7*2.0 + 0.3*0.7*2.9, and the same in the last cell
@@ -146,8 +149,9 @@ def test_external_capacitor_is_the_index_less_the_stated_pad_capacitance(monkeyp
     deck = directcheck.arc_deck(SMALL, corners.corner("tt"), CASES / "direct_cell.spice",
                                 ["OUT", "OE_N", "SLOW", "PAD", "VCCD", "VDDIO", "VSSIO"], held, arc, runs)
     lines = deck.splitlines()
-    # inner point 1.36 pF and last point 2.44 pF in the table, 0.5 pF stated for PAD
-    assert "Cext PAD 0 8.6e-13" in lines
+    # first point 0.96 pF, inner 1.36 pF and last 2.44 pF in the table, 0.5 pF stated for PAD
+    assert "Cext PAD 0 4.6e-13" in lines
+    assert lines.count("alter Cext = 4.6e-13") == 2
     assert lines.count("alter Cext = 8.6e-13") == 2 and lines.count("alter Cext = 1.94e-12") == 2
     assert "VOE_N OE_N 0 0" in lines and "VSLOW SLOW 0 1.8" in lines
     # slew 0.125 ns at 10-90% and derate 0.8 is a full ramp of 0.125 ns
@@ -296,7 +300,7 @@ def closed_form(table, slew_ns, load_pf):
 
 def test_arc_check_in_ngspice_against_the_closed_form(small_build):
     rows, names, left_out = directcheck.arc_check(SMALL, "tt")
-    assert len(rows) == 8 and left_out == [] and "OUT-PAD@(!OE_N)/rise" in names
+    assert len(rows) == 12 and left_out == [] and "OUT-PAD@(!OE_N)/rise" in names
     for row in rows:
         assert row["passed"], row
         assert row["second"] == pytest.approx(closed_form(row["table"], row["slew"], row["load"]), rel=0.002), row

@@ -40,7 +40,7 @@ def test_layout_shorts_the_jumper_and_keeps_the_port_name():
 
 
 def test_layout_values_with_suffixes():
-    assert extract.number("1.5f") == pytest.approx(1.5e-15)
+    assert extract.number("1.5f") == pytest.approx(1.5e-15, rel=1e-9, abs=0)
     assert extract.number("10m") == pytest.approx(0.01)
     assert extract.number("2") == 2.0
     with pytest.raises(extract.ExtractError):
@@ -84,7 +84,7 @@ def test_metal_resistor_between_two_ports_is_kept_apart():
     # NC, on no device and open, passes its capacitor to IN, which is on a device
     assert extract.carriers(layout, []) == {"NC": "IN"}
     found = extract.annotate(layout, MATCHES, raw().devices, driven=["VDD", "VSS", "OUT"])
-    assert found.capacitors[("IN", "VSS")] == pytest.approx(0.3e-15)
+    assert found.capacitors[("IN", "VSS")] == pytest.approx(0.3e-15, rel=1e-9, abs=0)
     assert not any("NC" in pair for pair in found.capacitors)
     extract.check_sums(layout, MATCHES, raw().devices, found, ["VDD", "VSS", "OUT"])
 
@@ -131,22 +131,22 @@ def test_pmos_lines_share_the_areas_by_width():
 def test_capacitors_between_schematic_nets():
     _, found = annotated()
     assert found.capacitors == pytest.approx({("OUT", "VSS"): 1.7e-15, ("OUT", "mid"): 0.5e-15,
-                                              ("VSS", "rmid"): 0.25e-15, ("IN", "VSS"): 0.3e-15})
-    assert (found.dropped, found.dropped_farads, found.shorted, found.zero) == (1, pytest.approx(2e-15), 1, 1)
+                                              ("VSS", "rmid"): 0.25e-15, ("IN", "VSS"): 0.3e-15}, rel=1e-9, abs=0)
+    assert (found.dropped, found.dropped_farads, found.shorted, found.zero) == (1, pytest.approx(2e-15, rel=1e-9, abs=0), 1, 1)
 
 
 def test_capacitor_to_an_open_port_is_dropped():
     layout = extract.read_layout(LAYOUT, "tcell")
     found = extract.annotate(layout, MATCHES, raw().devices, driven=["VDD", "VSS", "OUT"])
     assert found.capacitors == pytest.approx({("OUT", "VSS"): 1.7e-15, ("OUT", "mid"): 0.5e-15,
-                                              ("VSS", "rmid"): 0.25e-15, ("IN", "VSS"): 0.3e-15})
+                                              ("VSS", "rmid"): 0.25e-15, ("IN", "VSS"): 0.3e-15}, rel=1e-9, abs=0)
     # IN reaches a device, so it stays; a port on no device that the deck leaves open goes
     text = LAYOUT.replace("C6 IN VSS 0.3f", "C6 NC VSS 0.3f").replace(".subckt tcell IN", ".subckt tcell NC IN")
     layout = extract.read_layout(text, "tcell")
     found = extract.annotate(layout, MATCHES, raw().devices, driven=["VDD", "VSS", "OUT", "IN"])
     assert ("NC", "VSS") not in found.capacitors and found.dropped == 2
     found = extract.annotate(layout, MATCHES, raw().devices, driven=["VDD", "VSS", "OUT", "IN", "NC"])
-    assert found.capacitors[("NC", "VSS")] == pytest.approx(0.3e-15)
+    assert found.capacitors[("NC", "VSS")] == pytest.approx(0.3e-15, rel=1e-9, abs=0)
 
 
 def test_sums_of_area_and_capacitance_hold():

@@ -310,3 +310,21 @@ def test_pad_max_capacitance_without_both_capacitances_fails(kit, own):
 def test_pin_that_is_no_pad_keeps_its_max_capacitance():
     pin = {"name": "OUT", "is_pad": None, "max_capacitance": 5.0}
     assert liberty.pad_limit(pin, None, []) is pin
+
+
+@pytest.mark.parametrize("own", [2.033, 0.6124])
+def test_pad_table_must_hold_the_kit_board_loads_plus_our_capacitance(own):
+    pins = {"PAD": {"name": "PAD", "is_pad": True, "kit_capacitance": {"capacitance": 1.117}}}
+    arc = {"id": "OUT_to_PAD_0", "pin": "PAD", "related_pin": "OUT", "timing_type": "combinational", "when": None,
+           "index_1": [0.01, 1.5], "index_2": [1.12721, 15.5797, 551.117], "tables": ["cell_rise"]}
+    shifted = liberty.pad_grid(arc, pins, {"PAD": {"capacitance": own}})
+    assert shifted["index_2"] == pytest.approx([0.01021 + own, 14.4627 + own, 550.0 + own], rel=1e-12)
+    ours = {"index_1": [0.01, 1.5], "index_2": shifted["index_2"],
+            "tables": {"cell_rise": [[1.0, 2.0, 30.0], [1.5, 2.5, 31.0]]}}
+    liberty.checked_arc(shifted, ours)
+    # our tables on the kit's own index miss the board loads
+    with pytest.raises(liberty.LibertyError, match="do not hold every point"):
+        liberty.checked_arc(shifted, dict(ours, index_2=arc["index_2"]))
+    with pytest.raises(liberty.LibertyError, match="state no capacitance of PAD"):
+        liberty.pad_grid(arc, pins, {})
+    assert liberty.pad_grid(dict(arc, pin="OUT"), pins, {}) == dict(arc, pin="OUT")

@@ -78,8 +78,8 @@ def test_reference_outside_the_sweep_fails():
 
 def test_integrand_of_made_up_currents():
     values = peak.integrand([1e-4, -2e-4, 0.0], [1e-5, -1e-6, 1e-7], 3.0)
-    assert values[0] == pytest.approx(1e-15 / 1e-8, rel=1e-12)
-    assert values[1] == pytest.approx(1e-18 / 4e-8, rel=1e-12)
+    assert values[0] == pytest.approx(1e-15 / 1e-8, rel=1e-12, abs=0)
+    assert values[1] == pytest.approx(1e-18 / 4e-8, rel=1e-12, abs=0)
     assert values[2] == 0.0
 
 

@@ -348,7 +348,7 @@ def test_gpiov2_setting_by_hand(tmp_path):
     assert (run["input_edge"], run["output_edge"]) == ("rise", "rise")
     assert float(run["input_mid"]) == pytest.approx(0.975) and float(run["output_mid"]) == pytest.approx(2.75)
     # the kit's largest board load: its last index 551.048 pF less the 1.047768 pF it states on PAD
-    assert setting["farads"] == pytest.approx(550.000232e-12, rel=1e-9)
+    assert setting["farads"] == pytest.approx(550.000232e-12, rel=1e-9, abs=0)
     holds = setting["holds"]
     assert (holds["OE_N"], holds["DM[2]"], holds["DM[1]"], holds["DM[0]"], holds["SLOW"]) == (0, 1.95, 1.95, 0, 0)
     assert holds["VDDIO"] == 5.5 and holds["VCCD"] == 1.95
