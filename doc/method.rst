@@ -77,6 +77,15 @@ equals the layout's. Device names, kinds, W, L, nf and m stay the schematic's, s
 shift and aged-netlist stages run unchanged on either view. The listed repairs are applied after
 the annotation.
 
+gpiov2's PAD and PAD_A_NOESD_H are two ports joined by three metal resistors of a few
+milliohms, in the layout and in the schematic. Shorting them would make two ports one net, so
+such a resistor is left out of the compare on both sides and stays in the netlist as the
+schematic draws it. PAD_A_NOESD_H carries no device and our decks leave it open, so its layout
+capacitors (62 fF) go to PAD. Left on PAD_A_NOESD_H behind the milliohm resistors, they made a
+node with a time constant of about 1e-17 s, and ngspice's time step stayed near 0.1 ps: the PAD
+capacitance deck had covered 30 ps of its 87 ns after a minute, and the same deck with those
+capacitors on PAD finished both edges in under a minute.
+
 netgen 1.5 reports property errors on xres4v2 but names no device. Prepare takes each device
 kind out of both sides in turn. With the 72 res_generic_nd resistors taken out, the netlists
 match with no property errors, and each of those resistors has a schematic twin of equal W and L
