@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import math
 import statistics
 import subprocess
 import sys
@@ -39,23 +40,49 @@ def at(arc, name, i, j):
     return arc["tables"][name][i][j]
 
 
-def delay_shift(fresh, aged):
-    """Per arc and table: median and largest relative change of the aged corner at common points."""
+def pad_pins(cell, corner_name):
+    from . import kitlib
+
+    return {pin["name"] for pin in kitlib.load(cell, corner_name)["pins"] if pin.get("is_pad")}
+
+
+def board_index(tables, arc, pads):
+    """An arc's load index as board loads: less our stated capacitance of the pin where it is a pad."""
+    index = [float(load) for load in arc["index_2"]]
+    if arc.get("pin") not in pads:
+        return index
+    own = (tables.get("pins", {}).get(arc["pin"]) or {}).get("capacitance")
+    if not isinstance(own, (int, float)) or isinstance(own, bool) or not own > 0:
+        raise ValueError(f"{arc['id']}: the tables state no capacitance of {arc['pin']}")
+    return [load - own for load in index]
+
+
+def position(index, value):
+    found = [k for k, entry in enumerate(index) if math.isclose(entry, value, rel_tol=1e-9, abs_tol=1e-12)]
+    return found[0] if found else None
+
+
+def delay_shift(fresh, aged, pads=()):
+    """Per arc and table: median and largest relative change of the aged corner at common points.
+    A table driven at a pad is matched at equal board load, because each corner states its own
+    pad capacitance."""
     rows = []
     fresh_arcs = {arc["id"]: arc for arc in fresh["arcs"]}
     for arc in aged["arcs"]:
         base = fresh_arcs.get(arc["id"])
         if base is None:
             raise KeyError(f"arc {arc['id']} is missing from the fresh tables")
+        loads, base_loads = board_index(aged, arc, pads), board_index(fresh, base, pads)
         for name in DELAYS + SLEWS:
             changes = []
             for i, slew in enumerate(arc["index_1"]):
                 if slew not in base["index_1"]:
                     continue
-                for j, load_ in enumerate(arc["index_2"]):
-                    if load_ not in base["index_2"]:
+                for j, load_ in enumerate(loads):
+                    k = position(base_loads, load_)
+                    if k is None:
                         continue
-                    before = at(base, name, base["index_1"].index(slew), base["index_2"].index(load_))
+                    before = at(base, name, base["index_1"].index(slew), k)
                     after = at(arc, name, i, j)
                     changes.append((after - before) / abs(before))
             if not changes:
@@ -183,7 +210,7 @@ def write(cell, corner_name, command, use_class="", view_=None):
         lines += ["## Delay and slew shift against the fresh corner", "",
                   "| Arc | Table | Median change (%) | Largest change (%) | Points |", "|---|---|---|---|---|"]
         lines += [f"| {r['arc']} | {r['table']} | {r['median_pct']:+.4f} | {r['largest_pct']:+.4f} | {r['points']} |"
-                  for r in delay_shift(fresh, tables)]
+                  for r in delay_shift(fresh, tables, pad_pins(cell, corner.base))]
         lines += ["", "Changes smaller than the step error of the characteriser's policy for this pad "
                   "(doc/method.rst, Window and time step, and reports/cost.md) are step error, not ageing.", ""]
 

@@ -442,18 +442,19 @@ def position(axis, value, what):
     raise SpeedRuleError(f"{what} {value:g} is not on the grid")
 
 
-def delay_points(fresh_arc, aged_arc):
-    """cell_rise, cell_fall and their mean at the middle slew, lightest and largest load."""
+def delay_points(fresh_arc, aged_arc, fresh_pad=0.0, aged_pad=0.0):
+    """cell_rise, cell_fall and their mean at the middle slew, lightest and largest load. The two
+    corners' indexes hold the same board loads plus each corner's own PAD capacitance."""
     added = {float(x) for x in fresh_arc.get("added", {}).get("index_1", [])}
     kit_slews = sorted(float(x) for x in fresh_arc["index_1"] if float(x) not in added)
     slew = kit_slews[len(kit_slews) // 2]
-    loads = [float(x) for x in fresh_arc["index_2"]]
+    loads = [float(x) - fresh_pad for x in fresh_arc["index_2"]]
     rows = []
     for label, load in (("lightest", min(loads)), ("largest", max(loads))):
-        row = dict(label=label, slew=slew, load=load)
-        for name, arc in (("fresh", fresh_arc), ("aged", aged_arc)):
+        row = dict(label=label, slew=slew, load=load + fresh_pad)
+        for name, arc, pad in (("fresh", fresh_arc, fresh_pad), ("aged", aged_arc, aged_pad)):
             i = position(arc["index_1"], slew, f"{name} slew")
-            j = position(arc["index_2"], load, f"{name} load")
+            j = position([float(x) - pad for x in arc["index_2"]], load, f"{name} board load")
             row[name] = {table: float(arc["tables"][table][i][j]) for table in ("cell_rise", "cell_fall")}
             row[name]["tp"] = (row[name]["cell_rise"] + row[name]["cell_fall"]) / 2
         row["change"] = {key: row["aged"][key] / row["fresh"][key] - 1 for key in ("cell_rise", "cell_fall", "tp")}
@@ -505,10 +506,14 @@ def measure(cell, fresh_name, aged_name, use_class, folder=None):
     folder = Path(folder) if folder else corners.runs("speedrule") / f"{cell}.{fresh_name}.{aged_name}"
     paths = inputs(cell, fresh, aged_corner, use_class)
 
-    tables = {}
-    for name in ("fresh_tables", "aged_tables"):
-        tables[name] = find_arc(read_tables(paths[name]), paths[name])
-    points = delay_points(tables["fresh_tables"], tables["aged_tables"])
+    read = {name: read_tables(paths[name]) for name in ("fresh_tables", "aged_tables")}
+    tables, pads = {}, {}
+    for name, data in read.items():
+        tables[name] = find_arc(data, paths[name])
+        pads[name] = (data.get("pins", {}).get(OUTPUT) or {}).get("capacitance")
+        if isinstance(pads[name], bool) or not isinstance(pads[name], (int, float)) or not pads[name] > 0:
+            raise SpeedRuleError(f"{paths[name]}: no capacitance of {OUTPUT}")
+    points = delay_points(tables["fresh_tables"], tables["aged_tables"], pads["fresh_tables"], pads["aged_tables"])
     try:
         rows = aged.read_shifts(paths["shifts"])
         plan = kitlib.load(cell, fresh.name)

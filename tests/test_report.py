@@ -20,6 +20,22 @@ def test_delay_shift_at_common_points():
     assert first["points"] == 4
 
 
+def test_pad_tables_are_matched_at_equal_board_load():
+    # each corner's index is the board load plus its own PAD capacitance, which differ slightly
+    fresh = {"pins": {"PAD": {"capacitance": 2.0229}},
+             "arcs": [dict(arc([[1.0, 2.0], [3.0, 4.0]], index_2=(2.0329, 12.0229)), pin="PAD")]}
+    aged = {"pins": {"PAD": {"capacitance": 2.02292}},
+            "arcs": [dict(arc([[1.1, 2.0], [3.0, 3.6]], index_2=(2.03292, 12.02292)), pin="PAD")]}
+    rows = report.delay_shift(fresh, aged, {"PAD"})
+    assert rows[0]["points"] == 4 and rows[0]["largest_pct"] == pytest.approx(10.0)
+    # read at equal index, no load is common to both
+    with pytest.raises(ValueError, match="no point in common"):
+        report.delay_shift(fresh, aged)
+    del aged["pins"]["PAD"]
+    with pytest.raises(ValueError, match="state no capacitance of PAD"):
+        report.delay_shift(fresh, aged, {"PAD"})
+
+
 def test_largest_shift_picks_either_sign():
     fresh = {"arcs": [arc([[1.0, 2.0], [3.0, 4.0]])]}
     assert report.delay_shift(fresh, {"arcs": [arc([[1.05, 2.0], [3.0, 3.6]])]})[0]["largest_pct"] == pytest.approx(-10.0)

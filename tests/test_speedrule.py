@@ -305,8 +305,22 @@ def test_garbled_tables_fail(tmp_path):
 def test_aged_grid_without_the_point_fails():
     fresh, aged_arc = arcs()
     aged_arc = dict(aged_arc, index_2=[1.12721, 15.5797, 90.3044, 551.0])
-    with pytest.raises(speedrule.SpeedRuleError, match="aged load 551.117"):
+    with pytest.raises(speedrule.SpeedRuleError, match="aged board load 551.117"):
         speedrule.delay_points(fresh, aged_arc)
+
+
+def test_aged_grid_on_its_own_pad_capacitance_is_matched_at_board_load():
+    fresh, aged_arc = arcs()
+    # each corner's index is the same board load plus its own PAD capacitance, unequal in either order
+    for fresh_pad, aged_pad in ((2.0229, 2.02292), (2.02292, 2.0229)):
+        shifted = [dict(arc, index_2=[load - 1.117 + pad for load in arc["index_2"]])
+                   for arc, pad in ((fresh, fresh_pad), (aged_arc, aged_pad))]
+        light, heavy = speedrule.delay_points(*shifted, fresh_pad, aged_pad)
+        assert light["load"] == pytest.approx(1.12721 - 1.117 + fresh_pad, rel=1e-12)
+        assert light["change"]["cell_rise"] == pytest.approx(0.001, abs=1e-12)
+        assert heavy["change"]["cell_fall"] == pytest.approx(-0.001, abs=1e-12)
+        with pytest.raises(speedrule.SpeedRuleError, match="aged board load"):
+            speedrule.delay_points(*shifted)
 
 
 # command line
