@@ -680,3 +680,74 @@ came up while the extracted view was built for xres4v2.
      - minor
      - The reader cuts a line at ``$``. A line of another length stops prepare.
      - test_extract.py: test_garbled_layout_stops
+
+Review of gpiov2's extracted view and the load on PAD
+-----------------------------------------------------
+
+These rows came up while gpiov2 moved to the extracted view and the tables driven at PAD moved to
+the kit's board loads. The runs named are those of the commits that carry the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Our deck attached the kit's index less our PAD capacitance, so with the extracted view's
+       2.02 pF it would attach less than nothing at the kit's first two loads, and our table and
+       the kit's were compared at equal index, not at the board load that a user keeps when the
+       libraries are swapped.
+     - serious
+     - Our index is the kit's board load (its index less its stated 1.117 pF) plus our own PAD
+       capacitance, and the deck attaches the board load. kitcompare reads the kit's table at
+       equal board load. A kit index below the kit's own capacitance stops the table.
+     - test_characterise.py: test_pad_point_carries_kit_index_board_load_and_our_index (both
+       orders of the two capacitances), test_pad_point_kit_index_below_the_kits_own_capacitance_fails;
+       test_kitcompare.py: test_pad_table_is_compared_at_equal_board_load
+   * - 2
+     - The writer checked that our grid holds the kit's own index, which a table on the kit's
+       board loads plus our capacitance never does, so the first gpiov2 build at 8c7d3d1 stopped
+       after both corners were characterised.
+     - minor
+     - The writer checks a table driven at PAD against the kit's board loads plus our stated
+       capacitance.
+     - test_liberty.py: test_pad_table_must_hold_the_kit_board_loads_plus_our_capacitance
+   * - 3
+     - gpiov2's layout joins PAD and PAD_A_NOESD_H with metal resistors, and the layout reader
+       stopped on a metal resistor between two ports.
+     - serious
+     - Such a resistor is neither shorted nor compared, on both sides, and the netlist keeps the
+       schematic's three. netgen then matched gpiov2 uniquely (969 devices, 519 nets).
+     - test_extract.py: test_metal_resistor_between_two_ports_is_kept_apart,
+       test_port_jumper_of_the_schematic; gpiov2's prepare report
+   * - 4
+     - PAD_A_NOESD_H kept 62 fF of layout capacitance behind milliohm resistors, a node of about
+       1e-17 s. The PAD capacitance deck ran more than nine CPU minutes on its first edge and had
+       covered 30 ps of 87 ns after a minute in a copy.
+     - serious
+     - A port on no device and not driven that such a resistor joins to a net that is passes its
+       capacitors to that net. The same deck then finished both edges in under a minute.
+     - test_extract.py: test_bridge_carriers_in_either_order_and_along_a_chain
+   * - 5
+     - The pull-up check attached 551.117 pF less the PAD capacitance of the committed tt
+       library, so it read a library of one view to load a netlist of another.
+     - minor
+     - The check attaches the kit's largest board load, the ff library's last index less the PAD
+       capacitance that the same library states (550.0002 pF).
+     - test_pullup.py: test_gpiov2_setting_by_hand, test_kit_arc_without_a_pad_capacitance_fails
+   * - 6
+     - directcheck's points lay in the middle and last intervals, so it did not stand in at the
+       lightest loads, where signoff's PAD items miss.
+     - minor
+     - A third point in the first interval of both axes.
+     - test_directcheck.py: test_interpolation_off_grid_and_in_the_last_interval
+   * - 7
+     - pytest's approx allows 1e-12 absolute by default, so eleven comparisons of figures in farads
+       passed for any value within a picofarad.
+     - minor
+     - Those comparisons take a relative tolerance and no absolute one.
+     - the tests named in the commit that changed them

@@ -97,11 +97,21 @@ sample's run at a19cf43 every point of both xres4v2 corners finished, 0.01 ns at
 them, and the kit median at tt came to 2.74% against 12.50% for the plain view on the kit's grid.
 A point cost 1.34 to 1.73 times the plain view's CPU (reports/cost.md).
 
+gpiov2 matches too: 1,799 fingers and 18,328 capacitors (7.545 pF, 7,377 of them zero) in
+magic's extraction, 969 devices and 519 nets in netgen's unique match, six chain nets named, and
+203 capacitors of 18.7 fF dropped on the open analog pins. Extraction and compare take about
+125 CPU s. Its OUT to PAD tables at tt in the extracted view come to a kit median of 5.26%
+pooled against 10%, where the plain view gave 21.9% (reports/sky130_fd_io__top_gpiov2.tt.md).
+Per table the medians are 2.44% (cell_rise), 8.08% (rise_transition), 4.90% (cell_fall) and
+16.39% (fall_transition). fall_transition is 16 to 18% slow at every board load up to 2.35 pF,
+where the pad's own capacitance (2.02 pF against the kit's 1.117 pF) sets the edge, and within
+4% at the kit's 14.5 pF and 550 pF columns. Part of each table median comes from our added
+loads, where the kit's value is its own linear interpolation between two distant columns.
+
 The view is part of every path that ``tarnish.corners`` gives (netlist, tables, library, kit
 comparison), so two views of one corner never share a file. Written libraries come from the
-extracted view, and their header names it. gpiov2, gpio_ovtv2 and sio_macro stay in the plain
-view for now: gpiov2 moves in a later step, and the other two pads do not match their schematics
-(the architecture lists why).
+extracted view, and their header names it. gpio_ovtv2 and sio_macro stay in the plain view,
+because their layouts do not match their schematics (the architecture lists why).
 
 Model files
 -----------

@@ -1,6 +1,7 @@
 """The extracted view: magic's flat extraction of a pad, netgen's compare, and the back-annotation."""
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -261,7 +262,8 @@ def annotate(layout, matches, devices, driven=()):
         if other is not None and owners.setdefault(other, net) != net:
             raise ExtractError(f"layout nets {owners[other]} and {net} both take the schematic's {other}")
 
-    pools = defaultdict(lambda: defaultdict(lambda: [0.0] * 4))
+    # sums by math.fsum, because magic writes the same elements in another order from run to run
+    parts = defaultdict(lambda: defaultdict(lambda: ([], [])))
     for device in layout.devices:
         if not FET.match(device["kind"]):
             continue
@@ -269,8 +271,10 @@ def annotate(layout, matches, devices, driven=()):
         drain, source = name_of(device["nodes"][0]), name_of(device["nodes"][2])
         params = device["params"]
         for net, area, perimeter in ((drain, params["ad"], params["pd"]), (source, params["as"], params["ps"])):
-            pools[key][net][0] += area
-            pools[key][net][1] += perimeter
+            parts[key][net][0].append(area)
+            parts[key][net][1].append(perimeter)
+    pools = {key: {net: [math.fsum(areas), math.fsum(perimeters)] for net, (areas, perimeters) in nets.items()}
+             for key, nets in parts.items()}
 
     groups = defaultdict(list)
     for device in devices:
@@ -299,8 +303,8 @@ def annotate(layout, matches, devices, driven=()):
 
     moved = carriers(layout, driven)
     reached = set(device_nets(layout)) | set(driven)
-    capacitors = defaultdict(float)
-    dropped, dropped_farads, shorted = 0, 0.0, 0
+    capacitors = defaultdict(list)
+    dropped, dropped_farads, shorted = 0, [], 0
     for a, b, farads in layout.capacitors:
         a, b = moved.get(a, a), moved.get(b, b)
         # coupling between two nets that a shorted jumper or a bridge made one
@@ -309,14 +313,14 @@ def annotate(layout, matches, devices, driven=()):
             continue
         if a not in reached or b not in reached:
             dropped += 1
-            dropped_farads += farads
+            dropped_farads.append(farads)
             continue
         first, second = sorted((name_of(a), name_of(b)))
         if first == second:
             raise ExtractError(f"capacitor between {a} and {b}, which are both the schematic's {first}")
-        capacitors[(first, second)] += farads
-    return Annotation(areas=areas, capacitors=dict(capacitors), dropped=dropped, dropped_farads=dropped_farads,
-                      zero=layout.zero, shorted=shorted)
+        capacitors[(first, second)].append(farads)
+    return Annotation(areas=areas, capacitors={pair: math.fsum(values) for pair, values in capacitors.items()},
+                      dropped=dropped, dropped_farads=math.fsum(dropped_farads), zero=layout.zero, shorted=shorted)
 
 
 def check_sums(layout, matches, devices, annotation, driven=()):

@@ -379,3 +379,17 @@ def test_line_of_m_two_holds_the_charge_of_two_lines(tmp_path):
     assert abs(single - bare) > 0.05 * abs(bare)
     doubled = drain_charge(tmp_path, [line("mn", {k: 2 * v for k, v in one.items()}, 2)], "doubled")
     assert doubled - bare == pytest.approx(2 * (single - bare), rel=0.02)
+
+
+def test_merged_capacitors_do_not_depend_on_magic_s_order():
+    # with the case's 1.5 and 0.2 fF on OUT to VSS, these summed left to right and right to left
+    # differ in the last bit
+    layout = extract.read_layout(LAYOUT, "tcell")
+    extra = [("OUT", "VSS", value * 1e-15) for value in (0.773, 1.491, 1.354)]
+    forward = extract.Layout(ports=layout.ports, devices=layout.devices, capacitors=layout.capacitors + extra)
+    backward = extract.Layout(ports=layout.ports, devices=list(reversed(layout.devices)),
+                              capacitors=list(reversed(forward.capacitors)))
+    first = extract.annotate(forward, MATCHES, raw().devices, driven=["VDD", "VSS", "IN", "OUT"])
+    second = extract.annotate(backward, MATCHES, raw().devices, driven=["VDD", "VSS", "IN", "OUT"])
+    assert first.capacitors == second.capacitors and first.areas == second.areas
+    assert first.capacitors[("OUT", "VSS")] == pytest.approx(5.318e-15, rel=1e-12, abs=0)

@@ -68,7 +68,7 @@ def fake_plan():
         attributes.update({f"input_threshold_pct_{edge}": 50.0, f"output_threshold_pct_{edge}": 50.0,
                            f"slew_lower_threshold_pct_{edge}": 20.0, f"slew_upper_threshold_pct_{edge}": 80.0})
     return {"cell": "pad", "header": {"attributes": attributes, "capacitive_load_unit": [1.0, "pf"]},
-            "pins": [], "arcs": [fake_arc()]}
+            "pins": [{"name": "A", "is_pad": None}, {"name": "Y", "is_pad": None}], "arcs": [fake_arc()]}
 
 
 @pytest.fixture

@@ -13,7 +13,7 @@ The machine image must provide ngspice, magic, netgen, OpenSTA (`sta`), Yosys, t
 | `pip install -e ".[test]" && tarnish run profiles/eol10y.toml` | installs the package and builds every cell and corner that the profile names, fresh and aged |
 | `pip install -e ".[test]" && python3 -m pytest -q` | installs the package and runs the tests |
 | `tarnish run --sample ci` | builds the fixed CI sample: xres4v2 at tt and tt_eol10y in the extracted view, its tt corner once more in the plain view on the kit's grid for the plain comparison with the kit, and gpiov2's stress runs and aged netlists (tt_eol10y, ff_eol10y) without its Liberty |
-| `tarnish run profiles/eol10y.toml --view plain` | the same run on the schematic alone, in paths of their own (the default is each pad's own view: extracted for xres4v2, plain for the others) |
+| `tarnish run profiles/eol10y.toml --view plain` | the same run on the schematic alone, in paths of their own (the default is each pad's own view: extracted for xres4v2 and gpiov2, plain for the others) |
 | `tarnish run profiles/eol10y.toml --cells sky130_fd_io__top_gpiov2 --configs signoff/gpiov2.toml` | builds gpiov2 at tt and tt_eol10y (outside CI, about an hour on 8 cores) |
 | `signoff run signoff/gpiov2.toml` | signs off gpiov2's libraries (outside CI; reports/sky130_fd_io__top_gpiov2.signoff.md) |
 | `python3 -m tarnish.checks ci` | our own checks of the built sample: tie levels, kit median, wrapper playback, timed paths of both pads, SDF, OpenSTA and Yosys reads, and gpiov2's aged pull-up check |
@@ -21,10 +21,11 @@ The machine image must provide ngspice, magic, netgen, OpenSTA (`sta`), Yosys, t
 | `python3 -m tarnish.steperror sky130_fd_io__top_xres4v2 tt PAD_to_XRES_H_N_0 --slew 12.5 --load 0.420067 --load 1.06942` | after the sample is built: its written tables against the characteriser's own deck at a 2.4 ps fixed step, reltol 1e-4 and no device bypass (reports/step_error.md) |
 | `python3 -m tarnish.steperror sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --slew 0.76 --load 15.5797 --cost` | before any table: CPU per point and step error of the policy against the same fine-step reference (reports/cost.md) |
 | `python3 -m tarnish.steperror sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --slew 0.76 --load 15.5797 --references` | the fine-step reference at reltol 1e-4 without bypass against the same run with a looser reltol or with bypass (reports/cost.md) |
-| `taskset -c 7 python3 -m tarnish.cost paired sky130_fd_io__top_xres4v2 tt PAD_to_XRES_H_N_0 --pair views --point 4.17,0.165002` | the plain and the extracted view alternated on one core, with the same counts (reports/cost.md) |
+| `taskset -c 7 python3 -m tarnish.cost paired sky130_fd_io__top_xres4v2 tt PAD_to_XRES_H_N_0 --pair views --point 4.17,0.165002` | the plain and the extracted view alternated on one core, with the same counts (reports/cost.md); a point's load is an index of the kit's grid, and a table driven at PAD attaches its board load |
+| `python3 -m tarnish.padcap sky130_fd_io__top_gpiov2 tt --report reports/pad_capacitance.md` | PAD's capacitance with the driver off by full swing, the 20-80% band and small signal at five biases, on both views and two netlists between them, beside the kit's stated figure |
 | `taskset -c 7 python3 -m tarnish.cost paired sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --point 0.76,15.5797` | the policy of 47811e2 (the kit's whole model section, 20-transition window) and today's, alternated on one core: CPU of the load and of a point, time points, iterations and memory (reports/cost.md) |
 | `python3 -m tarnish.cost efficiency sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --point 0.76,15.5797 ...` | the same points spread over 1, 2, 4 and 8 workers, wall and CPU time (reports/cost.md) |
-| `python3 -m tarnish.pullup --report reports/pullup.md` | after the sample is built: gpiov2's aged pull-up check at 551 pF and ff_eol10y, the aged netlist against the fresh one with every shift set by `alter` |
+| `python3 -m tarnish.pullup --report reports/pullup.md` | after the sample is built: gpiov2's aged pull-up check at the kit's largest board load (550 pF) and ff_eol10y, the aged netlist against the fresh one with every shift set by `alter` |
 | `python3 -m tarnish.paths --cell sky130_fd_io__top_gpiov2 tt tt_eol10y` | gpiov2's timed path, flop and buffer through OUT to PAD, OpenSTA against ngspice |
 | `python3 -m tarnish.speedrule sky130_fd_io__top_gpiov2 tt tt_eol10y --use-class vddio3v3 --report reports/speed_rule.md` | after gpiov2 is built: equation 13 for the PAD driver beside the aged tables' delay change (reported, not judged) |
 | `python3 -m tarnish.peak` | where the hot-carrier integrand of each device kind peaks against its reference bias (reports/integrand_peak.md) |

@@ -1,20 +1,22 @@
 # sky130_fd_io__top_gpiov2 at tt
 
-Made by `tarnish run profiles/eol10y.toml --cells sky130_fd_io__top_gpiov2` at commit e284dbd with uncommitted changes. Fresh corner, plain schematic netlist.
+Made by `tarnish run profiles/eol10y.toml --cells sky130_fd_io__top_gpiov2` at commit 92b9d56. Fresh corner, extracted netlist view (the flat schematic back-annotated from the kit's layout).
 
 ## Against the kit
 
-Kit comparison of sky130_fd_io__top_gpiov2 at tt against sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib
+Kit comparison of sky130_fd_io__top_gpiov2 at tt, extracted view, against sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib
 
 | Arc | Table | Median abs error (%) | Max abs error (%) | Mean signed error (%) | Compared | Outside kit grid |
 |---|---|---|---|---|---|---|
-| OUT_to_PAD_8 | cell_rise | 26.65 | 34.99 | -26.07 | 77 | 0 |
-| OUT_to_PAD_8 | rise_transition | 30.22 | 40.60 | -26.30 | 77 | 0 |
-| OUT_to_PAD_8 | cell_fall | 25.25 | 36.86 | -23.14 | 77 | 0 |
-| OUT_to_PAD_8 | fall_transition | 18.11 | 22.72 | -10.68 | 77 | 0 |
-| pooled | delays and slews | 21.92 | | | 308 | 0 |
+| OUT_to_PAD_8 | cell_rise | 2.44 | 10.99 | -1.12 | 70 | 0 |
+| OUT_to_PAD_8 | rise_transition | 8.08 | 14.94 | -5.22 | 70 | 0 |
+| OUT_to_PAD_8 | cell_fall | 4.90 | 14.27 | 6.27 | 70 | 0 |
+| OUT_to_PAD_8 | fall_transition | 16.39 | 24.47 | 12.99 | 70 | 0 |
+| pooled | delays and slews | 5.26 | | | 280 | 0 |
 
-Limit on the pooled median: 25%. Points outside the kit grid are not compared.
+Limit on the pooled median: 10%. Our grid: refined. Points outside the kit grid are not compared.
+
+Compared at equal board load (OUT_to_PAD_8): our index less our stated pad capacitance against the kit's index less the kit's.
 
 Verdict: pass.
 
@@ -22,34 +24,34 @@ Verdict: pass.
 
 | Arc | Points | Slews added (ns) | Loads added (pF) |
 |---|---|---|---|
-| OUT_to_PAD_8 | 7 x 11 | none | 6.49174, 9.52106, 34.2609, 52.9421 |
+| OUT_to_PAD_8 | 7 x 10 | none | 10.4267, 35.1665, 53.8477 |
 
 ## Pin capacitance
 
-| Pin | Rise (pF) | Fall (pF) |
-|---|---|---|
-| AMUXBUS_A | 0.04178 | 0.04176 |
-| AMUXBUS_B | 0.04178 | 0.04176 |
-| ANALOG_EN | 0.00497 | 0.00497 |
-| ANALOG_POL | 0.00235 | 0.00235 |
-| ANALOG_SEL | 0.00234 | 0.00235 |
-| DM[0] | 0.00362 | 0.00362 |
-| DM[1] | 0.00362 | 0.00363 |
-| DM[2] | 0.00362 | 0.00363 |
-| ENABLE_H | 0.01531 | 0.01528 |
-| ENABLE_INP_H | 0.00821 | 0.00827 |
-| ENABLE_VDDA_H | 0.01137 | 0.01136 |
-| ENABLE_VDDIO | 0.00856 | 0.00849 |
-| ENABLE_VSWITCH_H | 0.00990 | 0.00989 |
-| HLD_H_N | 0.00512 | 0.00512 |
-| HLD_OVR | 0.00362 | 0.00363 |
-| IB_MODE_SEL | 0.00362 | 0.00363 |
-| INP_DIS | 0.00362 | 0.00362 |
-| OE_N | 0.00884 | 0.00884 |
-| OUT | 0.01119 | 0.01119 |
-| PAD | 0.61106 | 0.60730 |
-| SLOW | 0.00362 | 0.00362 |
-| VTRIP_SEL | 0.00362 | 0.00362 |
+| Pin | Rise, extracted (pF) | Fall, extracted (pF) | Kit (pF) |
+|---|---|---|---|
+| AMUXBUS_A | 0.16590 | 0.16584 | 0.14854 |
+| AMUXBUS_B | 0.16312 | 0.16299 | 0.14166 |
+| ANALOG_EN | 0.04334 | 0.04327 | 0.03278 |
+| ANALOG_POL | 0.02402 | 0.02403 | 0.01768 |
+| ANALOG_SEL | 0.02777 | 0.02776 | 0.01676 |
+| DM[0] | 0.01073 | 0.01071 | 0.00633 |
+| DM[1] | 0.00718 | 0.00718 | 0.00467 |
+| DM[2] | 0.00813 | 0.00811 | 0.00644 |
+| ENABLE_H | 0.02248 | 0.02243 | 0.01819 |
+| ENABLE_INP_H | 0.01201 | 0.01209 | 0.01230 |
+| ENABLE_VDDA_H | 0.04367 | 0.04362 | 0.03301 |
+| ENABLE_VDDIO | 0.06550 | 0.06531 | 0.05197 |
+| ENABLE_VSWITCH_H | 0.03604 | 0.03600 | 0.02824 |
+| HLD_H_N | 0.00761 | 0.00760 | 0.00535 |
+| HLD_OVR | 0.00868 | 0.00867 | 0.00688 |
+| IB_MODE_SEL | 0.00579 | 0.00579 | 0.00534 |
+| INP_DIS | 0.00813 | 0.00816 | 0.00664 |
+| OE_N | 0.02905 | 0.02895 | 0.02490 |
+| OUT | 0.04365 | 0.04368 | 0.03679 |
+| PAD | 2.02517 | 2.02057 | 1.11722 |
+| SLOW | 0.01864 | 0.01865 | 0.01412 |
+| VTRIP_SEL | 0.00848 | 0.00847 | 0.00673 |
 
 ## Not built
 

@@ -1,6 +1,6 @@
 # sky130_fd_io__top_gpiov2 at tt_eol10y
 
-Made by `tarnish run profiles/eol10y.toml --cells sky130_fd_io__top_gpiov2` at commit e284dbd with uncommitted changes. Aged corner: profile eol10y, use class vddio3v3.
+Made by `tarnish run profiles/eol10y.toml --cells sky130_fd_io__top_gpiov2` at commit 92b9d56. Aged corner: profile eol10y, use class vddio3v3, extracted netlist view (the flat schematic back-annotated from the kit's layout).
 
 ## Against the kit
 
@@ -17,22 +17,22 @@ Use class vddio3v3, from the stress run of `python3 -m tarnish.stress sky130_fd_
 
 | Largest Ages | Kind | Age |
 |---|---|---|
-| Xipath_q0_XI106_Xlvls_q0_XI338 | sky130_fd_pr__pfet_01v8 | 0.0146 |
-| Xopath_q0_Xopath_q0_Xdatoe_q0_Xdat_ls_q0_XI32 | sky130_fd_pr__pfet_01v8_hvt | 0.0099 |
-| Xipath_q0_XI106_Xlvls_q0_XI348 | sky130_fd_pr__nfet_01v8 | 0.00604 |
-| Xamux_q0_XBBM_logic_Xamux_lv_decoder_q0_XI43_XMIP1 | sky130_fd_pr__pfet_01v8_hvt | 0.00553 |
-| Xopath_q0_Xopath_q0_Xdatoe_q0_Xdat_ls_q0_XI33 | sky130_fd_pr__pfet_01v8_hvt | 0.00516 |
+| Xipath_q0_XI106_Xlvls_q0_XI338 | sky130_fd_pr__pfet_01v8 | 0.0147 |
+| Xopath_q0_Xopath_q0_Xdatoe_q0_Xdat_ls_q0_XI32 | sky130_fd_pr__pfet_01v8_hvt | 0.0115 |
+| Xamux_q0_XBBM_logic_Xamux_lv_decoder_q0_XI43_XMIP1 | sky130_fd_pr__pfet_01v8_hvt | 0.00609 |
+| Xopath_q0_Xopath_q0_Xdatoe_q0_Xdat_ls_q0_XI33 | sky130_fd_pr__pfet_01v8_hvt | 0.00533 |
+| Xopath_q0_Xopath_q0_Xpredrvr_q0_Xpd_strong_q0_XI87 | sky130_fd_pr__pfet_g5v0d10v5 | 0.00365 |
 
-1009 of 1009 devices carry a shift. Largest delvto: 4.7 mV (Xopath_q0_Xopath_q0_Xpredrvr_q0_Xpd_strong_q0_XI87); largest mulu0 change: 6.93% (Xopath_q0_Xopath_q0_Xdatoe_q0_Xdat_ls_q0_XI32).
+1009 of 1009 devices carry a shift. Largest delvto: 6.33 mV (Xopath_q0_Xopath_q0_Xpredrvr_q0_Xpd_strong_q0_XI87); largest mulu0 change: 7.11% (Xopath_q0_Xopath_q0_Xdatoe_q0_Xdat_ls_q0_XI32).
 
 ## Delay and slew shift against the fresh corner
 
 | Arc | Table | Median change (%) | Largest change (%) | Points |
 |---|---|---|---|---|
-| OUT_to_PAD_8 | cell_rise | +0.0672 | +0.3702 | 77 |
-| OUT_to_PAD_8 | cell_fall | -0.3768 | -0.8648 | 77 |
-| OUT_to_PAD_8 | rise_transition | +0.1103 | +0.4392 | 77 |
-| OUT_to_PAD_8 | fall_transition | -0.1315 | -0.6169 | 77 |
+| OUT_to_PAD_8 | cell_rise | +0.0476 | +0.3131 | 70 |
+| OUT_to_PAD_8 | cell_fall | -0.3858 | -0.7394 | 70 |
+| OUT_to_PAD_8 | rise_transition | +0.0694 | +0.4845 | 70 |
+| OUT_to_PAD_8 | fall_transition | -0.0926 | -0.4941 | 70 |
 
 Changes smaller than the step error of the characteriser's policy for this pad (doc/method.rst, Window and time step, and reports/cost.md) are step error, not ageing.
 
@@ -40,34 +40,34 @@ Changes smaller than the step error of the characteriser's policy for this pad (
 
 | Arc | Points | Slews added (ns) | Loads added (pF) |
 |---|---|---|---|
-| OUT_to_PAD_8 | 7 x 11 | none | 6.49174, 9.52106, 34.2609, 52.9421 |
+| OUT_to_PAD_8 | 7 x 10 | none | 10.4267, 35.1665, 53.8477 |
 
 ## Pin capacitance
 
-| Pin | Rise (pF) | Fall (pF) |
-|---|---|---|
-| AMUXBUS_A | 0.04178 | 0.04176 |
-| AMUXBUS_B | 0.04178 | 0.04176 |
-| ANALOG_EN | 0.00497 | 0.00497 |
-| ANALOG_POL | 0.00235 | 0.00235 |
-| ANALOG_SEL | 0.00234 | 0.00235 |
-| DM[0] | 0.00362 | 0.00362 |
-| DM[1] | 0.00362 | 0.00363 |
-| DM[2] | 0.00362 | 0.00363 |
-| ENABLE_H | 0.01531 | 0.01528 |
-| ENABLE_INP_H | 0.00821 | 0.00827 |
-| ENABLE_VDDA_H | 0.01137 | 0.01136 |
-| ENABLE_VDDIO | 0.00856 | 0.00849 |
-| ENABLE_VSWITCH_H | 0.00990 | 0.00989 |
-| HLD_H_N | 0.00512 | 0.00512 |
-| HLD_OVR | 0.00362 | 0.00363 |
-| IB_MODE_SEL | 0.00362 | 0.00363 |
-| INP_DIS | 0.00362 | 0.00362 |
-| OE_N | 0.00884 | 0.00884 |
-| OUT | 0.01120 | 0.01120 |
-| PAD | 0.61103 | 0.60739 |
-| SLOW | 0.00362 | 0.00362 |
-| VTRIP_SEL | 0.00362 | 0.00362 |
+| Pin | Rise, extracted (pF) | Fall, extracted (pF) | Kit (pF) |
+|---|---|---|---|
+| AMUXBUS_A | 0.16590 | 0.16584 | 0.14854 |
+| AMUXBUS_B | 0.16312 | 0.16299 | 0.14166 |
+| ANALOG_EN | 0.04334 | 0.04327 | 0.03278 |
+| ANALOG_POL | 0.02401 | 0.02403 | 0.01768 |
+| ANALOG_SEL | 0.02777 | 0.02776 | 0.01676 |
+| DM[0] | 0.01073 | 0.01071 | 0.00633 |
+| DM[1] | 0.00718 | 0.00718 | 0.00467 |
+| DM[2] | 0.00813 | 0.00811 | 0.00644 |
+| ENABLE_H | 0.02248 | 0.02243 | 0.01819 |
+| ENABLE_INP_H | 0.01201 | 0.01209 | 0.01230 |
+| ENABLE_VDDA_H | 0.04367 | 0.04362 | 0.03301 |
+| ENABLE_VDDIO | 0.06550 | 0.06531 | 0.05197 |
+| ENABLE_VSWITCH_H | 0.03604 | 0.03600 | 0.02824 |
+| HLD_H_N | 0.00761 | 0.00760 | 0.00535 |
+| HLD_OVR | 0.00868 | 0.00867 | 0.00688 |
+| IB_MODE_SEL | 0.00579 | 0.00579 | 0.00534 |
+| INP_DIS | 0.00813 | 0.00816 | 0.00664 |
+| OE_N | 0.02905 | 0.02894 | 0.02490 |
+| OUT | 0.04367 | 0.04369 | 0.03679 |
+| PAD | 2.02518 | 2.02058 | 1.11722 |
+| SLOW | 0.01864 | 0.01865 | 0.01412 |
+| VTRIP_SEL | 0.00848 | 0.00847 | 0.00673 |
 
 ## Not built
 
