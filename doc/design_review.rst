@@ -751,3 +751,24 @@ the kit's board loads. The runs named are those of the commits that carry the fi
      - minor
      - Those comparisons take a relative tolerance and no absolute one.
      - the tests named in the commit that changed them
+   * - 8
+     - magic writes the same extraction in another order from run to run, so the merged
+       capacitors of two prepares differed in their last digit. With that alone, two builds of
+       gpiov2 (0546d8a and 92b9d56, the same characteriser) picked different side states at
+       tt_eol10y, whose delays lie within 0.003% of each other, and their rise_transition differed
+       by up to 0.99% at light load (0.035% at tt).
+     - minor
+     - Areas and capacitors are summed with math.fsum, which does not depend on the order. The
+       side-state pick among states that tie within the step error stays open, and the closing
+       note of this part names it.
+     - test_extract.py: test_merged_capacitors_do_not_depend_on_magic_s_order
+   * - 9
+     - The extracted view's cost on gpiov2 had been measured only on magic's own netlist (4 to 7
+       times the plain view), and two of its points had stopped.
+     - serious
+     - Paired runs on the back-annotated netlist: 1.72 to 2.89 times the plain view's CPU per
+       point, 4 to 5% more time points. Both points that had stopped are on the kit's grid and
+       finished in both builds. CI on two cores with gpiov2's extraction, stress, pull-up check
+       and fault in the extracted view took 1,973 s at 35ffa9a, and the fault moved the aged
+       pull-up delay by +117.69 ps (+0.452%) against the bound of 0.1% or 2 ps.
+     - reports/cost.md: the gpiov2 paired views run and the two-core CI time

@@ -61,6 +61,20 @@ The reference of 47811e2 is the second row. Its error needs both the loose relto
 
 The extracted view costs 1.34 to 1.73 times the plain view's CPU per point, with 4 to 5% more time points and 1 to 2% more Newton iterations. The extra CPU per time point comes from the 1,185 capacitors and the junction terms, which the counts do not show. xres4v2's deck load is small (under 2 CPU s), and in one of the six runs at each of the first two points the split of one and two copies put it at zero or below, so no load ratio is stated there. Peak memory is the same, 62 MB. The last column is the largest change of a figure between the views, which is the layout's capacitance and not a step error. The CI sample's own figures agree: each extracted xres4v2 corner took 636 to 647 CPU s, and the plain tt corner on the kit's grid without refinement 300 CPU s.
 
+## Extracted against plain view, three gpiov2 points
+
+`taskset -c C python3 -m tarnish.cost paired sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8 --pair views --point SLEW,LOAD --rounds 3`, one process per point on cores 5, 6 and 7, with the code of commit 92b9d56 (the uncommitted changes at the time were documents and signoff/pending). A point's load is the kit's index, and both views attach its board load, the index less the kit's 1.117 pF. The plain view is the base. Meanwhile gpiov2's two corners were built on all eight cores and signoff's arcs check of gpiov2 ran, so the load average was near 10, the seconds below are this sitting's, and only the ratios and the counts carry over. The split of a deck's CPU into its load and its point put the load at zero or below in one or two of the six runs at two points, so no load ratio is stated there.
+
+| Slew (ns) | Kit index / our index (pF) | Load CPU, extracted/plain | Point CPU, extracted/plain | Time points, plain / extracted | Iterations, plain / extracted | Point CPU s, plain / extracted | Load CPU s, plain / extracted | Peak MB, plain / extracted | Largest figure change (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.76 | 15.5797 / 16.4854 | not resolved (1 of 6 runs split a load of zero or less) | 1.72 | 718 / 751 | 2589 / 2686 | 16.1 / 23.3 | 1.1 / 17.2 | 306 / 318 | 39.646 |
+| 0.01 | 1.12721 / 2.03287 | 0.73 | 2.89 | 638 / 662 | 2283 / 2247 | 12.1 / 26.6 | 5.4 / 6.0 | 306 / 318 | 110.387 |
+| 1.5 | 551.117 / 552.023 | not resolved (2 of 6 runs split a load of zero or less) | 2.31 | 843 / 888 | 3445 / 3126 | 17.6 / 42.9 | 6.5 / 2.2 | 306 / 317 | 16.289 |
+
+The extracted view costs 1.72 to 2.89 times the plain view's CPU per point, with 4 to 5% more time points and between 9% fewer and 4% more Newton iterations, so the extra cost is in each time point: 9,549 merged capacitors and the junction terms of 1,009 devices. A deck's peak memory grows from 306 MB to 318 MB. The last column is the largest change of a figure between the views, the layout's capacitance and not a step error. The light point costs most, where the 2.02 pF of the pad's own capacitance is the whole load.
+
+The two points at which magic's own flat netlist had stopped (0.01 ns at the kit's 551 pF, fall, and 0.76 ns at 1.50 pF, fall) are points of the kit's grid, so both corners' builds ran them on the back-annotated netlist at their board loads, and every one of them finished (reports/sky130_fd_io__top_gpiov2.tt.md). In the build of 92b9d56 the tt corner took 3,816 CPU s and 1,593 s of wall time on four workers for 70 points, 8 side states and the pin capacitances, beside the tt_eol10y corner on the other four, while the paired runs above and signoff's arcs check shared the machine.
+
 ## Parallel efficiency
 
 `python3 -m tarnish.cost efficiency sky130_fd_io__top_gpiov2 tt OUT_to_PAD_8` with 16 points (slews 0.01, 0.51, 1.0 and 1.5 ns by loads 1.12721, 3.46242, 15.5797 and 90.3044 pF) and `--workers 1 --workers 2 --workers 4 --workers 8`, at commit a656f53 (the uncommitted changes were this report and the method). No other job ran on the machine. Each worker count splits the same points evenly into that many ngspice sessions, one thread each, all started together. Efficiency is the one-worker wall time over the worker count times the wall time.
@@ -76,19 +90,19 @@ The architecture's goal is 75% on 8 workers, and 50% misses it. The workers were
 
 ## CI on two cores
 
-`git clone` of commit d7886a4 beside a copy of the shared folder, then `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so every process of CI ran on two cores. Meanwhile a step-error run (reports/step_error.md, two ngspice processes) used other cores for the first seven minutes, and short unit-test runs, which were not pinned away from cores 0 and 1, came and went. It ended SIGNOFF OPEN on the two xres4v2 tie rows, as before, and met the goal of 45 minutes.
+`git clone` of commit 35ffa9a beside a copy of the shared folder, then `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so every process of CI ran on two cores. gpiov2 is in the extracted view from this commit on, so the sample's gpiov2 part now holds its extraction and compare, both stress runs on the back-annotated netlist, the aged pull-up check and the fault on it, and gpiov2's timed path on its extracted netlists. Meanwhile signoff's arcs check of gpiov2 ran on cores 2 to 4 (up to three ngspice processes), and nothing else was pinned away from cores 0 and 1. It ended SIGNOFF OPEN on the two xres4v2 tie rows, as before, with the fault caught, and met the goal of 45 minutes.
 
 | Step | Wall time |
 |---|---|
-| install (venv and Python packages) | 29 s |
-| unit tests (936, with one magic extraction of xres4v2) | 243 s |
-| CI sample from scratch (xres4v2's extraction and compare, its tt and tt_eol10y corners in the extracted view and its tt corner in the plain view on the kit's grid, side by side, then gpiov2's prepare, two stress runs, shifts and aged netlists) | 1,173 s |
-| own checks (with the four cut model file decks, gpiov2's timed path at two corners and the aged pull-up check) | 234 s |
-| signoff (with the NMOS-on-PMOS fault) | 229 s |
-| directcheck | 274 s |
-| total | 2,182 s (36.4 min) |
+| install (venv and Python packages) | 24 s |
+| unit tests (1,008, with one magic extraction of xres4v2) | 204 s |
+| CI sample from scratch (xres4v2's extraction and compare, its tt and tt_eol10y corners in the extracted view and its tt corner in the plain view on the kit's grid, side by side, then gpiov2's extraction and compare, two stress runs, shifts and aged netlists, all in the extracted view) | 991 s |
+| own checks (with the four cut model file decks, gpiov2's timed path at two corners and the aged pull-up check) | 298 s |
+| signoff (with the NMOS-on-PMOS fault) | 260 s |
+| directcheck | 196 s |
+| total | 1,973 s (32.9 min) |
 
-The run of 73d0a0e in the earlier version of this report took 2,581 s on two cores, in the plain view and without the plain comparison. The two were not made in one sitting, so the difference says nothing about the extracted view's cost. The paired runs above do.
+The run of d7886a4 in the earlier version of this report took 2,182 s on two cores with gpiov2 in the plain view, in another sitting and with other jobs on the machine, so the difference between the two says nothing about the extracted view's cost. The paired runs above do.
 
 ## CI on eight cores
 
