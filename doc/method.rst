@@ -317,19 +317,19 @@ tells how far ageing moves the delay.
 ================================================  ============  ========================
 Run                                               cell_rise     Against (b)
 ================================================  ============  ========================
-(a) aged netlist                                  23.350650 ns  +0.01 ps (+0.00004%)
-(b) fresh netlist, every shift set by ``alter``   23.350640 ns
-(c) fresh netlist, no shift                       23.433200 ns  ageing moves (b) by -82.56 ps (-0.352%)
-(a) with the NMOS shift on every PMOS device      23.487420 ns  +136.78 ps (+0.586%)
+(a) aged netlist                                  26.055730 ns  +0.00 ps (+0.0000%)
+(b) fresh netlist, every shift set by ``alter``   26.055730 ns
+(c) fresh netlist, no shift                       26.109230 ns  ageing moves (b) by -53.50 ps (-0.205%)
+(a) with the NMOS shift on every PMOS device      26.173420 ns  +117.69 ps (+0.452%)
 ================================================  ============  ========================
 
 The plan's bound is 2% or 2 ps, tighter where the unfaulted agreement supports it. Here (a) and
-(b) agree to 0.01 ps, and the fault moves the delay by 0.59%, so a 2% bound would pass the fault.
-The bound is therefore 0.1% or 2 ps, whichever is larger. That is 2,000 times the measured
-agreement and a sixth of the fault's margin. The figures come from the runs of
-``python3 -m tarnish.pullup`` in the project and in a copy with tests/faults/nmos_shift_on_pmos.patch
-applied and the shifts and aged netlist remade. The check takes about 280 CPU s for its three
-runs, and CI runs it on the sample.
+(b) agree to the last printed digit, and the fault moves the delay by 0.45%, so a 2% bound would
+pass the fault. The bound is therefore 0.1% or 2 ps, whichever is larger, which is 4.5 times
+short of the fault's move. The figures come from ``python3 -m tarnish.pullup`` at bcdcb0e
+(reports/pullup.md) and from signoff's fault run in the two-core CI run of 35ffa9a, both in the
+extracted view. The plain view had given 23.350650 ns for (a) and +136.78 ps for the fault. The
+check takes about 280 CPU s for its three runs, and CI runs it on the sample.
 
 Aged netlist
 ------------
