@@ -1,6 +1,6 @@
 # PAD capacitance of sky130_fd_io__top_gpiov2
 
-Made by `python3 -m tarnish.padcap sky130_fd_io__top_gpiov2 tt --report reports/pad_capacitance.md` at commit 73d0646 with uncommitted changes.
+Made by `python3 -m tarnish.padcap sky130_fd_io__top_gpiov2 tt --report reports/pad_capacitance.md` at commit da2f5a4.
 
 The kit's sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib states 1.117215 pF on PAD, read from the file at run time. PAD is measured here at tt with its output driver off, in the pin state that the capacitance stage holds, on four netlists and by three methods, to find which of them gives the kit's figure. The pins held high are DM[2], DM[1], ENABLE_H, ENABLE_VDDA_H, ENABLE_VDDIO, HLD_H_N and OE_N, and every other held pin is low. The capacitance stage's own method (full swing below) gives 2.0229 pF on the extracted view and 0.6090 pF on the plain view. Each netlist runs in one ngspice session with one thread.
 
@@ -90,9 +90,9 @@ The kit's ff figure lies 6.2% below its tt figure. The ff corner was not simulat
 
 | Netlist | transient time points | transient iterations | ngspice CPU (s) | CPU against plain | machine load (1 min) |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| extracted | 927 | 2911 | 62.8 | 2.0 | 1.7 |
-| extracted less ad/as/pd/ps | 922 | 2927 | 64.1 | 2.0 | 1.7 |
-| plain plus PAD's wiring | 884 | 2866 | 28.3 | 0.9 | 2.7 |
-| plain | 855 | 2805 | 31.9 | 1.0 | 2.7 |
+| extracted | 927 | 2911 | 43.3 | 2.6 | 1.5 |
+| extracted less ad/as/pd/ps | 922 | 2927 | 42.0 | 2.5 | 1.5 |
+| plain plus PAD's wiring | 884 | 2866 | 14.8 | 0.9 | 2.1 |
+| plain | 855 | 2805 | 16.7 | 1.0 | 2.1 |
 
 The time points cover both edges and lie between 855 and 927 in every netlist, so the CPU ratio comes from the cost of each point, which the layout capacitors raise. Every session also runs seven operating points and five small-signal sweeps of two frequencies. The sessions ran two at a time on a machine shared with the rest of the flow, and the load column gives the 1-minute load average beside each session's CPU seconds.
