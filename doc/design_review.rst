@@ -746,8 +746,9 @@ the kit's board loads. The runs named are those of the commits that carry the fi
      - A third point in the first interval of both axes.
      - test_directcheck.py: test_interpolation_off_grid_and_in_the_last_interval
    * - 7
-     - pytest's approx allows 1e-12 absolute by default, so eleven comparisons of figures in farads
-       passed for any value within a picofarad.
+     - pytest's approx allows 1e-12 absolute by default, so thirteen comparisons of figures below
+       1e-9 were looser than written, and the eight of them in farads passed for any value within
+       a picofarad.
      - minor
      - Those comparisons take a relative tolerance and no absolute one.
      - the tests named in the commit that changed them
@@ -772,3 +773,11 @@ the kit's board loads. The runs named are those of the commits that carry the fi
        and fault in the extracted view took 1,973 s at 35ffa9a, and the fault moved the aged
        pull-up delay by +117.69 ps (+0.452%) against the bound of 0.1% or 2 ps.
      - reports/cost.md: the gpiov2 paired views run and the two-core CI time
+   * - 10
+     - signoff's PAD rows had been stated for the plain view's 0.61 pF, and its arcs run on the
+       extracted libraries gave no item after 2 h 19 min: its own decks stopped with "Timestep too
+       small" at the 16.7 ps edge of OUT at tt and were run again with a 40 times smaller step.
+     - minor
+     - The 'tool:' row says what was seen in both views. directcheck stands in with a point in the
+       first interval, within 0.07% at both corners.
+     - reports/sky130_fd_io__top_gpiov2.signoff.md and reports/sky130_fd_io__top_gpiov2.directcheck.md

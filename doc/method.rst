@@ -587,6 +587,14 @@ PAD ends above it. A kit index below the kit's own PAD capacitance stops the tab
 (tests/test_characterise.py, test_pad_point_carries_kit_index_board_load_and_our_index and the
 two tests after it).
 
+gpiov2's PAD capacitance is 2.02 pF in the extracted view and 0.61 pF in the plain view, against
+the kit's 1.117 pF. ``python3 -m tarnish.padcap`` measures it by full swing, over the 20-80% band
+and in small signal at five biases on both views and on two netlists between them
+(reports/pad_capacitance.md). No method or bias brings either view near the kit's figure. Only
+the plain netlist with the layout's capacitors on PAD's own net does (1.127 pF in small signal at
+0 V), which would fit a kit measurement without the drain and source geometry and without the
+rest of the pad's wiring, but does not show it. The difference stands in signoff/pending.
+
 PAD's capacitance is measured first, before any table driven at PAD, with the driver off (OE_N
 high), as Liberty states the capacitance of a three-state inout. It is one figure, the mean of
 the rise and fall charge, and OpenSTA adds the edge's own rise_capacitance or fall_capacitance,
@@ -595,10 +603,12 @@ drives no table at PAD. Its output XRES_H_N states no pin capacitance, so its in
 external load and the deck attaches it unchanged.
 
 signoff attaches the whole index outside the pad when it re-simulates a table. Its ngspice value
-then reads about C_PAD times the table's slope along the load axis more delay than ours. Where
-that shows as a failed item, the item stands in signoff/pending as a 'tool:' row with what was
-seen, and tarnish.directcheck, which attaches the index less the stated C_PAD in a deck of its
-own, stands in.
+then reads about C_PAD times the table's slope along the load axis more delay than ours: 9.3% at
+the lightest load of the plain view's fall, and in the extracted view about twice the net
+capacitance at the first column. Where that shows as a failed item, the item stands in
+signoff/pending as a 'tool:' row with what was seen, and tarnish.directcheck, which attaches the
+board load in a deck of its own, stands in. Its point in the first interval of both axes agreed
+within 0.07% on gpiov2's extracted libraries (reports/sky130_fd_io__top_gpiov2.directcheck.md).
 
 Own checks
 ----------

@@ -35,7 +35,7 @@ Every run prints its run folder. Built files go under build/ and are never commi
 
 ## Sign-off
 
-The project needs the `signoff` command of the machine image. `signoff run signoff/sample.toml` judges the CI sample, and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The specification's part of each configuration is the locked limits file of the same name in signoff/, which must equal the locked copy (`signoff lock`). Each pad's whole library has its own configuration, run outside CI (signoff/xres4v2.toml, signoff/gpiov2.toml). gpiov2's last run is reported in reports/sky130_fd_io__top_gpiov2.signoff.md: it ended SIGNOFF FAIL on two checks where signoff cannot serve this pad (its arcs decks attach the whole load index outside the pad, and its logic transient did not finish in 120 minutes). Both now stand in signoff/pending as 'tool:' rows with our own checks in their place, and gpiov2 is not signed off.
+The project needs the `signoff` command of the machine image. `signoff run signoff/sample.toml` judges the CI sample, and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The specification's part of each configuration is the locked limits file of the same name in signoff/, which must equal the locked copy (`signoff lock`). Each pad's whole library has its own configuration, run outside CI (signoff/xres4v2.toml, signoff/gpiov2.toml). gpiov2's runs are reported in reports/sky130_fd_io__top_gpiov2.signoff.md. Its last whole run, on the plain view, ended SIGNOFF FAIL on two checks where signoff cannot serve this pad (its arcs decks attach the whole load index outside the pad, and its logic transient did not finish in 120 minutes), and both stand in signoff/pending as 'tool:' rows with our own checks in their place. Its arcs check of the extracted libraries had given no item after 2 h 19 min, because its decks stopped with "Timestep too small" at tt and were run again. gpiov2 is not signed off.
 
 signoff/pending lists every figure not yet met and every cell, arc, corner and fault of the specification not yet built. Each reason starts with what the row is: `not built yet`, `not measured yet` or `next release` for a part still to come, `tool:` where signoff itself is wrong, and `miss:` for a measured miss, followed by the figure. CI prints the list and fails on any other start, and on a `miss:` of an accuracy check (signoff's arcs, reference, rebuilt and spec, and our own kitcompare, directcheck, paths or timedpath, playback, pullup, ties and capacitance), in any case. A cell, arc or corner whose model misses is left out of the written library and stands as a `miss:` under its own name.
 
