@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -42,6 +43,10 @@ EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "
 # one in the last. The shares differ between the axes, so a table read transposed gives another
 # value, and none is 0.5, where the characteriser refines.
 POINTS = (("first", 0.4, 0.2), ("inner", 0.3, 0.7), ("last", 0.6, 0.35))
+
+# points of our own choosing, each at a slew and a board load in the library's units
+CASES = "tests/cases/directcheck_points.toml"
+CASE_KEYS = {"name", "cell", "arc", "corners", "slew", "board"}
 
 # window of one run, in multiples of the library's own delay plus transition at the point, and
 # the largest step as a share of it
@@ -356,6 +361,35 @@ def off_grid(index_1, index_2):
     return points
 
 
+def case_points(cell, corner_name, path=None):
+    """{arc id: [(name, slew, board load)]} of the case points for CELL at CORNER_NAME."""
+    path = Path(path) if path else corners.root() / CASES
+    if not path.is_file():
+        raise DirectError(f"{path} is missing")
+    try:
+        entries = tomllib.loads(path.read_text()).get("point")
+    except tomllib.TOMLDecodeError as error:
+        raise DirectError(f"{path}: {error}") from None
+    if not isinstance(entries, list):
+        raise DirectError(f"{path} holds no [[point]] list")
+    found, names = {}, set()
+    for number, entry in enumerate(entries, 1):
+        where = f"{path} point {number}"
+        if set(entry) != CASE_KEYS:
+            raise DirectError(f"{where}: keys {sorted(entry)}, not {sorted(CASE_KEYS)}")
+        if entry["name"] in names or not re.fullmatch(r"[A-Za-z]\w*", str(entry["name"])):
+            raise DirectError(f"{where}: name {entry['name']!r} is not a plain word used once")
+        names.add(entry["name"])
+        slew, board = entry["slew"], entry["board"]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in (slew, board)):
+            raise DirectError(f"{where}: slew {slew!r} and board {board!r} must be positive numbers")
+        if not isinstance(entry["corners"], list) or not entry["corners"]:
+            raise DirectError(f"{where}: corners must be a list of corner names")
+        if entry["cell"] == cell and corner_name in entry["corners"]:
+            found.setdefault(entry["arc"], []).append((entry["name"], float(slew), float(board)))
+    return found
+
+
 def pad_arcs(plan):
     """Built arcs whose output is a pad pin."""
     pads = {pin["name"] for pin in plan["pins"] if pin.get("is_pad")}
@@ -541,8 +575,9 @@ def arc_deck(cell, corner, netlist, ports, held, arc, runs):
                   held={pin: number(volts) for pin, volts in held.items()}, runs=runs)
 
 
-def arc_check(cell, corner_name, library=None, largest_step=None):
-    """Every built table driven at PAD that the library states, against ngspice off the grid.
+def arc_check(cell, corner_name, library=None, largest_step=None, cases=None):
+    """Every built table driven at PAD that the library states, against ngspice off the grid and
+    at the case points of CASES (a path; the project's own file when None).
 
     Returns the rows, the signoff names of the arcs checked, and the built arcs the library leaves out."""
     corner = corners.corner(corner_name)
@@ -569,6 +604,12 @@ def arc_check(cell, corner_name, library=None, largest_step=None):
                 raise DirectError(f"{library}: {name(pin)} has a timing group from {text(timing['related_pin'])} "
                                   "that the plan does not build")
 
+    chosen = case_points(cell, corner.name, cases)
+    strays = sorted(set(chosen) - {arc["id"] for arc in arcs if find_timing(parsed, cell, arc) is not None})
+    if strays:
+        raise DirectError(f"case points name {', '.join(strays)}, which {library} does not state as a built "
+                          "arc driven at a pad")
+
     rows, names, left_out = [], set(), []
     for arc in arcs:
         if find_timing(parsed, cell, arc) is None:
@@ -579,7 +620,10 @@ def arc_check(cell, corner_name, library=None, largest_step=None):
         if len(grids) != 1:
             raise DirectError(f"{arc['id']}: the tables lie on {len(grids)} different grids")
         points = off_grid(*map(list, grids.pop()))
-        pad_farads = stated_capacitance(library, cell, arc["pin"])["capacitance"] * units[1]
+        stated = stated_capacitance(library, cell, arc["pin"])["capacitance"]
+        pad_farads = stated * units[1]
+        # a case point's index is its board load plus the stated PAD capacitance, as OpenSTA reads it
+        points += [(label, slew, board + stated) for label, slew, board in chosen.get(arc["id"], [])]
         held = arc_levels(ports, plan, env, arc, side_state(cell, corner.name, arc))
         runs = arc_runs(arc, tables, points, units, rails(plan, env, arc["related_pin"]),
                         rails(plan, env, arc["pin"]), pad_farads, largest_step)

@@ -89,7 +89,8 @@ def small_build(tmp_path, monkeypatch):
     for source, target in (("direct_plan.json", corners.plan(SMALL, "tt")),
                            ("direct_tables.json", corners.tables(SMALL, "tt")),
                            ("direct_cell.lib", corners.library(SMALL, "tt")),
-                           ("direct_cell.spice", corners.netlist("tt", SMALL))):
+                           ("direct_cell.spice", corners.netlist("tt", SMALL)),
+                           ("directcheck_points.toml", tmp_path / directcheck.CASES)):
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / source, target)
     return tmp_path
@@ -304,6 +305,73 @@ def test_arc_check_in_ngspice_against_the_closed_form(small_build):
     for row in rows:
         assert row["passed"], row
         assert row["second"] == pytest.approx(closed_form(row["table"], row["slew"], row["load"]), rel=0.002), row
+
+
+CASE_POINT = """[[point]]
+name = "steep"
+cell = "direct_cell"
+arc = "OUT_to_PAD_0"
+corners = ["tt"]
+slew = 0.9
+board = 2.5
+"""
+
+
+def test_case_point_is_read_at_its_board_load_and_checked_beside_the_grid_points(small_build):
+    path = small_build / "cases.toml"
+    path.write_text(CASE_POINT + CASE_POINT.replace("steep", "other").replace('"tt"', '"ss"'))
+    assert directcheck.case_points(SMALL, "tt", path) == {"OUT_to_PAD_0": [("steep", 0.9, 2.5)]}
+    assert directcheck.case_points(SMALL, "ss", path) == {"OUT_to_PAD_0": [("other", 0.9, 2.5)]}
+    assert directcheck.case_points("sky130_fd_io__top_gpiov2", "tt", path) == {}
+    rows, _, _ = directcheck.arc_check(SMALL, "tt", cases=path)
+    steep = [row for row in rows if row["point"] == "steep"]
+    assert sorted(row["table"] for row in steep) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    # 2.5 pF on the board and 0.5 pF stated for PAD is 3.0 pF in the table, in its last interval
+    assert [(row["slew"], row["load"]) for row in steep] == [(0.9, pytest.approx(3.0))] * 4
+    for row in steep:
+        assert row["second"] == pytest.approx(closed_form(row["table"], 0.9, 3.0), rel=0.002), row
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("board = 2.5", "board = 0.0"),
+    lambda text: text.replace("slew = 0.9", "slew = -0.9"),
+    lambda text: text.replace("slew = 0.9", 'slew = "0.9"'),
+    lambda text: text.replace('name = "steep"\n', ""),
+    lambda text: text + "extra = 1\n",
+    lambda text: text.replace('corners = ["tt"]', "corners = []"),
+    lambda text: text + text,
+    lambda text: text.replace('name = "steep"', 'name = "two words"'),
+    lambda text: text.replace("[[point]]", "[point]"),
+    lambda text: text.replace("board = 2.5", "board = "),
+])
+def test_garbled_case_point_fails(tmp_path, edit):
+    path = tmp_path / "cases.toml"
+    path.write_text(edit(CASE_POINT))
+    with pytest.raises(directcheck.DirectError):
+        directcheck.case_points(SMALL, "tt", path)
+
+
+def test_missing_case_file_fails(tmp_path):
+    with pytest.raises(directcheck.DirectError, match="missing"):
+        directcheck.case_points(SMALL, "tt", tmp_path / "none.toml")
+
+
+def test_case_point_off_the_library_fails(small_build):
+    path = small_build / "cases.toml"
+    path.write_text(CASE_POINT.replace("OUT_to_PAD_0", "OUT_to_PAD_7"))
+    with pytest.raises(directcheck.DirectError, match="OUT_to_PAD_7"):
+        directcheck.arc_check(SMALL, "tt", cases=path)
+    # the last table index is 4.0 pF, and 3.6 pF on the board lands past it
+    path.write_text(CASE_POINT.replace("board = 2.5", "board = 3.6"))
+    with pytest.raises(directcheck.DirectError, match="outside"):
+        directcheck.arc_check(SMALL, "tt", cases=path)
+
+
+def test_project_case_points_name_gpiov2_out_to_pad_at_both_corners():
+    path = Path(__file__).parents[1] / directcheck.CASES
+    for corner_name in ("tt", "tt_eol10y"):
+        found = directcheck.case_points("sky130_fd_io__top_gpiov2", corner_name, path)
+        assert found == {"OUT_to_PAD_8": [("steep_fall", 0.76, 21.0)]}
 
 
 def test_table_at_pad_that_the_plan_does_not_build_fails(small_build):
