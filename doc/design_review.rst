@@ -781,3 +781,9 @@ the kit's board loads. The runs named are those of the commits that carry the fi
      - The 'tool:' row says what was seen in both views. directcheck stands in with a point in the
        first interval, within 0.07% at both corners.
      - reports/sky130_fd_io__top_gpiov2.signoff.md and reports/sky130_fd_io__top_gpiov2.directcheck.md
+   * - 11
+     - Two passes of 4% midpoint probes left gpiov2's fall_transition 5.2% short at 23 pF,
+       between columns 16.49 and 35.17 pF.
+     - minor
+     - Wide intervals probed at their geometric midpoint at 2%; halves probed until they pass.
+     - test_characterise.py; case point steep_fall

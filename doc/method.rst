@@ -486,23 +486,33 @@ decided by differences at the level of the simulator's tolerance.
 Grid refinement
 ~~~~~~~~~~~~~~~
 
-After the kit grid, the midpoint of every interval of each axis is simulated on the first and
-the last line of the other axis (the lightest and heaviest load for a slew interval, the
-fastest and slowest slew for a load interval). Bilinear interpolation on a grid line reduces to
-the mean of the two neighbours. Where it misses any of the four tables by more than 4% of the
-measured value, or by more than 1.6 ps when that is larger, the interval gains its midpoint as
-a whole new row or column. The halves of a split interval are tested once more in the same way,
-and nothing is tested after the second pass. An axis never holds more than twice the kit's
-point count; when more intervals miss than there is room for, those with the largest misses win.
-The added points are listed per axis under ``added`` in the tables file.
+After the kit grid, every interval of each axis is probed on the first and the last line of the
+other axis (the lightest and heaviest load for a slew interval, the fastest and slowest slew for
+a load interval). The probe is the geometric midpoint of an interval whose ends differ by more
+than a factor of 2, and the middle of any other. On the kit's geometric load grids the
+interpolation error of a wide interval peaks well below its middle: gpiov2's fall_transition
+rises steeply just above the 16.49 pF column and flattens towards 35.17 pF, and reads worst
+near 23 pF, where the geometric midpoint (24.08 pF) lies. Bilinear interpolation on a grid line
+is linear along the axis. Where it misses any of the four tables at the probe by more than 2% of
+the measured value, or by more than 1.6 ps when that is larger, the interval gains the probe as
+a whole new row or column, and both halves are probed in the next ngspice session. This goes on
+until every interval passes or the axis holds twice the kit's point count. When more intervals
+miss than there is room for, those with the largest misses win.
 
-We test on the two edge lines only, rather than on every line or at the cell centres, to keep
+The 2% leaves room, within the 5% that directcheck holds on points the refinement never saw, for
+the time-step error and for the interpolation error away from the probes. An interval that still
+misses with its axis full is listed under ``missed`` in the tables file and in the corner's
+report, and the run fails unless signoff/pending holds a ``miss:`` row
+``tarnish:grid:CELL/CORNER/ARC`` for that arc; it also fails on such a row for an arc that
+passes. The added points are listed per axis under ``added``.
+
+We probe on the two edge lines only, rather than on every line or at the cell centres, to keep
 the cost down. Bilinear interpolation is exact for the cross term in slew times load, so its
 error on an interval comes from curvature along that axis. On these pads that curvature changes
 slowly and monotonically across the other axis, so the two edge lines bound it. A 7 by 7 kit
-grid needs 24 test points, half the grid again, where testing every line would need 84 and
-every cell centre 36 more. The kit grid and the first tests run in one ngspice session, and a
-second or third session is started only when points were added.
+grid needs 24 probes, half the grid again, where every line would need 84 and every cell centre
+36 more. The kit grid and the first probes run in one ngspice session, and each later session
+runs the rows or columns just added with the probes of their halves.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~

@@ -10,6 +10,7 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from pathlib import Path
+from typing import NamedTuple
 
 import jinja2
 
@@ -42,10 +43,10 @@ LARGEST_STEP_TAIL = 20
 LARGEST_STEP_SCALE = 4
 
 # refinement
-REFINE_RELATIVE = 0.04
+REFINE_RELATIVE = 0.02
 REFINE_FLOOR_S = 1.6e-12
-REFINE_PASSES = 2
 REFINE_GROWTH = 2
+GEOMETRIC_RATIO = 2
 
 # an output is taken as switched when it starts and ends within this share of its swing
 LEVEL_SHARE = 0.1
@@ -182,20 +183,39 @@ def table_from(results, xs, ys, name):
         raise CharacteriseError(f"{name}: no result at {missing}") from None
 
 
-def refine(index_1, index_2, simulate, floor, expect=None, passes=REFINE_PASSES):
-    """Simulate the grid and refine it where bilinear interpolation misses a midpoint.
+def probe(low, high):
+    """Where interpolation across an interval is tested: the geometric midpoint of an interval whose
+    ends differ by more than GEOMETRIC_RATIO, the middle of any other."""
+    if low > 0 and high > GEOMETRIC_RATIO * low:
+        return math.sqrt(low * high)
+    return (low + high) / 2
+
+
+class Refined(NamedTuple):
+    index_1: list
+    index_2: list
+    results: dict
+    added: list
+    calls: int
+    missed: list
+
+
+def refine(index_1, index_2, simulate, floor, expect=None, tests=True):
+    """Simulate the grid and refine it where bilinear interpolation misses a probe.
 
     SIMULATE takes [((slew, load), expected)] and returns {(slew, load): {table: value}}, one
     ngspice session per call. EXPECT(point, xs, ys, results) sizes a point from the grid measured
-    so far. Midpoints are tested on the first and last line of the other axis, in at most PASSES
-    passes; with none, only the grid is simulated. Returns both axes, every result, the points
-    added per axis and the number of calls.
+    so far. Each interval of an axis is probed on the first and last line of the other axis; one
+    that misses gains its probe, and both halves are probed in their turn, until every interval
+    passes or its axis holds REFINE_GROWTH times the kit's points. Without TESTS only the grid is
+    simulated. MISSED lists the intervals that still miss, worst first, as dicts.
     """
     axes = [sorted(index_1), sorted(index_2)]
     limits = [REFINE_GROWTH * len(axis) for axis in axes]
     lines = [(axes[1][0], axes[1][-1]), (axes[0][0], axes[0][-1])]
     added = [[], []]
     done = [[], []]
+    missed = []
     results, calls = {}, 0
 
     def at(axis, value, line):
@@ -214,43 +234,50 @@ def refine(index_1, index_2, simulate, floor, expect=None, passes=REFINE_PASSES)
                 raise CharacteriseError(f"no result for the point {p}")
             results[p] = found[p]
 
-    intervals = [list(zip(axis, axis[1:])) for axis in axes]
-    for stage in range(passes + 1):
-        tests = []
-        if stage < passes:
-            for axis in (0, 1):
-                for low, high in intervals[axis]:
-                    tests += [at(axis, (low + high) / 2, line) for line in lines[axis]]
-        run([(x, y) for x in axes[0] for y in axes[1]] + tests)
+    def worst(axis, low, high):
+        """The largest miss of any table on either line, in units of the bound, and where."""
+        middle = probe(low, high)
+        share = (middle - low) / (high - low)
+        found = (0.0, None)
+        for line in lines[axis]:
+            measured = results[at(axis, middle, line)]
+            below, above = results[at(axis, low, line)], results[at(axis, high, line)]
+            for name in sorted(measured):
+                predicted = below[name] + share * (above[name] - below[name])
+                size = misses(measured[name], predicted, floor)
+                if size > found[0]:
+                    found = (size, {"axis": f"index_{axis + 1}", "low": low, "high": high,
+                                    "point": list(at(axis, middle, line)), "table": name,
+                                    "measured": measured[name], "interpolated": predicted, "excess": size})
+        return found
+
+    intervals = [list(zip(axis, axis[1:])) for axis in axes] if tests else [[], []]
+    while True:
+        probes = [at(axis, probe(low, high), line)
+                  for axis in (0, 1) for low, high in intervals[axis] for line in lines[axis]]
+        run([(x, y) for x in axes[0] for y in axes[1]] + probes)
         done = [list(axes[0]), list(axes[1])]
-        if not tests:
+        if not probes:
             break
 
         split = [[], []]
         for axis in (0, 1):
-            missed = []
-            for low, high in intervals[axis]:
-                worst = 0.0
-                for line in lines[axis]:
-                    middle = results[at(axis, (low + high) / 2, line)]
-                    below, above = results[at(axis, low, line)], results[at(axis, high, line)]
-                    for name, value in middle.items():
-                        worst = max(worst, misses(value, (below[name] + above[name]) / 2, floor))
-                if worst > 1:
-                    missed.append((worst, low, high))
+            failed = [found for found in (worst(axis, low, high) for low, high in intervals[axis]) if found[0] > 1]
+            failed.sort(key=lambda found: found[0], reverse=True)
             room = max(limits[axis] - len(axes[axis]), 0)
-            split[axis] = [(low, high) for _, low, high in sorted(missed, reverse=True)[:room]]
-        if not any(split):
-            break
+            split[axis] = [(found[1]["low"], found[1]["high"]) for found in failed[:room]]
+            missed += [found[1] for found in failed[room:]]
         for axis in (0, 1):
             for low, high in split[axis]:
-                axes[axis].append((low + high) / 2)
-                added[axis].append((low + high) / 2)
+                middle = probe(low, high)
+                axes[axis].append(middle)
+                added[axis].append(middle)
             axes[axis].sort()
-        intervals = [[half for low, high in split[axis] for half in ((low, (low + high) / 2), ((low + high) / 2, high))]
+        intervals = [[half for low, high in split[axis] for half in ((low, probe(low, high)), (probe(low, high), high))]
                      for axis in (0, 1)]
 
-    return axes[0], axes[1], results, [sorted(a) for a in added], calls
+    missed.sort(key=lambda found: found["excess"], reverse=True)
+    return Refined(axes[0], axes[1], results, [sorted(a) for a in added], calls, missed)
 
 
 # pins and states
@@ -645,8 +672,7 @@ def characterise_arc(job):
     state, search = side_search(arc, setting, folder)
     apply_side_state(setting, state)
 
-    passes = job.get("passes", REFINE_PASSES)
-    decks = iter(["grid"] + [f"refine{number}" for number in range(1, passes + 1)])
+    decks = itertools.chain(["grid"], (f"refine{number}" for number in itertools.count(1)))
 
     def simulate(batch):
         name = next(decks)
@@ -660,9 +686,9 @@ def characterise_arc(job):
         return {names[label]: values for label, values in found.items()}
 
     floor = REFINE_FLOOR_S / setting["time_scale"]
-    index_1, index_2, results, added, _ = refine(
+    index_1, index_2, results, added, _, missed = refine(
         arc["index_1"], arc["index_2"], simulate, floor,
-        expect=lambda point, xs, ys, found: expected_for(arc, point, xs, ys, found), passes=passes)
+        expect=lambda point, xs, ys, found: expected_for(arc, point, xs, ys, found), tests=job.get("refine", True))
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
@@ -672,6 +698,7 @@ def characterise_arc(job):
         "side_state": state, "index_1": index_1, "index_2": index_2,
         "tables": {name: table_from(results, index_1, index_2, name) for name in arc["tables"]},
         "added": {"index_1": added[0], "index_2": added[1]},
+        "missed": missed,
         "cpu_s": round(cpu, 1),
     })
     if search:
@@ -870,7 +897,6 @@ def characterise(cell, corner_name, workers, view_=None, refine=True):
     label = f"characterise {cell} {corner.name} ({view_} view{'' if refine else ', kit grid'})"
     print(f"{label}: run folder {runs}", file=sys.stderr, flush=True)
 
-    passes = REFINE_PASSES if refine else 0
     base = {"cell": cell, "corner": corner.name, "plan": plan, "netlist": str(path.resolve())}
     wall = time.time()
     entries, pins, left_out, cpu_pins = {}, {}, {}, 0.0
@@ -891,7 +917,7 @@ def characterise(cell, corner_name, workers, view_=None, refine=True):
         parts = max(1, int(workers) // len(arcs))
         futures = {pool.submit(characterise_arc, {**base, "arc": arc, "folder": str(runs / arc["id"]),
                                                   "pad_capacitance": pad_capacitance, "parts": parts,
-                                                  "passes": passes}): arc["id"]
+                                                  "refine": bool(refine)}): arc["id"]
                    for arc in arcs}
         done = 0
         try:
@@ -900,8 +926,8 @@ def characterise(cell, corner_name, workers, view_=None, refine=True):
                 entries[futures[future]] = entry
                 done += 1
                 print(f"  [{done}/{len(arcs)}] {entry['id']}: {entry['cpu_s']} CPU s, {seconds} s, "
-                      f"added {len(entry['added']['index_1'])}+{len(entry['added']['index_2'])}",
-                      file=sys.stderr, flush=True)
+                      f"added {len(entry['added']['index_1'])}+{len(entry['added']['index_2'])}, "
+                      f"{len(entry['missed'])} intervals missed with the axis full", file=sys.stderr, flush=True)
         except BaseException:
             # a failed table stops the corner, so arcs not started yet are dropped
             for future in futures:

@@ -92,6 +92,40 @@ def compare_kit(cell, name, view_):
     return compared, failure
 
 
+def grid_key(cell, name, arc_id):
+    return f"tarnish:grid:{cell}/{name}/{arc_id}"
+
+
+def grid_figure(missed):
+    """One line for the intervals of an arc that refinement left past its bound with the axis full."""
+    axes = {"index_1": "slew", "index_2": "load"}
+    worst = missed[0]
+    slew, load = worst["point"]
+    error = (worst["interpolated"] - worst["measured"]) / abs(worst["measured"])
+    return (f"{len(missed)} {'interval misses' if len(missed) == 1 else 'intervals miss'} the refinement bound "
+            f"with the axis full; worst {worst['table']} between the {axes[worst['axis']]} points "
+            f"{worst['low']:g} and {worst['high']:g}, {error:+.2%} at slew {slew:g}, load {load:g}")
+
+
+def check_grid(cell, names, view_, pending_path):
+    """Every arc of these corners that refinement left past its bound must stand in the pending list
+    as a miss, and no such row may stand for an arc that passes. Returns the problems."""
+    rows = pending.rows(pending_path)
+    problems = []
+    for name in names:
+        tables = json.loads(corners.tables(cell, name, view_).read_text())
+        for arc in tables.get("arcs", []):
+            key = grid_key(cell, name, arc["id"])
+            listed = [(row, reason) for row, reason in rows if covers(row, key)]
+            if arc.get("missed"):
+                if not any(pending.kind(reason) == "miss" for _, reason in listed):
+                    problems.append(f"{key}: {grid_figure(arc['missed'])}, and {pending_path} has no miss: row for it")
+            elif listed:
+                problems.append(f"{pending_path} lists {', '.join(row for row, _ in listed)}, "
+                                f"but refinement of {arc['id']} at {name} left no interval past its bound")
+    return problems
+
+
 def run_cell(cell, bases, profile_path, profile, workers, command, view_=None, plain_bases=()):
     """Every stage of one cell in one netlist view. Each of PLAIN_BASES is also compared with the kit in
     the plain view, on the kit's grid and with no library."""
@@ -167,6 +201,12 @@ def run_cell(cell, bases, profile_path, profile, workers, command, view_=None, p
         write_library(cell, name, notes, use_class, view_)
         say(f"{cell}: wrote {corners.library(cell, name, view_)}")
         say(f"{cell}: report {reports.write(cell, name, command, use_class, view_)}")
+
+    try:
+        failures += [f"{cell}: {problem}" for problem in check_grid(cell, [name for name, _ in names], view_,
+                                                                     corners.root() / PENDING)]
+    except pending.PendingError as error:
+        failures.append(f"{cell}: {error}")
     return failures
 
 
@@ -355,7 +395,7 @@ def main(argv=None):
         return 1
     if failures:
         for failure in failures:
-            say(f"kit comparison missed: {failure}")
+            say(f"FAILED: {failure}")
         return 1
     say("done")
     return 0

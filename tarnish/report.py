@@ -103,6 +103,22 @@ def added_points(tables):
     return lines
 
 
+def missed_intervals(tables):
+    """Intervals that refinement left past its bound with the axis full, a row each."""
+    rows = []
+    for arc in tables["arcs"]:
+        for entry in arc.get("missed", []):
+            slew, load = entry["point"]
+            error = (entry["interpolated"] - entry["measured"]) / abs(entry["measured"])
+            rows.append(f"| {arc['id']} | {entry['axis']} | {entry['low']:g} to {entry['high']:g} | {entry['table']} "
+                        f"| {slew:g} | {load:g} | {error:+.2%} |")
+    if not rows:
+        return ["Every interval passed its probe."]
+    return (["Intervals past the bound with the axis full (each stands in signoff/pending):", "",
+             "| Arc | Axis | Interval | Table | Slew | Load | Interpolated against measured |",
+             "|---|---|---|---|---|---|---|"] + rows)
+
+
 def age_section(cell, use_class):
     path = corners.age(cell, use_class)
     rows = list(csv.DictReader(path.open()))
@@ -215,7 +231,7 @@ def write(cell, corner_name, command, use_class="", view_=None):
                   "(doc/method.rst, Window and time step, and reports/cost.md) are step error, not ageing.", ""]
 
     lines += ["## Grid", "", "| Arc | Points | Slews added (ns) | Loads added (pF) |", "|---|---|---|---|"]
-    lines += added_points(tables)
+    lines += added_points(tables) + [""] + missed_intervals(tables)
     lines += ["", "## Pin capacitance", ""] + capacitance_table(cell, corner, tables, view_)
     left = tables.get("pins_not_measured", {})
     if left:

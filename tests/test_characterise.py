@@ -351,14 +351,25 @@ def test_bilinear_refuses_a_point_outside_the_grid(x, y):
         ch.bilinear(xs, ys, table, x, y)
 
 
-@pytest.mark.parametrize("predicted, missed", [(96.1, False), (95.9, True), (103.9, False), (104.1, True)])
-def test_refinement_bound_is_four_percent(predicted, missed):
+@pytest.mark.parametrize("predicted, missed", [(98.1, False), (97.9, True), (101.9, False), (102.1, True)])
+def test_refinement_bound_is_two_percent(predicted, missed):
     assert (ch.misses(100.0, predicted, 0.0016) > 1) is missed
 
 
 @pytest.mark.parametrize("predicted, missed", [(0.0115, False), (0.0117, True), (0.0085, False), (0.0083, True)])
 def test_refinement_bound_has_a_floor_of_one_point_six_picoseconds(predicted, missed):
     assert (ch.misses(0.01, predicted, 0.0016) > 1) is missed
+
+
+@pytest.mark.parametrize("low, high, at", [
+    (1.0, 2.0, 1.5),            # ends a factor of 2 apart: the middle
+    (1.0, 2.001, 2.001 ** 0.5),  # just past it: the geometric midpoint
+    (16.4853569, 35.1665319, (16.4853569 * 35.1665319) ** 0.5),
+    (0.0, 4.0, 2.0),            # a zero end has no geometric midpoint
+    (0.25, 0.26, 0.255),
+])
+def test_probe_is_the_geometric_midpoint_of_a_wide_interval(low, high, at):
+    assert ch.probe(low, high) == pytest.approx(at, rel=1e-12)
 
 
 def simulator(function):
@@ -376,8 +387,8 @@ KIT_Y = [0.0, 1.0, 2.0]
 
 def test_bilinear_function_gains_no_point():
     simulate, calls = simulator(lambda x, y: 10 + 2 * x + 3 * y + 0.5 * x * y)
-    xs, ys, results, added, count = ch.refine(KIT_X, KIT_Y, simulate, 0.0016)
-    assert (xs, ys, added, count) == (KIT_X, KIT_Y, [[], []], 1)
+    xs, ys, results, added, count, missed = ch.refine(KIT_X, KIT_Y, simulate, 0.0016)
+    assert (xs, ys, added, count, missed) == (KIT_X, KIT_Y, [[], []], 1, [])
     tests = [p for p in calls[0] if p[0] not in KIT_X or p[1] not in KIT_Y]
     assert len(tests) == 2 * (len(KIT_X) - 1) + 2 * (len(KIT_Y) - 1)
 
@@ -385,51 +396,91 @@ def test_bilinear_function_gains_no_point():
 def test_kink_in_one_interval_adds_its_midpoint_and_tests_its_halves():
     # a tent between x = 1 and 2: its peak is missed, its straight halves are not
     simulate, calls = simulator(lambda x, y: 10 + y + max(0.0, 5 * (1 - 2 * abs(x - 1.5))))
-    xs, ys, results, added, count = ch.refine(KIT_X, KIT_Y, simulate, 0.0016)
+    xs, ys, results, added, count, missed = ch.refine(KIT_X, KIT_Y, simulate, 0.0016)
     assert added == [[1.5], []]
-    assert count == 2
+    assert count == 2 and missed == []
     assert (1.25, 0.0) in calls[1] and (1.75, 2.0) in calls[1]
     assert all((1.5, y) in results for y in KIT_Y)
 
 
-def test_refinement_stops_after_two_passes():
-    # the first interval is missed at every scale, yet no third round of tests runs
+def test_every_half_is_tested_until_it_passes():
+    # a steep start on [0, 1] is missed at every scale until the axis is full; each split's halves
+    # are tested in the next session, and the last session tests the last halves with no room left
     kit_x = [float(x) for x in range(8)]
     simulate, calls = simulator(lambda x, y: 1 + y + 10 * math.exp(-8 * x))
-    xs, ys, results, added, count = ch.refine(kit_x, KIT_Y, simulate, 0.0016)
-    assert added == [[0.25, 0.5, 0.75], []]
-    assert count == 3
-    assert all(x in xs and y in ys for x, y in calls[2])
+    xs, ys, results, added, count, missed = ch.refine(kit_x, KIT_Y, simulate, 0.0016)
+    assert added == [[0.0625, 0.125, 0.1875, 0.25, 0.375, 0.5, 0.625, 0.75], []]
+    assert len(xs) == 16 and ys == KIT_Y and count == 5
+    assert sorted({x for x, _ in calls[1]}) == [0.25, 0.5, 0.75]
+    assert sorted({x for x, _ in calls[-1]}) == [0.03125, 0.0625, 0.09375, 0.15625, 0.1875, 0.21875]
+    assert [(entry["low"], entry["high"]) for entry in missed] == [
+        (0.25, 0.375), (0.375, 0.5), (0.0, 0.0625), (0.0625, 0.125), (0.125, 0.1875)]
+    assert all(xs.index(entry["high"]) == xs.index(entry["low"]) + 1 for entry in missed)
     assert all((x, y) in results for x in xs for y in ys)
+
+
+def test_split_is_tested_again_until_the_table_holds_everywhere():
+    # a kink at x = 0.1 takes five splits in six sessions, each missed half split in its turn
+    knots, values = [0.0, 0.1, 4.0], [0.0, 4.0, 5.0]
+    simulate, calls = simulator(lambda x, y: 10.0 + y + float(np.interp(x, knots, values)))
+    xs, ys, results, added, count, missed = ch.refine(KIT_X, KIT_Y, simulate, 0.0016)
+    assert added == [[0.0625, 0.09375, 0.125, 0.25, 0.5], []]
+    assert (count, missed) == (6, [])
+    table = ch.table_from(results, xs, ys, "cell_rise")
+    for x in np.linspace(0.0, 4.0, 4001):
+        truth = 11.0 + float(np.interp(x, knots, values))
+        assert ch.misses(truth, ch.bilinear(xs, ys, table, x, 1.0), 0.0016) <= 1.0, x
+
+
+def test_steep_start_of_a_wide_interval_is_probed_at_its_geometric_midpoint():
+    # a transition that rises steeply above the first column and flattens towards the second
+    low, high = 16.4853569, 35.1665319
+
+    def value(x, y):
+        return 2.62 + 1.37 * math.sqrt((x - low) / (high - low))
+
+    simulate, calls = simulator(value)
+    xs, ys, results, added, count, missed = ch.refine([low, high], [0.01, 1.5], simulate, 0.0016)
+    middle = (low * high) ** 0.5
+    assert sorted({x for x, _ in calls[0]} - {low, high}) == [pytest.approx(middle)]
+    assert middle in added[0]
 
 
 def test_refinement_holds_an_axis_to_twice_its_kit_count():
     simulate, calls = simulator(lambda x, y: 1 + math.exp(3 * x) + y)
-    xs, ys, results, added, count = ch.refine(KIT_X, KIT_Y, simulate, 0.0016)
+    xs, ys, results, added, count, missed = ch.refine(KIT_X, KIT_Y, simulate, 0.0016)
     assert len(xs) == 2 * len(KIT_X)
     assert len(added[0]) == len(KIT_X)
     assert ys == KIT_Y
+    # the intervals left past the bound are listed, worst first, with where and how far
+    assert missed
+    assert [entry["excess"] for entry in missed] == sorted((entry["excess"] for entry in missed), reverse=True)
+    assert all(entry["excess"] > 1 and entry["axis"] == "index_1" for entry in missed)
+    first = missed[0]
+    assert first["point"][0] == pytest.approx(ch.probe(first["low"], first["high"]))
+    assert ch.misses(first["measured"], first["interpolated"], 0.0016) == pytest.approx(first["excess"])
 
 
 @pytest.mark.parametrize("bumps, gains", [((2.0, 0.0, 0.0, 4.0), 1.75), ((4.0, 0.0, 0.0, 2.0), 0.25)])
 def test_refinement_with_room_for_one_point_splits_the_worst_interval(bumps, gains):
-    # the first pass splits both kit intervals and leaves room for one more slew; of the
-    # halves missed in the second pass, the one with the larger miss gains it
-    assert (ch.REFINE_GROWTH, ch.REFINE_PASSES) == (2, 2)
+    # the first session splits both kit intervals and leaves room for one more slew; of the
+    # halves missed in the second, the one with the larger miss gains it and the other is listed
+    assert ch.REFINE_GROWTH == 2
     knots = [0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0]
     values = [10.0, 15.0 + bumps[0], 20.0, 15.0 + bumps[1], 10.0, 15.0 + bumps[2], 20.0, 15.0 + bumps[3], 10.0]
     simulate, calls = simulator(lambda x, y: float(np.interp(x, knots, values)))
-    xs, ys, results, added, count = ch.refine([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], simulate, 0.0016)
+    xs, ys, results, added, count, missed = ch.refine([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], simulate, 0.0016)
     assert added == [sorted([0.5, 1.5, gains]), []]
     assert xs == sorted([0.0, 0.5, 1.0, 1.5, 2.0, gains])
+    assert [(entry["low"], entry["high"]) for entry in missed] == [(1.5, 2.0) if gains == 0.25 else (0.0, 0.5)]
     assert count == 3
 
 
-def test_no_pass_simulates_only_the_grid():
-    # the tent of the test above would gain a point in the first pass
+def test_no_tests_simulates_only_the_grid():
+    # the tent of the test above would gain a point in the first session
     simulate, calls = simulator(lambda x, y: 10 + y + max(0.0, 5 * (1 - 2 * abs(x - 1.5))))
-    xs, ys, results, added, count = ch.refine(KIT_X, KIT_Y, simulate, 0.0016, passes=0)
-    assert (xs, ys, added, count) == (KIT_X, KIT_Y, [[], []], 1)
+    xs, ys, results, added, count, missed = ch.refine(KIT_X, KIT_Y, simulate, 0.0016, tests=False)
+    assert (xs, ys, added, count, missed) == (KIT_X, KIT_Y, [[], []], 1, [])
     assert sorted(calls[0]) == [(x, y) for x in KIT_X for y in KIT_Y]
     assert sorted(results) == sorted(calls[0])
 
@@ -740,8 +791,8 @@ def test_bypass_reaches_the_deck_only_where_the_policy_sets_it(plan, setting):
 
 # corner
 
-@pytest.mark.parametrize("view_, refine, passes", [(None, True, ch.REFINE_PASSES), ("plain", False, 0)])
-def test_corner_records_its_view_and_grid(tmp_path, monkeypatch, view_, refine, passes):
+@pytest.mark.parametrize("view_, refine", [(None, True), ("plain", False)])
+def test_corner_records_its_view_and_grid(tmp_path, monkeypatch, view_, refine):
     from concurrent.futures import ThreadPoolExecutor
 
     monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
@@ -754,7 +805,7 @@ def test_corner_records_its_view_and_grid(tmp_path, monkeypatch, view_, refine, 
 
     def arc_stand_in(job):
         jobs.append(job)
-        return {"id": job["arc"]["id"], "cpu_s": 1.0, "added": {"index_1": [], "index_2": []}}, 1.0
+        return {"id": job["arc"]["id"], "cpu_s": 1.0, "added": {"index_1": [], "index_2": []}, "missed": []}, 1.0
 
     monkeypatch.setattr(ch, "characterise_arc", arc_stand_in)
     chosen = corners.view(CELL, view_)
@@ -764,7 +815,7 @@ def test_corner_records_its_view_and_grid(tmp_path, monkeypatch, view_, refine, 
 
     result = ch.characterise(CELL, "tt", 1, view_, refine=refine)
     assert (result["view"], result["refined"]) == (chosen, refine)
-    assert [job["passes"] for job in jobs] == [passes]
+    assert [job["refine"] for job in jobs] == [refine]
     assert jobs[0]["netlist"] == str(netlist.resolve())
     assert corners.tables(CELL, "tt", chosen).is_file()
     assert not corners.tables(CELL, "tt", "plain" if chosen == "extracted" else "extracted").exists()

@@ -211,6 +211,8 @@ def earlier(tmp_path, monkeypatch):
     comparison at tt, and the same of another cell. The cell's library at tt and its kit comparison
     are there in the extracted view too."""
     monkeypatch.setenv("TARNISH_ROOT", str(tmp_path))
+    (tmp_path / "signoff").mkdir()
+    pending(tmp_path, [])
     for cell in (CELL, "other_pad"):
         for name in ("tt", "tt_eol10y"):
             path = corners.library(cell, name)
@@ -412,3 +414,74 @@ def test_cells_narrow_a_profile_and_refuse_a_stranger(tmp_path, monkeypatch, cap
     assert "no cell nokit_pad" in capsys.readouterr().err
     with pytest.raises(SystemExit):
         cli.main(["run", "--sample", "ci", "--cells", "pad"])
+
+
+# intervals that refinement leaves past its bound
+
+MISSED = {"axis": "index_2", "low": 91.2100569, "high": 552.0226569, "point": [1.5, 224.38], "table": "cell_fall",
+          "measured": 15.9, "interpolated": 15.5, "excess": 1.26}
+
+
+def grid_tables(root, missed, name="tt"):
+    path = corners.tables(CELL, name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"arcs": [{"id": "OUT_to_PAD_8", "missed": missed}, {"id": "OUT_to_PAD_9", "missed": []}]}))
+
+
+def rows(root, text):
+    (root / "signoff/pending").write_text("# open items\n" + text)
+    return root / "signoff/pending"
+
+
+def test_interval_past_the_bound_must_stand_as_a_miss(earlier):
+    grid_tables(earlier, [MISSED, dict(MISSED, low=53.8, high=91.2, excess=1.1)])
+    path = rows(earlier, "")
+    problems = cli.check_grid(CELL, ["tt"], None, path)
+    assert len(problems) == 1 and problems[0].startswith(f"tarnish:grid:{CELL}/tt/OUT_to_PAD_8: ")
+    assert "2 intervals miss" in problems[0] and "cell_fall between the load points 91.2101 and 552.023" in problems[0]
+    assert "-2.52% at slew 1.5, load 224.38" in problems[0]
+    path = rows(earlier, f"tarnish:grid:{CELL}/tt/OUT_to_PAD_8  not built yet\n")
+    assert len(cli.check_grid(CELL, ["tt"], None, path)) == 1
+    path = rows(earlier, f"tarnish:grid:{CELL}/tt/OUT_to_PAD_8  miss: cell_fall 2.5% at 224 pF\n")
+    assert cli.check_grid(CELL, ["tt"], None, path) == []
+    path = rows(earlier, f"tarnish:grid:{CELL}/*/OUT_to_PAD_8  miss: cell_fall 2.5% at 224 pF\n")
+    assert cli.check_grid(CELL, ["tt"], None, path) == []
+
+
+def test_row_for_an_arc_that_passes_fails(earlier):
+    grid_tables(earlier, [])
+    path = rows(earlier, f"tarnish:grid:{CELL}/tt/OUT_to_PAD_8  miss: cell_fall 2.5% at 224 pF\n")
+    problems = cli.check_grid(CELL, ["tt"], None, path)
+    assert len(problems) == 1 and "left no interval past its bound" in problems[0]
+    # a row of another corner or cell stands for nothing here
+    path = rows(earlier, f"tarnish:grid:{CELL}/ss/OUT_to_PAD_8  miss: x\ntarnish:grid:other_pad/tt/OUT_to_PAD_8  miss: x\n")
+    assert cli.check_grid(CELL, ["tt"], None, path) == []
+
+
+def test_grid_check_without_its_inputs_fails(earlier):
+    grid_tables(earlier, [MISSED])
+    with pytest.raises(cli.pending.PendingError):
+        cli.check_grid(CELL, ["tt"], None, earlier / "signoff/none")
+    path = rows(earlier, "tarnish:grid:x  the reason starts wrong\n")
+    with pytest.raises(cli.pending.PendingError):
+        cli.check_grid(CELL, ["tt"], None, path)
+    with pytest.raises(FileNotFoundError):
+        cli.check_grid(CELL, ["ss"], None, rows(earlier, ""))
+
+
+def test_run_fails_on_an_unlisted_interval(stages, monkeypatch):
+    from tarnish import characterise
+
+    stages.medians.update(extracted=8.0, plain=8.0)
+
+    def with_miss(cell, name, workers, view_=None, refine=True):
+        path = corners.tables(cell, name, view_)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"view": corners.view(cell, view_), "refined": refine,
+                                    "arcs": [{"id": "OUT_to_PAD_8", "missed": [MISSED] if name == "tt" else []}]}))
+
+    monkeypatch.setattr(characterise, "characterise", with_miss)
+    failures = cli.run_cell(CELL, ["tt"], "profile.toml", PROFILE, 2, "tarnish run")
+    assert len(failures) == 1 and f"tarnish:grid:{CELL}/tt/OUT_to_PAD_8" in failures[0]
+    rows(stages.root, f"tarnish:grid:{CELL}/tt/OUT_to_PAD_8  miss: cell_fall -2.52% at 224.38 pF\n")
+    assert cli.run_cell(CELL, ["tt"], "profile.toml", PROFILE, 2, "tarnish run") == []

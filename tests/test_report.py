@@ -134,3 +134,14 @@ def test_commit_ignores_reports_written_earlier_in_the_run(tmp_path, monkeypatch
     assert not report.commit().endswith("with uncommitted changes")
     (tmp_path / "code.py").write_text("x = 2\n")
     assert report.commit().endswith("with uncommitted changes")
+
+
+def test_grid_section_lists_the_intervals_left_past_the_bound():
+    entry = {"axis": "index_2", "low": 91.2100569, "high": 552.0226569, "point": [1.5, 224.38],
+             "table": "cell_fall", "measured": 16.0, "interpolated": 15.6, "excess": 1.25}
+    tables = {"arcs": [{"id": "OUT_to_PAD_8", "missed": [entry]}, {"id": "OUT_to_PAD_9", "missed": []}]}
+    lines = report.missed_intervals(tables)
+    assert "| OUT_to_PAD_8 | index_2 | 91.2101 to 552.023 | cell_fall | 1.5 | 224.38 | -2.50% |" in lines
+    assert len([line for line in lines if line.startswith("| OUT")]) == 1
+    assert report.missed_intervals({"arcs": [{"id": "OUT_to_PAD_9", "missed": []}]}) == [
+        "Every interval passed its probe."]
