@@ -393,6 +393,15 @@ def test_bilinear_function_gains_no_point():
     assert len(tests) == 2 * (len(KIT_X) - 1) + 2 * (len(KIT_Y) - 1)
 
 
+def test_straight_line_on_a_geometric_grid_gains_no_point():
+    # probes at the geometric midpoints of 1 to 10 and 10 to 100, read along the straight line
+    # between the ends, not at the mean of the ends
+    simulate, calls = simulator(lambda x, y: 2.0 + 0.5 * x + 0.03 * y)
+    xs, ys, results, added, count, missed = ch.refine([0.01, 1.5], [1.0, 10.0, 100.0], simulate, 0.0016)
+    assert (added, count, missed) == ([[], []], 1, [])
+    assert (0.01, pytest.approx(10.0 ** 0.5)) in calls[0] and (1.5, pytest.approx(1000.0 ** 0.5)) in calls[0]
+
+
 def test_kink_in_one_interval_adds_its_midpoint_and_tests_its_halves():
     # a tent between x = 1 and 2: its peak is missed, its straight halves are not
     simulate, calls = simulator(lambda x, y: 10 + y + max(0.0, 5 * (1 - 2 * abs(x - 1.5))))
