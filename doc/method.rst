@@ -489,10 +489,13 @@ Grid refinement
 After the kit grid, every interval of each axis is probed on the first and the last line of the
 other axis (the lightest and heaviest load for a slew interval, the fastest and slowest slew for
 a load interval). The probe is the geometric midpoint of an interval whose ends differ by more
-than a factor of 2, and the middle of any other. On the kit's geometric load grids the
-interpolation error of a wide interval peaks well below its middle: gpiov2's fall_transition
-rises steeply just above the 16.49 pF column and flattens towards 35.17 pF, and reads worst
-near 23 pF, where the geometric midpoint (24.08 pF) lies. Bilinear interpolation on a grid line
+than a factor of 2, and the middle of any other. For a table driven at PAD both are taken of the
+board loads, the index less our PAD capacitance, so the fresh and aged corners of a pad, whose
+PAD capacitances differ in the fifth digit, gain the same board loads. On the kit's geometric
+load grids the interpolation error of a wide interval peaks well below its middle: gpiov2's
+fall_transition rises steeply just above the 16.49 pF column (board load 14.46 pF) and flattens
+towards 35.17 pF, and reads worst near 23 pF, where the geometric midpoint of the board loads
+(23.9 pF of index) lies. Bilinear interpolation on a grid line
 is linear along the axis. Where it misses any of the four tables at the probe by more than 2% of
 the measured value, or by more than 1.6 ps when that is larger, the interval gains the probe as
 a whole new row or column, and both halves are probed in the next ngspice session. This goes on

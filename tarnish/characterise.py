@@ -183,11 +183,13 @@ def table_from(results, xs, ys, name):
         raise CharacteriseError(f"{name}: no result at {missing}") from None
 
 
-def probe(low, high):
+def probe(low, high, origin=0.0):
     """Where interpolation across an interval is tested: the geometric midpoint of an interval whose
-    ends differ by more than GEOMETRIC_RATIO, the middle of any other."""
-    if low > 0 and high > GEOMETRIC_RATIO * low:
-        return math.sqrt(low * high)
+    ends differ by more than GEOMETRIC_RATIO, the middle of any other. Both are taken of the
+    values less ORIGIN."""
+    near, far = low - origin, high - origin
+    if near > 0 and far > GEOMETRIC_RATIO * near:
+        return origin + math.sqrt(near * far)
     return (low + high) / 2
 
 
@@ -200,7 +202,7 @@ class Refined(NamedTuple):
     missed: list
 
 
-def refine(index_1, index_2, simulate, floor, expect=None, tests=True):
+def refine(index_1, index_2, simulate, floor, expect=None, tests=True, origins=(0.0, 0.0)):
     """Simulate the grid and refine it where bilinear interpolation misses a probe.
 
     SIMULATE takes [((slew, load), expected)] and returns {(slew, load): {table: value}}, one
@@ -208,7 +210,8 @@ def refine(index_1, index_2, simulate, floor, expect=None, tests=True):
     so far. Each interval of an axis is probed on the first and last line of the other axis; one
     that misses gains its probe, and both halves are probed in their turn, until every interval
     passes or its axis holds REFINE_GROWTH times the kit's points. Without TESTS only the grid is
-    simulated. MISSED lists the intervals that still miss, worst first, as dicts.
+    simulated. MISSED lists the intervals that still miss, worst first, as dicts. ORIGINS holds the
+    value of each axis that probe() measures from.
     """
     axes = [sorted(index_1), sorted(index_2)]
     limits = [REFINE_GROWTH * len(axis) for axis in axes]
@@ -234,9 +237,12 @@ def refine(index_1, index_2, simulate, floor, expect=None, tests=True):
                 raise CharacteriseError(f"no result for the point {p}")
             results[p] = found[p]
 
+    def middle_of(axis, low, high):
+        return probe(low, high, origins[axis])
+
     def worst(axis, low, high):
         """The largest miss of any table on either line, in units of the bound, and where."""
-        middle = probe(low, high)
+        middle = middle_of(axis, low, high)
         share = (middle - low) / (high - low)
         found = (0.0, None)
         for line in lines[axis]:
@@ -253,7 +259,7 @@ def refine(index_1, index_2, simulate, floor, expect=None, tests=True):
 
     intervals = [list(zip(axis, axis[1:])) for axis in axes] if tests else [[], []]
     while True:
-        probes = [at(axis, probe(low, high), line)
+        probes = [at(axis, middle_of(axis, low, high), line)
                   for axis in (0, 1) for low, high in intervals[axis] for line in lines[axis]]
         run([(x, y) for x in axes[0] for y in axes[1]] + probes)
         done = [list(axes[0]), list(axes[1])]
@@ -269,11 +275,12 @@ def refine(index_1, index_2, simulate, floor, expect=None, tests=True):
             missed += [found[1] for found in failed[room:]]
         for axis in (0, 1):
             for low, high in split[axis]:
-                middle = probe(low, high)
+                middle = middle_of(axis, low, high)
                 axes[axis].append(middle)
                 added[axis].append(middle)
             axes[axis].sort()
-        intervals = [[half for low, high in split[axis] for half in ((low, probe(low, high)), (probe(low, high), high))]
+        intervals = [[half for low, high in split[axis]
+                      for half in ((low, middle_of(axis, low, high)), (middle_of(axis, low, high), high))]
                      for axis in (0, 1)]
 
     missed.sort(key=lambda found: found["excess"], reverse=True)
@@ -686,9 +693,13 @@ def characterise_arc(job):
         return {names[label]: values for label, values in found.items()}
 
     floor = REFINE_FLOOR_S / setting["time_scale"]
+    # A load index driven at a pad is our PAD capacitance plus the kit's board loads, so its probes
+    # are taken on the board loads, which every corner of the pad shares.
+    origin = job["pad_capacitance"] if "pad_farads" in setting else 0.0
     index_1, index_2, results, added, _, missed = refine(
         arc["index_1"], arc["index_2"], simulate, floor,
-        expect=lambda point, xs, ys, found: expected_for(arc, point, xs, ys, found), tests=job.get("refine", True))
+        expect=lambda point, xs, ys, found: expected_for(arc, point, xs, ys, found), tests=job.get("refine", True),
+        origins=(0.0, origin))
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)

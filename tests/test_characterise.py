@@ -372,6 +372,16 @@ def test_probe_is_the_geometric_midpoint_of_a_wide_interval(low, high, at):
     assert ch.probe(low, high) == pytest.approx(at, rel=1e-12)
 
 
+@pytest.mark.parametrize("origin", [2.0, 0.6])
+def test_probe_of_a_pad_index_is_taken_on_the_board_loads(origin):
+    # board loads 14.46 and 89.19 pF under either PAD capacitance: the same board load, 35.91 pF
+    assert ch.probe(14.46 + origin, 89.19 + origin, origin) - origin == pytest.approx((14.46 * 89.19) ** 0.5)
+    # board loads 1 and 2 pF are a factor of 2 apart, so the middle
+    assert ch.probe(1.0 + origin, 2.0 + origin, origin) == pytest.approx(1.5 + origin)
+    # 2.2 and 4.2 pF of index hold board loads 0.2 and 2.2, which are further apart than the indexes
+    assert ch.probe(2.2, 4.2, 2.0) == pytest.approx(2.0 + 0.44 ** 0.5)
+
+
 def simulator(function):
     calls = []
 
@@ -400,6 +410,19 @@ def test_straight_line_on_a_geometric_grid_gains_no_point():
     xs, ys, results, added, count, missed = ch.refine([0.01, 1.5], [1.0, 10.0, 100.0], simulate, 0.0016)
     assert (added, count, missed) == ([[], []], 1, [])
     assert (0.01, pytest.approx(10.0 ** 0.5)) in calls[0] and (1.5, pytest.approx(1000.0 ** 0.5)) in calls[0]
+
+
+def test_two_pad_capacitances_add_the_same_board_loads():
+    # two corners whose indexes hold the same board loads plus their own PAD capacitance
+    board = [0.01, 0.38, 14.46, 89.19, 550.0]
+    found = []
+    for own in (2.0228719, 2.0228802):
+        simulate, calls = simulator(lambda x, y: 1.0 + x + 3.0 * math.sqrt(y - own))
+        xs, ys, results, added, count, missed = ch.refine([0.01, 1.5], [load + own for load in board], simulate,
+                                                          0.0016, origins=(0.0, own))
+        assert added[1]
+        found.append([load - own for load in added[1]])
+    assert found[0] == pytest.approx(found[1], rel=1e-9)
 
 
 def test_kink_in_one_interval_adds_its_midpoint_and_tests_its_halves():
@@ -483,6 +506,39 @@ def test_refinement_with_room_for_one_point_splits_the_worst_interval(bumps, gai
     assert xs == sorted([0.0, 0.5, 1.0, 1.5, 2.0, gains])
     assert [(entry["low"], entry["high"]) for entry in missed] == [(1.5, 2.0) if gains == 0.25 else (0.0, 0.5)]
     assert count == 3
+
+
+def test_arc_refines_its_pad_index_on_the_board_loads(monkeypatch, tmp_path):
+    # every stage of one arc replaced by a stand-in but the refinement and the naming of its sessions
+    setting = {"cell": CELL, "time_scale": 1e-9, "pad_farads": 2e-12, "parts": 1}
+    arc = {"id": "OUT_to_PAD_0", "index_1": [0.01, 1.5], "index_2": [2.01, 16.46, 91.19], "tables": ["cell_rise"]}
+    monkeypatch.setattr(ch, "arc_setting", lambda job: dict(setting))
+    monkeypatch.setattr(ch, "pad_arc", lambda arc_, plan, own: arc_)
+    monkeypatch.setattr(ch, "side_search", lambda arc_, setting_, folder: ({}, None))
+    monkeypatch.setattr(ch, "expected_for", lambda arc_, point, xs, ys, found: None)
+    monkeypatch.setattr(ch, "point_entry", lambda arc_, name, slew, load, expected, setting_:
+                        {"name": name, "slew": slew, "load": load})
+    sessions = []
+
+    def decks(setting_, points, folder, name, title, parts=1):
+        sessions.append((name, sorted({point["load"] for point in points})))
+        return {point["name"]: {"cell_rise": 1.0 + 3.0 * math.sqrt(point["load"] - 2.0)} for point in points}
+
+    monkeypatch.setattr(ch, "run_decks", decks)
+    entry, _ = ch.characterise_arc({"folder": str(tmp_path), "arc": arc, "plan": {}, "pad_capacitance": 2.0})
+    assert [name for name, _ in sessions[:2]] == ["grid", "refine1"]
+    # board loads 0.01, 14.46 and 89.19 pF: the probes are 0.38 and 35.91 pF on the board
+    assert pytest.approx(2.0 + (0.01 * 14.46) ** 0.5) in sessions[0][1]
+    assert pytest.approx(2.0 + (14.46 * 89.19) ** 0.5) in sessions[0][1]
+    assert pytest.approx(2.0 + (0.01 * 14.46) ** 0.5) in entry["added"]["index_2"]
+
+
+def test_session_that_drops_a_point_fails():
+    def simulate(batch):
+        return {point: {"cell_rise": 1.0 + point[0]} for point, _ in batch[1:]}
+
+    with pytest.raises(ch.CharacteriseError, match="no result"):
+        ch.refine(KIT_X, KIT_Y, simulate, 0.0016)
 
 
 def test_no_tests_simulates_only_the_grid():
