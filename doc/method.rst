@@ -100,10 +100,10 @@ A point cost 1.34 to 1.73 times the plain view's CPU (reports/cost.md).
 gpiov2 matches too: 1,799 fingers and 18,328 capacitors (7.545 pF, 7,377 of them zero) in
 magic's extraction, 969 devices and 519 nets in netgen's unique match, six chain nets named, and
 203 capacitors of 18.7 fF dropped on the open analog pins. Extraction and compare take about
-125 CPU s. Its OUT to PAD tables at tt in the extracted view come to a kit median of 5.26%
+125 CPU s. Its OUT to PAD tables at tt in the extracted view, built at 050ef94, come to a kit median of 5.71%
 pooled against 10%, where the plain view gave 21.9% (reports/sky130_fd_io__top_gpiov2.tt.md).
-Per table the medians are 2.44% (cell_rise), 8.08% (rise_transition), 4.90% (cell_fall) and
-16.39% (fall_transition). fall_transition is 16 to 18% slow at every board load up to 2.35 pF,
+Per table the medians are 3.10% (cell_rise), 8.18% (rise_transition), 5.48% (cell_fall) and
+16.16% (fall_transition). fall_transition is 16 to 18% slow at every board load up to 2.35 pF,
 where the pad's own capacitance (2.02 pF against the kit's 1.117 pF) sets the edge, and within
 4% at the kit's 14.5 pF and 550 pF columns. Part of each table median comes from our added
 loads, where the kit's value is its own linear interpolation between two distant columns.

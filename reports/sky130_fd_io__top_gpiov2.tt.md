@@ -1,6 +1,6 @@
 # sky130_fd_io__top_gpiov2 at tt
 
-Made by `tarnish run profiles/eol10y.toml --cells sky130_fd_io__top_gpiov2` at commit 92b9d56. Fresh corner, extracted netlist view (the flat schematic back-annotated from the kit's layout).
+Made by `tarnish run profiles/eol10y.toml --cells sky130_fd_io__top_gpiov2` at commit 050ef94. Fresh corner, extracted netlist view (the flat schematic back-annotated from the kit's layout).
 
 ## Against the kit
 
@@ -8,11 +8,11 @@ Kit comparison of sky130_fd_io__top_gpiov2 at tt, extracted view, against sky130
 
 | Arc | Table | Median abs error (%) | Max abs error (%) | Mean signed error (%) | Compared | Outside kit grid |
 |---|---|---|---|---|---|---|
-| OUT_to_PAD_8 | cell_rise | 2.44 | 10.99 | -1.12 | 70 | 0 |
-| OUT_to_PAD_8 | rise_transition | 8.08 | 14.94 | -5.22 | 70 | 0 |
-| OUT_to_PAD_8 | cell_fall | 4.90 | 14.27 | 6.27 | 70 | 0 |
-| OUT_to_PAD_8 | fall_transition | 16.39 | 24.47 | 12.99 | 70 | 0 |
-| pooled | delays and slews | 5.26 | | | 280 | 0 |
+| OUT_to_PAD_8 | cell_rise | 3.10 | 10.99 | -1.09 | 91 | 0 |
+| OUT_to_PAD_8 | rise_transition | 8.18 | 14.88 | -5.94 | 91 | 0 |
+| OUT_to_PAD_8 | cell_fall | 5.48 | 14.52 | 6.74 | 91 | 0 |
+| OUT_to_PAD_8 | fall_transition | 16.16 | 24.32 | 12.00 | 91 | 0 |
+| pooled | delays and slews | 5.71 | | | 364 | 0 |
 
 Limit on the pooled median: 10%. Our grid: refined. Points outside the kit grid are not compared.
 
@@ -24,7 +24,9 @@ Verdict: pass.
 
 | Arc | Points | Slews added (ns) | Loads added (pF) |
 |---|---|---|---|
-| OUT_to_PAD_8 | 7 x 10 | none | 10.4267, 35.1665, 53.8477 |
+| OUT_to_PAD_8 | 7 x 13 | none | 7.84674, 11.2004, 24.8136, 37.9376, 58.6191, 223.502 |
+
+Every interval passed its probe.
 
 ## Pin capacitance
 

@@ -1,6 +1,6 @@
 # sky130_fd_io__top_gpiov2 at tt_eol10y
 
-Made by `tarnish run profiles/eol10y.toml --cells sky130_fd_io__top_gpiov2` at commit 92b9d56. Aged corner: profile eol10y, use class vddio3v3, extracted netlist view (the flat schematic back-annotated from the kit's layout).
+Made by `tarnish run profiles/eol10y.toml --cells sky130_fd_io__top_gpiov2` at commit 050ef94. Aged corner: profile eol10y, use class vddio3v3, extracted netlist view (the flat schematic back-annotated from the kit's layout).
 
 ## Against the kit
 
@@ -23,16 +23,16 @@ Use class vddio3v3, from the stress run of `python3 -m tarnish.stress sky130_fd_
 | Xopath_q0_Xopath_q0_Xdatoe_q0_Xdat_ls_q0_XI33 | sky130_fd_pr__pfet_01v8_hvt | 0.00533 |
 | Xopath_q0_Xopath_q0_Xpredrvr_q0_Xpd_strong_q0_XI87 | sky130_fd_pr__pfet_g5v0d10v5 | 0.00365 |
 
-1009 of 1009 devices carry a shift. Largest delvto: 6.33 mV (Xopath_q0_Xopath_q0_Xpredrvr_q0_Xpd_strong_q0_XI87); largest mulu0 change: 7.11% (Xopath_q0_Xopath_q0_Xdatoe_q0_Xdat_ls_q0_XI32).
+1008 of 1009 devices carry a shift. Largest delvto: 6.33 mV (Xopath_q0_Xopath_q0_Xpredrvr_q0_Xpd_strong_q0_XI87); largest mulu0 change: 7.11% (Xopath_q0_Xopath_q0_Xdatoe_q0_Xdat_ls_q0_XI32).
 
 ## Delay and slew shift against the fresh corner
 
 | Arc | Table | Median change (%) | Largest change (%) | Points |
 |---|---|---|---|---|
-| OUT_to_PAD_8 | cell_rise | +0.0476 | +0.3131 | 70 |
-| OUT_to_PAD_8 | cell_fall | -0.3858 | -0.7394 | 70 |
-| OUT_to_PAD_8 | rise_transition | +0.0694 | +0.4845 | 70 |
-| OUT_to_PAD_8 | fall_transition | -0.0926 | -0.4941 | 70 |
+| OUT_to_PAD_8 | cell_rise | +0.1748 | +0.6691 | 91 |
+| OUT_to_PAD_8 | cell_fall | -0.3761 | -0.7437 | 91 |
+| OUT_to_PAD_8 | rise_transition | +0.4276 | +0.9763 | 91 |
+| OUT_to_PAD_8 | fall_transition | -0.0113 | -0.2027 | 91 |
 
 Changes smaller than the step error of the characteriser's policy for this pad (doc/method.rst, Window and time step, and reports/cost.md) are step error, not ageing.
 
@@ -40,7 +40,9 @@ Changes smaller than the step error of the characteriser's policy for this pad (
 
 | Arc | Points | Slews added (ns) | Loads added (pF) |
 |---|---|---|---|
-| OUT_to_PAD_8 | 7 x 10 | none | 10.4267, 35.1665, 53.8477 |
+| OUT_to_PAD_8 | 7 x 14 | none | 2.96727, 7.84675, 11.2004, 24.8136, 37.9376, 58.6191, 223.502 |
+
+Every interval passed its probe.
 
 ## Pin capacitance
 
