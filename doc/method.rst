@@ -509,6 +509,12 @@ report, and the run fails unless signoff/pending holds a ``miss:`` row
 ``tarnish:grid:CELL/CORNER/ARC`` for that arc; it also fails on such a row for an arc that
 passes. The added points are listed per axis under ``added``.
 
+In the gpiov2 build of 050ef94, OUT to PAD in the strong push-pull mode gained six loads at tt
+(7.85, 11.2, 24.81, 37.94, 58.62 and 223.5 pF of index) and the same six and 2.97 pF at
+tt_eol10y, and every interval passed its probe. directcheck then read every table within 2.00%
+at its four points, and fall_transition at 0.76 ns and 21.0 pF on the board within 1.07%
+(reports/sky130_fd_io__top_gpiov2.directcheck.md).
+
 We probe on the two edge lines only, rather than on every line or at the cell centres, to keep
 the cost down. Bilinear interpolation is exact for the cross term in slew times load, so its
 error on an interval comes from curvature along that axis. On these pads that curvature changes
