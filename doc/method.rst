@@ -99,14 +99,15 @@ A point cost 1.34 to 1.73 times the plain view's CPU (reports/cost.md).
 
 gpiov2 matches too: 1,799 fingers and 18,328 capacitors (7.545 pF, 7,377 of them zero) in
 magic's extraction, 969 devices and 519 nets in netgen's unique match, six chain nets named, and
-203 capacitors of 18.7 fF dropped on the open analog pins. Extraction and compare take about
-125 CPU s. Its OUT to PAD tables at tt in the extracted view, built at 050ef94, come to a kit median of 5.71%
-pooled against 10%, where the plain view gave 21.9% (reports/sky130_fd_io__top_gpiov2.tt.md).
-Per table the medians are 3.10% (cell_rise), 8.18% (rise_transition), 5.48% (cell_fall) and
-16.16% (fall_transition). fall_transition is 16 to 18% slow at every board load up to 2.35 pF,
-where the pad's own capacitance (2.02 pF against the kit's 1.117 pF) sets the edge, and within
-4% at the kit's 14.5 pF and 550 pF columns. Part of each table median comes from our added
-loads, where the kit's value is its own linear interpolation between two distant columns.
+203 capacitors of 18.7 fF dropped on the open analog pins. Extraction and compare take about 125
+CPU s. Its OUT to PAD tables at tt in the extracted view, built at 050ef94, come to a kit median
+of 5.71% pooled against 10%, where the plain view gave 21.9%
+(reports/sky130_fd_io__top_gpiov2.tt.md). Per table the medians are 3.10% (cell_rise), 8.18%
+(rise_transition), 5.48% (cell_fall) and 16.16% (fall_transition). fall_transition is 16 to 18%
+slow at every board load up to 2.35 pF, where the pad's own capacitance (2.02 pF against the
+kit's 1.117 pF) sets the edge, and within 4% at the kit's 14.5 pF and 550 pF columns. Part of
+each table median comes from our added loads, where the kit's value is its own linear
+interpolation between two distant columns.
 
 The view is part of every path that ``tarnish.corners`` gives (netlist, tables, library, kit
 comparison), so two views of one corner never share a file. Written libraries come from the
@@ -495,12 +496,12 @@ PAD capacitances differ in the fifth digit, gain the same board loads. On the ki
 load grids the interpolation error of a wide interval peaks well below its middle: gpiov2's
 fall_transition rises steeply just above the 16.49 pF column (board load 14.46 pF) and flattens
 towards 35.17 pF, and reads worst near 23 pF, where the geometric midpoint of the board loads
-(23.9 pF of index) lies. Bilinear interpolation on a grid line
-is linear along the axis. Where it misses any of the four tables at the probe by more than 2% of
-the measured value, or by more than 1.6 ps when that is larger, the interval gains the probe as
-a whole new row or column, and both halves are probed in the next ngspice session. This goes on
-until every interval passes or the axis holds twice the kit's point count. When more intervals
-miss than there is room for, those with the largest misses win.
+(23.9 pF of index) lies. Bilinear interpolation on a grid line is linear along the axis. Where
+it misses any of the four tables at the probe by more than 2% of the measured value, or by more
+than 1.6 ps when that is larger, the interval gains the probe as a whole new row or column, and
+both halves are probed in the next ngspice session. This goes on until every interval passes or
+the axis holds twice the kit's point count. When more intervals miss than there is room for,
+those with the largest misses win.
 
 The 2% leaves room, within the 5% that directcheck holds on points the refinement never saw, for
 the time-step error and for the interpolation error away from the probes. An interval that still
