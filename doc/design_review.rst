@@ -79,8 +79,9 @@ First review, serious findings
      - Side pins left free let signoff's search reach hold and power-down states.
      - serious
      - The envelope names straps and levels, which our decks and signoff's bias read; free pins
-       are searched once per arc. The envelope's legal expression also keeps out the state in
-       which xres4v2's input buffer holds (ENABLE_H high, ENABLE_VDDIO low).
+       are searched once per arc. The envelope's legal expression also keeps out the
+       power-sequencing state ENABLE_H high with ENABLE_VDDIO low, in which the kit's library
+       has no arc.
      - signoff's logic and arcs runs in .ci/run; test_envelope.py; gpiov2's signoff run searched
        the 3 pins that the strong output arc leaves free (8 states) with the straps as bias
        (reports/sky130_fd_io__top_gpiov2.signoff.md)

@@ -165,9 +165,9 @@ test_every_gpiov2_arc_not_built_stands_by_name). An envelope with no such list, 
 builds every arc of a timing type that the characteriser handles.
 
 ENABLE_H high with ENABLE_VDDIO low is left out by the envelope's legal expression
-``!(ENABLE_H & !ENABLE_VDDIO)``. In that power-sequencing state the input buffer holds its
-value: at tt, XRES_H_N did not follow a PAD rise within 6 us. The kit's library has no arc in
-that state either. The same expression is given to signoff as ``legal``.
+``!(ENABLE_H & !ENABLE_VDDIO)``. It is left out because the kit's library has no arc in that
+state. XRES_H_N still follows PAD there, so a user must not rely on it holding. The same
+expression is given to signoff as ``legal``.
 
 Mission profile and Age
 -----------------------
